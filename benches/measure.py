@@ -1,0 +1,255 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+VREF_WINDOW_MV = (1185.0, 1285.0)  # the vref_corners window: anything outside is not the working state
+SETTLE_BAND = 0.005                # wake-up and start-up are judged to 0.5% of the settled value
+SETTLED_SPAN = 5e-6                # the tail of a run that is averaged as its settled value
+
+
+class BenchError(Exception):
+    """The data are missing or unreadable, so the bench cannot give a figure."""
+
+
+class NotWorking(Exception):
+    """The circuit did not reach its working state, so the figure would mean nothing."""
+
+
+# READING
+
+def read_table(path):
+    """A wrdata file written with wr_singlescale and wr_vecnames. A complex vector takes two columns of one name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BenchError(f"{path} holds no data")
+    names = lines[0]
+    try:
+        data = np.array(lines[1:], dtype=float)
+    except ValueError:
+        raise BenchError(f"{path} has a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise BenchError(f"{path} has {len(names)} names but rows of another length")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds a value that is not finite")
+    table = {}
+    for column, name in enumerate(names):
+        table[name] = table[name] + 1j * data[:, column] if name in table else data[:, column]
+    return table
+
+
+def column(table, name):
+    if name not in table:
+        raise BenchError(f"no column {name} (there are {', '.join(table)})")
+    return table[name]
+
+
+# TIME-DOMAIN MEASURES
+
+def average(time, value, start, stop):
+    """Time-weighted mean over [start, stop], since a transient's steps are not even."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise BenchError(f"the window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return np.trapezoid(np.interp(grid, time, value), grid) / (stop - start)
+
+
+def settled(time, value, span=SETTLED_SPAN):
+    return average(time, value, time[-1] - span, time[-1])
+
+
+def crossings(time, value, level):
+    """Times at which value crosses level, rising or falling, interpolated."""
+    above = value > level
+    found = np.nonzero(above[1:] != above[:-1])[0]
+    return [time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i]) for i in found]
+
+
+def settling_time(time, value, start, final, band=SETTLE_BAND):
+    """From start until value stays within band of final; 0 where it was inside before start."""
+    outside = np.abs(value - final) > band * abs(final)
+    if outside[-1]:
+        raise NotWorking(f"the signal ends {value[-1]:.6g}, outside {band:.1%} of {final:.6g}")
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    edge = final + math.copysign(band * abs(final), value[last] - final)
+    leave = time[last] + (edge - value[last]) * (time[last + 1] - time[last]) / (value[last + 1] - value[last])
+    return max(0.0, leave - start)
+
+
+def check_working(vref):
+    """Raise NotWorking unless a settled VREF (V) lies in the window of the working state."""
+    low, high = VREF_WINDOW_MV
+    if not low <= vref * 1e3 <= high:
+        raise NotWorking(f"VREF settled at {vref * 1e3:.1f} mV, outside {low:g} to {high:g} mV, so the reference is not working")
+
+
+# SPECTRAL AND SWEEP MEASURES
+
+def box_tc_ppm(temperature, vref):
+    """Box method: the spread of VREF over the range, per degree, in ppm of its mean."""
+    return (np.max(vref) - np.min(vref)) / (np.mean(vref) * (np.max(temperature) - np.min(temperature))) * 1e6
+
+
+def at_frequency(frequency, response, target):
+    """The magnitude at target, interpolated in log frequency and dB."""
+    if not frequency[0] <= target <= frequency[-1]:
+        raise BenchError(f"{target:g} Hz is outside the sweep, {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return 10 ** (np.interp(np.log10(target), np.log10(frequency), 20 * np.log10(np.abs(response))) / 20)
+
+
+def tian_loop_gain(voltage_run, current_run):
+    """Loop gain T from Tian's probe, as (v at the load side, current of the probe's voltage source) of each run.
+
+    The probe's voltage source has its + terminal on the driver side and its - terminal on the load side, and
+    the probe's current source drives into the load side.
+    """
+    b, a = voltage_run
+    d, c = current_run
+    return -1 / (1 - 1 / (2 * (a * d - b * c) - b - c))
+
+
+def phase_margin(frequency, gain):
+    """(phase margin in degrees, crossover in Hz) at the first fall of |T| through 1."""
+    magnitude = np.abs(gain)
+    above = magnitude >= 1
+    if not above[0]:
+        raise NotWorking(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:g} Hz, so the loop is not closed")
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if not len(falls):
+        raise NotWorking("the loop gain never falls through 1 within the sweep")
+    i = falls[0]
+    share = (0 - np.log(magnitude[i])) / (np.log(magnitude[i + 1]) - np.log(magnitude[i]))
+    crossover = 10 ** (np.log10(frequency[i]) + share * (np.log10(frequency[i + 1]) - np.log10(frequency[i])))
+    phase = np.unwrap(np.angle(gain))
+    # A negative feedback loop starts at 0 degrees in this convention, so the margin is 180 plus the phase.
+    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    return 180 + np.degrees(phase[i] + share * (phase[i + 1] - phase[i])), crossover
+
+
+# BENCHES
+
+def startup(folder):
+    data = read_table(folder / "startup.txt")
+    time, supply, vref = column(data, "time"), column(data, "v(vsup)"), column(data, "v(vref)")
+    final = settled(time, vref)
+    # The supply counts as final where it reaches 99.9% of its last value.
+    ramp_end = time[np.nonzero(supply >= 0.999 * supply[-1])[0][0]]
+    figures = {"vref_mv": final * 1e3}
+    # A slow ramp can bring VREF within the band before the supply is final: that is printed as zero.
+    figures["t_start_us"] = settling_time(time, vref, ramp_end, final) * 1e6
+    return figures
+
+
+def tc(folder):
+    data = read_table(folder / "tc.txt")
+    temperature, vref = column(data, "temp-sweep"), column(data, "v(vref)")
+    if np.min(vref) < 1.0:
+        worst = temperature[np.argmin(vref)]
+        raise NotWorking(f"VREF is {np.min(vref) * 1e3:.1f} mV at {worst:g} C, off the working state")
+    return {"tc_ppm": box_tc_ppm(temperature, vref), "vref_spread_mv": (np.max(vref) - np.min(vref)) * 1e3}
+
+
+def operating_vref(folder, name):
+    check_working(column(read_table(folder / name), "v(vref)")[0])
+
+
+def psrr(folder):
+    operating_vref(folder, "psrr_op.txt")
+    data = read_table(folder / "psrr.txt")
+    ratio = at_frequency(column(data, "frequency").real, column(data, "v(vref)"), 1e3)
+    return {"psrr_1k_db": -20 * math.log10(ratio)}
+
+
+def wakeup(folder):
+    data = read_table(folder / "wakeup.txt")
+    time, drive, vref = column(data, "time"), column(data, "v(pd_drive)"), column(data, "v(vref)")
+    edges = crossings(time, drive, drive.max() / 2)
+    if len(edges) != 2:
+        raise BenchError(f"the PD drive crosses half-supply {len(edges)} times, not twice (assert, then release)")
+    release = edges[1]
+    final = settled(time, vref)
+    check_working(final)
+    return {"t_wake_us": settling_time(time, vref, release, final) * 1e6}
+
+
+def supply(folder):
+    data = read_table(folder / "supply.txt")
+    time, drive, current = column(data, "time"), column(data, "v(pd_drive)"), -column(data, "i(vsup)")
+    edges = crossings(time, drive, drive.max() / 2)
+    if len(edges) != 1:
+        raise BenchError(f"the PD drive crosses half-supply {len(edges)} times, not once")
+    check_working(average(time, column(data, "v(vref)"), edges[0] - 10e-6, edges[0]))
+    return {"idd_ua": average(time, current, edges[0] - 10e-6, edges[0]) * 1e6,
+            "ipd_na": settled(time, current, 20e-6) * 1e9}
+
+
+def testmode(folder):
+    data = read_table(folder / "testmode.txt")
+    time, vref, atest, vbg = (column(data, name) for name in ("time", "v(vref)", "v(atest)", "v(xdut.vbg)"))
+    selected = {1: column(data, "v(xdut.xbody.vbe1)"), 2: column(data, "v(xdut.xbody.vr3)"), 3: column(data, "v(xdut.xbody.nbias)")}
+    tm1, tm0 = column(data, "v(tm1_drive)"), column(data, "v(tm0_drive)")
+    level = max(tm1.max(), tm0.max(), vref.max()) / 2
+    code = 2 * (tm1 > level) + (tm0 > level)
+    steps = [0, *np.nonzero(code[1:] != code[:-1])[0] + 1, len(time)]
+    segments = [(int(code[start]), time[start], time[stop - 1]) for start, stop in zip(steps[:-1], steps[1:])][1:]
+    if [one[0] for one in segments] != [1, 3, 1, 2, 0]:
+        raise BenchError(f"the TM codes run {[one[0] for one in segments]}, not 01 11 01 10 00")
+    figures, ends, errors = {}, {}, []
+    for number, (value, start, stop) in enumerate(segments, 1):
+        end_vref = average(time, vref, stop - 2e-6, stop)
+        check_working(end_vref)
+        ends[number] = end_vref
+        if value:
+            errors.append(abs(average(time, atest - selected[value], stop - 2e-6, stop)))
+        inside = (time >= start) & (time <= stop)
+        end_vbg = average(time, vbg, stop - 2e-6, stop)
+        figures[f"step{number}_code"] = value
+        figures[f"step{number}_vbg_low_mv"] = vbg[inside].min() * 1e3
+        figures[f"step{number}_recovery_us"] = settling_time(time[inside], vbg[inside], start, end_vbg, 0.001) * 1e6
+    figures["atest_error_mv"] = max(errors) * 1e3
+    figures["vref_shift_mv"] = max(abs(value - ends[len(segments)]) for value in ends.values()) * 1e3
+    return figures
+
+
+def loop(folder):
+    operating_vref(folder, "loop_op.txt")
+    runs = []
+    for name in ("loop_v.txt", "loop_i.txt"):
+        data = read_table(folder / name)
+        runs.append((column(data, "v(load)"), column(data, "i(vprobe)")))
+    frequency = column(read_table(folder / "loop_v.txt"), "frequency").real
+    margin, crossover = phase_margin(frequency, tian_loop_gain(*runs))
+    return {"pm_deg": margin, "crossover_khz": crossover / 1e3}
+
+
+BENCHES = {"startup": startup, "tc": tc, "psrr": psrr, "wakeup": wakeup, "supply": supply, "testmode": testmode, "loop": loop}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except NotWorking as reason:
+        # No figure at all, so that the row fails as missed rather than passing on a dead circuit.
+        print(f"{argv[1]}: no figure: {reason}")
+        return 0
+    except BenchError as reason:
+        print(f"{argv[1]}: cannot measure: {reason}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

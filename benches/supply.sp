@@ -1,0 +1,21 @@
+bandgap supply current, active and powered down
+
+* SUPPLY
+VSUP vsup 0 pwl(0 0 10u {vdd})
+
+* INPUTS
+VPD pd_drive 0 pwl(0 0 80u 0 80.001u {vdd})
+VTM1 tm1_drive 0 0
+VTM0 tm0_drive 0 0
+
+.include dut.spice
+
+* ANALYSIS
+.tran 20n 160u 0 100n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata supply.txt v(pd_drive) v(vref) i(vsup)
+.endc
+.end

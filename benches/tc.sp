@@ -1,0 +1,22 @@
+bandgap VREF over temperature
+
+* SUPPLY
+VSUP vsup 0 {vdd}
+
+* INPUTS
+VPD pd_drive 0 0
+VTM1 tm1_drive 0 0
+VTM0 tm0_drive 0 0
+
+.include dut.spice
+
+* ANALYSIS
+* The sweep runs from the cold end, where the start-up branch has the least headroom.
+.dc temp -20 100 5
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata tc.txt v(vref)
+.endc
+.end

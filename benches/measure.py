@@ -115,18 +115,24 @@ def tian_loop_gain(voltage_run, current_run):
     return -1 / (1 - 1 / (2 * (a * d - b * c) - b - c))
 
 
-def phase_margin(frequency, gain):
-    """(phase margin in degrees, crossover in Hz) at the first fall of |T| through 1."""
-    magnitude = np.abs(gain)
+def first_fall(frequency, magnitude):
+    """(index, share of the step, frequency) where magnitude first falls through 1, interpolated in log-log."""
     above = magnitude >= 1
     if not above[0]:
-        raise NotWorking(f"the loop gain is {magnitude[0]:.3g} at {frequency[0]:g} Hz, so the loop is not closed")
+        raise NotWorking(f"the gain is {magnitude[0]:.3g} at {frequency[0]:g} Hz, below 1 from the start")
     falls = np.nonzero(above[:-1] & ~above[1:])[0]
     if not len(falls):
-        raise NotWorking("the loop gain never falls through 1 within the sweep")
+        raise NotWorking("the gain never falls through 1 within the sweep")
     i = falls[0]
-    share = (0 - np.log(magnitude[i])) / (np.log(magnitude[i + 1]) - np.log(magnitude[i]))
-    crossover = 10 ** (np.log10(frequency[i]) + share * (np.log10(frequency[i + 1]) - np.log10(frequency[i])))
+    share = -np.log(magnitude[i]) / (np.log(magnitude[i + 1]) - np.log(magnitude[i]))
+    return i, share, 10 ** (np.log10(frequency[i]) + share * (np.log10(frequency[i + 1]) - np.log10(frequency[i])))
+
+
+def phase_margin(frequency, gain):
+    """(phase margin in degrees, crossover in Hz) at the first fall of |T| through 1."""
+    if gain[0].real <= 0:
+        raise NotWorking(f"the loop gain is {gain[0]:.3g} at {frequency[0]:g} Hz, so the feedback is positive there")
+    i, share, crossover = first_fall(frequency, np.abs(gain))
     phase = np.unwrap(np.angle(gain))
     # A negative feedback loop starts at 0 degrees in this convention, so the margin is 180 plus the phase.
     phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
@@ -220,13 +226,18 @@ def testmode(folder):
 
 def loop(folder):
     operating_vref(folder, "loop_op.txt")
-    runs = []
-    for name in ("loop_v.txt", "loop_i.txt"):
-        data = read_table(folder / name)
-        runs.append((column(data, "v(load)"), column(data, "i(vprobe)")))
-    frequency = column(read_table(folder / "loop_v.txt"), "frequency").real
-    margin, crossover = phase_margin(frequency, tian_loop_gain(*runs))
-    return {"pm_deg": margin, "crossover_khz": crossover / 1e3}
+    voltage_run, current_run = read_table(folder / "loop_v.txt"), read_table(folder / "loop_i.txt")
+    frequency = column(voltage_run, "frequency").real
+    gain = tian_loop_gain(*((column(run, "v(load)"), column(run, "i(vprobe)")) for run in (voltage_run, current_run)))
+    margin, crossover = phase_margin(frequency, gain)
+    # The op-amp as loaded in place is T over the feedback factor, which the current run gives as
+    # (VBE1 - VY) / VBG, since there the probe's voltage source is a short.
+    difference = column(current_run, "v(xdut.vbe1)") - column(current_run, "v(xdut.vy)")
+    opamp = gain * column(current_run, "v(load)") / difference
+    first_stage = column(current_run, "v(xdut.xamp.n1)") / difference
+    unity = first_fall(frequency, np.abs(opamp))[2]
+    return {"pm_deg": margin, "crossover_khz": crossover / 1e3, "opamp_ugf_mhz": unity / 1e6,
+            "opamp_a0_db": 20 * math.log10(abs(opamp[0])), "a1_db": 20 * math.log10(abs(first_stage[0]))}
 
 
 BENCHES = {"startup": startup, "tc": tc, "psrr": psrr, "wakeup": wakeup, "supply": supply, "testmode": testmode, "loop": loop}

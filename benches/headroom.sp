@@ -1,0 +1,34 @@
+bandgap headroom of the op-amp and bias devices
+
+* SUPPLY
+VSUP vsup 0 {vdd}
+
+* INPUTS
+VPD pd_drive 0 0
+VTM1 tm1_drive 0 0
+VTM0 tm0_drive 0 0
+
+.include dut.spice
+
+* ANALYSIS
+* One line a device: VDS - VDSAT in mV, with its current, gm and gds. The KICK and power-down switches are left out.
+.control
+op
+let headroom_least_mv = 1e6
+set nmos = msky130_fd_pr__nfet_01v8
+set nlvt = msky130_fd_pr__nfet_01v8_lvt
+set pmos = msky130_fd_pr__pfet_01v8
+set plvt = msky130_fd_pr__pfet_01v8_lvt
+foreach dev xamp.xpair.xm1a.$nlvt xamp.xpair.xm2a.$nlvt xamp.xmt1.$nmos xamp.xml1.$plvt xamp.xml2.$plvt xamp.xmo.$plvt xamp.xms1.$nmos xbias.xm5.$nmos xbias.xm6a.$nmos xbias.xm7.$plvt xbias.xm8.$plvt xbias.xm9.$plvt xbias.xmn1.$nmos
+  let margin = (abs(@m.xdut.xbody.{$dev}[vds]) - abs(@m.xdut.xbody.{$dev}[vdsat])) * 1000
+  let id = abs(@m.xdut.xbody.{$dev}[id]) * 1e6
+  let gm = @m.xdut.xbody.{$dev}[gm] * 1e6
+  let gds = @m.xdut.xbody.{$dev}[gds] * 1e9
+  echo "$dev: vds_minus_vdsat_mv $&margin id_ua $&id gm_us $&gm gds_ns $&gds"
+  if margin < headroom_least_mv
+    let headroom_least_mv = margin
+  end
+end
+print headroom_least_mv
+.endc
+.end

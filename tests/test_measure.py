@@ -1,0 +1,204 @@
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write_table(path, columns):
+    """A file as ngspice's wrdata writes it, with wr_singlescale and wr_vecnames."""
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        for row in rows:
+            stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def first_order(time, start, tau, low, high):
+    return np.where(time < start, low, high + (low - high) * np.exp(-(time - start) / tau))
+
+
+# READING
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.BenchError, match="missing"):
+        measure.read_table(tmp_path / "startup.txt")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(measure.BenchError, match="not numbers"):
+        measure.read_table(CASES / "garbled_startup.txt")
+
+
+def test_short_row_fails(tmp_path):
+    (tmp_path / "t.txt").write_text("time v(vref)\n0 1.2\n1e-6\n")
+    with pytest.raises(measure.BenchError):
+        measure.read_table(tmp_path / "t.txt")
+
+
+def test_complex_columns_join(tmp_path):
+    (tmp_path / "ac.txt").write_text("frequency v(vref) v(vref)\n10 0.5 -0.25\n")
+    table = measure.read_table(tmp_path / "ac.txt")
+    assert table["v(vref)"][0] == pytest.approx(0.5 - 0.25j)
+
+
+# TIME-DOMAIN MEASURES
+
+def test_average_of_a_ramp_on_uneven_steps():
+    time = np.array([0, 1, 1.5, 4, 10.0])
+    assert measure.average(time, 2 * time, 2, 6) == pytest.approx(8.0)
+
+
+def test_average_outside_the_run_fails():
+    with pytest.raises(measure.BenchError):
+        measure.average(np.array([0, 1.0]), np.array([0, 1.0]), 0.5, 2)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settling_time_of_a_first_order_step(rising):
+    time = np.linspace(0, 50e-6, 20001)
+    low, high = (0.0, 1.2) if rising else (1.3, 1.2)
+    value = first_order(time, 10e-6, 2e-6, low, high)
+    # Settling to 0.5% of a step from 0 takes tau ln(200); from 1.3 V to 1.2 V it takes tau ln(0.1 / 0.006).
+    expected = 2e-6 * (math.log(200) if rising else math.log(0.1 / 0.006))
+    assert measure.settling_time(time, value, 10e-6, 1.2) == pytest.approx(expected, rel=0.01)
+
+
+def test_settling_before_the_start_is_zero():
+    time = np.linspace(0, 50e-6, 2001)
+    value = first_order(time, 0, 1e-6, 0, 1.2)
+    assert measure.settling_time(time, value, 30e-6, 1.2) == 0.0
+
+
+def test_settling_that_never_ends_is_not_working():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(measure.NotWorking):
+        measure.settling_time(time, 1.2 + 0.1 * np.sin(time * 1e7), 0, 1.2)
+
+
+@pytest.mark.parametrize("vref", [0.0, 0.45, 1.17, 1.3])
+def test_a_reference_off_the_working_state_is_refused(vref):
+    with pytest.raises(measure.NotWorking):
+        measure.check_working(vref)
+
+
+# SWEEP AND SPECTRAL MEASURES
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_box_tc_of_a_line(order):
+    temperature = np.arange(-20, 101, 5.0)[::order]
+    vref = 1.2 * (1 + 10e-6 * (temperature - 27))
+    assert measure.box_tc_ppm(temperature, vref) == pytest.approx(10, rel=0.01)
+
+
+def test_box_tc_of_a_bow_uses_the_spread_not_the_ends():
+    temperature = np.arange(-20, 101, 5.0)
+    vref = 1.2 - 1e-6 * (temperature - 40) ** 2
+    assert measure.box_tc_ppm(temperature, vref) == pytest.approx(3600e-6 / (np.mean(vref) * 120) * 1e6, rel=1e-6)
+
+
+def test_magnitude_at_a_frequency_between_points():
+    frequency = np.array([10, 100, 10e3])
+    response = 1 / frequency  # falls 20 dB a decade, so 1 kHz lies halfway in log between the last two points
+    assert measure.at_frequency(frequency, response, 1e3) == pytest.approx(1e-3, rel=1e-6)
+
+
+def two_pole_loop(frequency, gain, first, second):
+    s = 2j * np.pi * frequency
+    return gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency = np.logspace(0, 9, 901)
+    loop_gain = two_pole_loop(frequency, 1000, 100, 1e6)
+    margin, crossover = measure.phase_margin(frequency, loop_gain)
+    # |T| = 1 where (1 + x / 100^2)(1 + x / 1e6^2) = 1000^2 with x = f^2, a quadratic in x.
+    quadratic, linear, constant = 1 / (100 * 1e6) ** 2, 1 / 100**2 + 1 / 1e6**2, 1 - 1000**2
+    exact_crossover = math.sqrt((-linear + math.sqrt(linear**2 - 4 * quadratic * constant)) / (2 * quadratic))
+    exact = 180 - math.degrees(math.atan(exact_crossover / 100) + math.atan(exact_crossover / 1e6))
+    assert crossover == pytest.approx(exact_crossover, rel=0.005)
+    assert margin == pytest.approx(exact, abs=0.2)
+
+
+def test_a_positive_loop_is_refused():
+    frequency = np.logspace(0, 9, 901)
+    with pytest.raises(measure.NotWorking, match="positive"):
+        measure.phase_margin(frequency, -two_pole_loop(frequency, 1000, 100, 1e6))
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_tian_probe_on_a_loop_of_known_gain(tmp_path):
+    shutil.copy(CASES / "tian_probe.sp", tmp_path)
+    subprocess.run(["ngspice", "-b", "tian_probe.sp"], cwd=tmp_path, check=True, capture_output=True)
+    runs = [measure.read_table(tmp_path / name) for name in ("loop_v.txt", "loop_i.txt")]
+    frequency = runs[0]["frequency"].real
+    gain = measure.tian_loop_gain(*((run["v(load)"], run["i(vprobe)"]) for run in runs))
+    # The deck's loop: -1000 / (1 + s 1 ms) from the load to a 100 ohm source, loaded by 1 kohm || 1 nF.
+    s = 2j * np.pi * frequency
+    load = 1 / (1e-3 + s * 1e-9)
+    exact = 1000 / (1 + s * 1e-3) * load / (100 + load)
+    assert np.max(np.abs(gain - exact) / np.abs(exact)) < 1e-3
+
+
+# BENCHES
+
+def test_wakeup_into_a_dead_reference_prints_no_figure(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 160e-6, 16001)
+    drive = np.where((time > 60e-6) & (time < 100e-6), 1.8, 0.0)
+    vref = np.where(time < 60e-6, 1.23, first_order(time, 60e-6, 1e-6, 1.23, 0.0))
+    write_table(tmp_path / "wakeup.txt", {"time": time, "v(pd_drive)": drive, "v(vref)": vref})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "wakeup"]) == 0
+    assert "t_wake_us" not in capsys.readouterr().out
+
+
+def test_wakeup_of_a_working_reference(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 160e-6, 16001)
+    drive = np.where((time > 60e-6) & (time < 100e-6), 1.8, 0.0)
+    vref = np.where(time < 100e-6, first_order(time, 60e-6, 1e-6, 1.23, 0.0), first_order(time, 100e-6, 2e-6, 0.0, 1.23))
+    write_table(tmp_path / "wakeup.txt", {"time": time, "v(pd_drive)": drive, "v(vref)": vref})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "wakeup"]) == 0
+    printed = capsys.readouterr().out
+    assert float(printed.split("t_wake_us = ")[1]) == pytest.approx(2 * math.log(200), rel=0.01)
+
+
+def test_a_missing_file_exits_non_zero(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "psrr"]) == 1
+
+
+def synthetic_testmode(errors):
+    """The bench's code sequence with ATEST off the selected node by the given error (V) for codes 01, 10 and 11."""
+    time = np.linspace(0, 600e-6, 6001)
+    tm1 = np.where(((time >= 200e-6) & (time < 300e-6)) | ((time >= 400e-6) & (time < 500e-6)), 1.8, 0.0)
+    tm0 = np.where((time >= 100e-6) & (time < 400e-6), 1.8, 0.0)
+    code = (tm1 > 0.9) * 2 + (tm0 > 0.9)
+    nodes = {1: 0.72, 2: 0.66, 3: 0.61}
+    atest = np.array([nodes[value] + errors[value] if value else 0.0 for value in code])
+    return {"time": time, "v(tm1_drive)": tm1, "v(tm0_drive)": tm0, "v(vref)": np.full_like(time, 1.23),
+            "v(atest)": atest, "v(xdut.vbg)": np.full_like(time, 1.23), "v(xdut.xbody.vbe1)": np.full_like(time, 0.72),
+            "v(xdut.xbody.vr3)": np.full_like(time, 0.66), "v(xdut.xbody.nbias)": np.full_like(time, 0.61)}
+
+
+@pytest.mark.parametrize("errors, worst", [({1: 0.3e-3, 2: 0.9e-3, 3: -0.1e-3}, 0.9), ({1: -0.9e-3, 2: 0.3e-3, 3: 0.1e-3}, 0.9)])
+def test_testmode_takes_the_worst_code_in_either_order(tmp_path, errors, worst):
+    write_table(tmp_path / "testmode.txt", synthetic_testmode(errors))
+    assert measure.testmode(tmp_path)["atest_error_mv"] == pytest.approx(worst, rel=1e-6)
+
+
+def test_testmode_refuses_another_code_sequence(tmp_path):
+    data = synthetic_testmode({1: 0, 2: 0, 3: 0})
+    data["v(tm1_drive)"], data["v(tm0_drive)"] = data["v(tm0_drive)"], data["v(tm1_drive)"]
+    write_table(tmp_path / "testmode.txt", data)
+    with pytest.raises(measure.BenchError, match="codes"):
+        measure.testmode(tmp_path)

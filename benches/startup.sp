@@ -14,6 +14,7 @@ VTM0 tm0_drive 0 0
 .include dut.spice
 
 * ANALYSIS
+* t_start_us counts from the supply reaching its final value. A slow ramp can settle VREF before that, and it is then printed as 0.
 .tran 20n {ramp_us*1u + 100u} 0 100n
 .control
 set wr_singlescale

@@ -11,6 +11,8 @@ VTM0 tm0_drive 0 0
 .include dut.spice
 
 * ANALYSIS
+* Gear integration, because the trapezoidal rule rings in the supply current at the nanoamp level of power-down.
+.option method=gear
 .tran 20n 160u 0 100n
 .control
 set wr_singlescale

@@ -10,7 +10,7 @@ Systematic offset of 2.3 mV
   With the second-stage PMOS at 40/1 its VSG was 226 mV below that of the mirror load, so the first stage had to unbalance by 2.3 mV to hold it, and VBG sat at 1.260 V. The second stage was sized for the load's current density and length class (now 96/4 against a 40/10 load), which leaves a systematic offset of a few tens of microvolts.
 
 PSRR 48.4 dB at ss
-  The first closed loop missed the 50 dB row at ss. With the pair at 50/2 the loop gain at 1 kHz was 34 to 36 dB, because the pair's gds held A1 near 40 dB and the second stage, loaded by the core's 45 kohm, added little. Raising the crossover with a 1 pF compensation capacitor lowered the rejection to 46.9 dB, since the 1 kHz figure is set by the DC loop gain. Lengthening the pair to 4 um and the load to 10 um, and widening the second stage to 96/4, brought the row to 53.7 dB at ss.
+  The first closed loop missed the 50 dB row at ss. Moving to a 50/2 pair and a 1 pF compensation capacitor raised the crossover but lowered the rejection to 46.9 dB, because the 1 kHz figure is set by the DC loop gain, then 34 to 36 dB. The pair's gds held A1 near 40 dB, and the second stage, loaded by the core's 45 kohm, added little. Lengthening the pair to 4 um and the load to 10 um, and widening the second stage to 96/4, brought the row to 53.7 dB at ss.
 
 Wrong sign convention of Tian's probe
   The first loop-gain formula gave 0.11 on a test loop whose gain is 909. The current and voltage runs had the opposite orientation to the formula's source. The probe's orientation is now fixed in the measurement and checked against a loop of known gain in the tests.

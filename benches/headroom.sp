@@ -12,7 +12,9 @@ VTM0 tm0_drive 0 0
 
 * ANALYSIS
 * One line a device: VDS - VDSAT in mV, with its current, gm and gds. The KICK and power-down switches are left out.
+.save v(vref)
 .control
+set num_threads=1
 op
 let headroom_least_mv = 1e6
 set nmos = msky130_fd_pr__nfet_01v8

@@ -22,7 +22,9 @@ IPROBE 0 load dc 0 ac 0
 .include harness.spice
 
 * ANALYSIS
+.save v(vref) v(load) i(vprobe) v(xdut.xamp.n1) v(xdut.vbe1) v(xdut.vy)
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op

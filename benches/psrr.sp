@@ -11,7 +11,9 @@ VTM0 tm0_drive 0 0
 .include dut.spice
 
 * ANALYSIS
+.save v(vref)
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op

@@ -16,7 +16,9 @@ VTM0 tm0_drive 0 0
 * ANALYSIS
 * t_start_us counts from the supply reaching its final value. A slow ramp can settle VREF before that, and it is then printed as 0.
 .tran 20n {ramp_us*1u + 100u} 0 100n
+.save v(vsup) v(vref)
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

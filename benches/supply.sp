@@ -14,7 +14,9 @@ VTM0 tm0_drive 0 0
 * Gear integration, because the trapezoidal rule rings in the supply current at the nanoamp level of power-down.
 .option method=gear
 .tran 20n 160u 0 100n
+.save v(pd_drive) v(vref) i(vsup)
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

@@ -13,7 +13,9 @@ VTM0 tm0_drive 0 0
 * ANALYSIS
 * The sweep runs from the cold end, where the start-up branch has the least headroom.
 .dc temp -20 100 5
+.save v(vref)
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

@@ -13,7 +13,9 @@ VTM0 tm0_drive 0 pwl(0 0 100u 0 100.001u {vdd} 400u {vdd} 400.001u 0)
 
 * ANALYSIS
 .tran 20n 600u 0 100n
+.save v(tm1_drive) v(tm0_drive) v(vref) v(atest) v(xdut.vbg) v(xdut.xbody.vbe1) v(xdut.xbody.vr3) v(xdut.xbody.nbias)
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

@@ -13,7 +13,9 @@ VTM0 tm0_drive 0 0
 
 * ANALYSIS
 .tran 20n 160u 0 100n
+.save v(pd_drive) v(vref)
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

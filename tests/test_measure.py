@@ -135,7 +135,6 @@ def test_a_positive_loop_is_refused():
         measure.phase_margin(frequency, -two_pole_loop(frequency, 1000, 100, 1e6))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_tian_probe_on_a_loop_of_known_gain(tmp_path):
     shutil.copy(CASES / "tian_probe.sp", tmp_path)
     subprocess.run(["ngspice", "-b", "tian_probe.sp"], cwd=tmp_path, check=True, capture_output=True)

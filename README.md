@@ -59,4 +59,4 @@ The rows still open, with their reasons, are listed in signoff/pending and print
 
 ## Tools
 
-The project needs ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest (.ci/run installs the Python packages), and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run` judges every row of the specification on the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy and pytest (.ci/run installs both), and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run` judges every row of the specification on the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.

@@ -42,7 +42,7 @@ All figures come from the schematic (no block is drawn yet) in `signoff run sign
 | PSRR at 1 kHz (stretch) | at least 65 dB | 56.6, missed | 53.7, missed | 58.6, missed | schematic |
 | wake-up from PD release to 0.5% | at most 20 us | 4.5 | 6.0 | 3.2 | schematic |
 | supply current, 1.8 V, 27 C | at most 50 uA | 27.0 | | | schematic |
-| power-down current, 2.0 V, 100 C | at most 1000 nA | | | 14.1 | schematic |
+| power-down current, 2.0 V, 100 C | at most 1000 nA | | | 14.7 | schematic |
 | ATEST error, codes 01, 10, 11 | at most 1 mV | 0.58 | 0.73 | 0.44 | schematic |
 | VREF shift for any TM code | at most 0.5 mV | 0.057 | 0.071 | 0.042 | schematic |
 | loop phase margin, worst TM code | at least 45 deg | 66.6 | 70.9 | 62.2 | schematic |

@@ -1,20 +1,26 @@
 CONFIG := signoff/bandgap.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: sim test pytest signoff headroom opamp-ac mux-gate supply-open
+.PHONY: sim test pytest signoff layout headroom opamp-ac mux-gate supply-open crossings
 
 # Start-up bench at typical: prints the settled VREF
 sim:
 	signoff sim $(CONFIG) startup --corner tt --samples 0
 
-test: pytest signoff
+test: layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Every configuration, whole, one after the other
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+layout:
+	$(PYTHON_EXE) layout/bandgap_layout.py
 
 # DESIGN RUNS, NOT LOCKED
 headroom:
@@ -29,3 +35,18 @@ mux-gate:
 
 supply-open:
 	signoff sim $(CONFIG) supply --corner $(CORNER) --at tm_open=1
+
+# CORNER CROSSINGS, OUTSIDE CI
+# Every bench runs even when one before it fails, so that each crossing gets its figures.
+CROSSINGS := crossings/bandgap_crossings.toml
+CROSSING_CORNERS := ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high
+
+crossings:
+	@status=0; \
+	for run in "startup --at ramp_us=1" "loop --at tm=0" psrr tc wakeup testmode supply; do \
+		bench=$${run%% *}; \
+		signoff sim $(CROSSINGS) $$run --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings/$$bench || status=1; \
+	done; \
+	for cell in core pair; do \
+		signoff sim crossings/bandgap_$${cell}_crossings.toml $$cell --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings/$$cell || status=1; \
+	done; exit $$status

@@ -148,8 +148,14 @@ def startup(folder):
     # The supply counts as final where it reaches 99.9% of its last value.
     ramp_end = time[np.nonzero(supply >= 0.999 * supply[-1])[0][0]]
     figures = {"vref_mv": final * 1e3}
-    # A slow ramp can bring VREF within the band before the supply is final: that is printed as zero.
-    figures["t_start_us"] = settling_time(time, vref, ramp_end, final) * 1e6
+
+    # Off the working state only vref_mv is printed, so that the window rows judge it and the startup row misses.
+    try:
+        check_working(final)
+        # A slow ramp can bring VREF within the band before the supply is final: that is printed as zero.
+        figures["t_start_us"] = settling_time(time, vref, ramp_end, final) * 1e6
+    except NotWorking as reason:
+        print(f"startup: no t_start_us: {reason}")
     return figures
 
 
@@ -160,6 +166,22 @@ def tc(folder):
         worst = temperature[np.argmin(vref)]
         raise NotWorking(f"VREF is {np.min(vref) * 1e3:.1f} mV at {worst:g} C, off the working state")
     return {"tc_ppm": box_tc_ppm(temperature, vref), "vref_spread_mv": (np.max(vref) - np.min(vref)) * 1e3}
+
+
+def core(folder):
+    data = read_table(folder / "core.txt")
+    temperature, vbg = np.round(column(data, "v(temperature)"), 6), column(data, "v(vbg)")
+    difference = column(data, "v(vbe1)") - column(data, "v(vy)")
+    temperatures = np.unique(temperature)
+    nulls = []
+    for value in temperatures:
+        point = temperature == value
+        found = crossings(vbg[point], difference[point], 0.0)
+        if len(found) != 1:
+            raise NotWorking(f"VY crosses VBE1 {len(found)} times at {value:g} C, not once, within the VBG sweep")
+        nulls.append(found[0])
+    nulls = np.array(nulls)
+    return {"tc_ppm": box_tc_ppm(temperatures, nulls), "null_spread_mv": (np.max(nulls) - np.min(nulls)) * 1e3}
 
 
 def operating_vref(folder, name):
@@ -240,7 +262,7 @@ def loop(folder):
             "opamp_a0_db": 20 * math.log10(abs(opamp[0])), "a1_db": 20 * math.log10(abs(first_stage[0]))}
 
 
-BENCHES = {"startup": startup, "tc": tc, "psrr": psrr, "wakeup": wakeup, "supply": supply, "testmode": testmode, "loop": loop}
+BENCHES = {"startup": startup, "tc": tc, "psrr": psrr, "wakeup": wakeup, "supply": supply, "testmode": testmode, "loop": loop, "core": core}
 
 
 def main(argv):

@@ -70,8 +70,13 @@ XR303 r2    r3    VSS sky130_fd_pr__res_high_po w=1.41 l=15
 XR304 r3    VR3   VSS sky130_fd_pr__res_high_po w=1.41 l=15
 
 * RESISTOR DUMMIES
+* One at each end of every row of the drawn array.
 XRD1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=15
 XRD2 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=15
+XRD3 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=15
+XRD4 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=15
+XRD5 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=15
+XRD6 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=15
 
 * Q1
 XQ1 VSS VSS VBE1 sky130_fd_pr__pnp_05v5_W3p40L3p40

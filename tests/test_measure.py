@@ -150,6 +150,31 @@ def test_tian_probe_on_a_loop_of_known_gain(tmp_path):
 
 # BENCHES
 
+def synthetic_startup(final):
+    """A 1 us supply ramp to 1.8 V, then VREF rising from 0 V to final with a 2 us time constant."""
+    time = np.linspace(0, 101e-6, 20201)
+    return {"time": time, "v(vsup)": np.minimum(time / 1e-6, 1) * 1.8, "v(vref)": first_order(time, 1e-6, 2e-6, 0.0, final)}
+
+
+def test_startup_of_a_working_reference(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "startup.txt", synthetic_startup(1.234))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "startup"]) == 0
+    printed = capsys.readouterr().out
+    assert float(printed.split("vref_mv = ")[1].split()[0]) == pytest.approx(1234, abs=0.01)
+    assert float(printed.split("t_start_us = ")[1]) == pytest.approx(2 * math.log(200), rel=0.01)
+
+
+def test_startup_to_the_wrong_state_prints_vref_and_no_time(tmp_path, monkeypatch, capsys):
+    # The dead-bias state: the op-amp's own kick drives VBG up to about 1.79 V, where VREF settles cleanly.
+    write_table(tmp_path / "startup.txt", synthetic_startup(1.79))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "startup"]) == 0
+    printed = capsys.readouterr().out
+    assert float(printed.split("vref_mv = ")[1].split()[0]) == pytest.approx(1790, abs=0.01)
+    assert "t_start_us =" not in printed
+
+
 def test_wakeup_into_a_dead_reference_prints_no_figure(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 160e-6, 16001)
     drive = np.where((time > 60e-6) & (time < 100e-6), 1.8, 0.0)
@@ -174,6 +199,37 @@ def test_wakeup_of_a_working_reference(tmp_path, monkeypatch, capsys):
 def test_a_missing_file_exits_non_zero(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "psrr"]) == 1
+
+
+def synthetic_core(null):
+    """The core bench's nested sweep: VBG in 2 mV steps at each temperature, VBE1 - VY falling linearly through
+    zero at null(T), and VY itself moving with VBG so that only the difference carries the crossing."""
+    temperature = np.repeat(np.arange(-20, 101, 5.0), 151)
+    vbg = np.tile(np.linspace(1.1, 1.4, 151), 25)
+    vy = 0.7 - 2e-3 * (temperature - 27) + 0.05 * (vbg - 1.2)
+    vbe1 = vy + 0.08 * (null(temperature) - vbg)
+    return {"v-sweep": vbg + 0.03, "v(temperature)": temperature, "v(vbg)": vbg, "v(vbe1)": vbe1, "v(vy)": vy}
+
+
+def test_core_tc_from_the_null_of_each_temperature(tmp_path):
+    def null(temperature):
+        return 1.2311 - 1.3e-7 * (temperature - 40) ** 2
+
+    write_table(tmp_path / "core.txt", synthetic_core(null))
+    figures = measure.core(tmp_path)
+    nulls = null(np.arange(-20, 101, 5.0))
+    assert figures["tc_ppm"] == pytest.approx((nulls.max() - nulls.min()) / (nulls.mean() * 120) * 1e6, rel=1e-6)
+    assert figures["null_spread_mv"] == pytest.approx(1.3e-7 * 60**2 * 1e3, rel=1e-6)
+
+
+def test_core_prints_no_figure_when_a_temperature_has_no_null(tmp_path, monkeypatch, capsys):
+    # At 100 C the null lies above the sweep, so that temperature has no crossing.
+    write_table(tmp_path / "core.txt", synthetic_core(lambda temperature: 1.23 + 0.2 * (temperature > 95)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "core"]) == 0
+    printed = capsys.readouterr().out
+    assert "tc_ppm" not in printed
+    assert "100 C" in printed
 
 
 def synthetic_testmode(errors):

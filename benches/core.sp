@@ -1,0 +1,34 @@
+bandgap core alone, VBG of the null over temperature
+
+* OPTIONS
+.param rout=3k
+
+* SUPPLY
+* The core has no supply pin. VBG is driven instead, through about the op-amp's output resistance.
+VDRIVE drive 0 1.25
+RDRIVE drive vbg {rout}
+
+* INPUTS
+* temper in a B source puts the sweep temperature beside every point.
+BTEMP temperature 0 v=temper
+
+* DUT
+XDUT vbg vbe1 vy vr3 0 bandgap_core
+
+* ANALYSIS
+* VBG in 0.5 mV steps over a window that holds the null at every corner, then temperature in 5 C steps.
+* The crossing of VY and VBE1 is linear in VBG across one step, so interpolation gives it well below a step.
+.dc VDRIVE 1.1 1.4 0.5m temp -20 100 5
+
+* MEASURES
+* measure.py core interpolates the null at each temperature from core.txt and prints tc_ppm by the box method.
+* A temperature with no crossing in the window gives no figure.
+.save v(temperature) v(vbg) v(vbe1) v(vy)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata core.txt v(temperature) v(vbg) v(vbe1) v(vy)
+.endc
+.end

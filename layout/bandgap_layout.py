@@ -1,0 +1,578 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+# LAYERS
+LAYERS = {
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "poly": (66, 20),
+    "poly_res": (66, 13),
+    "rpm": (86, 20),
+    "npc": (95, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+}
+CUTS = ("licon", "mcon", "via", "via2")
+
+PNP_CELL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+PNP_GDS = "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp/" + PNP_CELL + ".gds"
+
+# CORE PLACEMENT
+# Q1 sits at the centre of the 5 x 5 array and the eight Q2 units round it, so both share one centroid.
+# The outer ring is dummies, so every active unit sees the same neighbours.
+PNP_ARRAY = [
+    "DDDDD",
+    "D222D",
+    "D212D",
+    "D222D",
+    "DDDDD",
+]
+
+# One letter a resistor unit, rows from the top: 0 to 3 are R0 to R3, D a dummy.
+# R1 and R2 alternate unit by unit, and the bottom row is the top row mirrored, so both centroids fall on the
+# array centre. R0 and R3 are symmetric about the centre unit of the middle row.
+RESISTOR_ROWS = [
+    "D" + "12" * 12 + "D",
+    "D03003030030D",
+    "D" + "21" * 12 + "D",
+]
+
+# Series order of each resistor: the rows it crosses and the direction in each.
+CHAINS = {
+    "R0": [(1, +1)],
+    "R1": [(0, +1), (2, -1)],
+    "R2": [(0, +1), (2, -1)],
+    "R3": [(1, +1)],
+}
+
+# CORE GEOMETRY (um)
+PNP_SIZE = 6.7
+PNP_PITCH = 6.8                 # 0.1 apart, so collector taps are 0.36 apart (difftap.3 asks 0.27)
+UNIT_W = 1.41
+UNIT_L = 15.0
+HEAD = 2.08                     # poly past the resistor body, licons start at the body edge
+SLOT = 2.5
+ROW_PITCH = 30.0
+ARRAY_GAP = 6.1                 # from the pnp array to the first resistor slot
+HEAD_Y = UNIT_L / 2 + 1.0       # centre of a head's contacts, from the unit centre
+FAR_TRACK = UNIT_L / 2 + 2.85   # centre of the met1 hops beyond the heads
+
+# Horizontal met3 tracks in the gaps between resistor rows, y from the middle row's centre.
+TRACK_Y = {
+    "VSS": 18.0,
+    "A": 15.0,
+    "R2_LINK_TOP": 12.0,
+    "R1_LINK": -11.5,
+    "VBG": -13.0,
+    "VY": -14.5,
+    "VR3": -16.0,
+    "VBE1": -17.5,
+    "R2_LINK_BOTTOM": -19.0,
+}
+
+
+def pnp_placement():
+    """The pnp units with their centres in um, the array centred on y = 0."""
+    rows = len(PNP_ARRAY)
+    origin_y = -((rows - 1) * PNP_PITCH + PNP_SIZE) / 2
+    units, count = [], {"2": 0, "D": 0}
+    for row, pattern in enumerate(PNP_ARRAY):
+        for column, letter in enumerate(pattern):
+            if letter == "1":
+                name, group = "Q1", "Q1"
+            else:
+                count[letter] += 1
+                name = f"Q2_{count[letter]}" if letter == "2" else f"QD{count[letter]:02d}"
+                group = "Q2" if letter == "2" else "dummy"
+            x0 = column * PNP_PITCH
+            y0 = origin_y + (rows - 1 - row) * PNP_PITCH
+            units.append({
+                "name": name, "group": group, "row": row, "column": column,
+                "x0": x0, "y0": y0, "x": x0 + PNP_SIZE / 2, "y": y0 + PNP_SIZE / 2,
+            })
+    return units
+
+
+def resistor_slots():
+    """Slot centres of every resistor row, each row centred on the widest one."""
+    width = max(len(pattern) for pattern in RESISTOR_ROWS)
+    left = len(PNP_ARRAY[0]) * PNP_PITCH + ARRAY_GAP
+    rows = []
+    for row, pattern in enumerate(RESISTOR_ROWS):
+        shift = (width - len(pattern)) / 2
+        y = (len(RESISTOR_ROWS) // 2 - row) * ROW_PITCH
+        rows.append([(left + (shift + slot) * SLOT, y) for slot in range(len(pattern))])
+    return rows
+
+
+def resistor_placement():
+    """Resistor units in series order, with the head where current enters and where it leaves."""
+    slots = resistor_slots()
+    units = []
+    for group, runs in CHAINS.items():
+        letter = group[1]
+        entry = "bottom"
+        previous_row = None
+        number = 0
+        for row, direction in runs:
+            found = [slot for slot, mark in enumerate(RESISTOR_ROWS[row]) if mark == letter]
+            for slot in found[::direction]:
+                if previous_row is not None and previous_row != row:
+                    entry = "top" if previous_row < row else "bottom"
+                number += 1
+                exit_ = "top" if entry == "bottom" else "bottom"
+                x, y = slots[row][slot]
+                units.append({
+                    "name": f"R{letter}{number:02d}", "group": group, "row": row, "slot": slot,
+                    "x": x, "y": y, "entry": entry, "exit": exit_,
+                })
+                entry, previous_row = exit_, row
+    count = 0
+    for row, pattern in enumerate(RESISTOR_ROWS):
+        for slot, mark in enumerate(pattern):
+            if mark == "D":
+                count += 1
+                x, y = slots[row][slot]
+                units.append({"name": f"RD{count}", "group": "dummy", "row": row, "slot": slot, "x": x, "y": y})
+    return units
+
+
+def core_placement():
+    return {"pnp": pnp_placement(), "resistors": resistor_placement()}
+
+
+# PAIR PLACEMENT
+# One letter a unit, left to right: A is M1 (D1, G1), B is M2 (D2, G2), X a dummy.
+ROW = "XABBAX"
+
+DEVICE_NETS = {"A": ("D1", "G1"), "B": ("D2", "G2")}
+
+# PAIR GEOMETRY (um)
+FINGER_W = 25.0                 # four fingers of 25/4 a device, 100 um a side
+GATE_L = 4.0
+STRIP = 0.7                     # one licon column with room to the gate on both sides
+UNIT_GAP = 0.6                  # between diffusion islands, so the end gates of every unit see the same neighbour
+POLY_TOP = FINGER_W + 0.3
+POLY_BOTTOM = -1.1
+GATE_CUT_Y = -0.95              # poly licons, 0.78 from the diffusion
+RING_WIDTH = 0.6
+RING_SIDE_GAP = 1.0             # from the dummy diffusion to the ring
+RING_BOTTOM = -1.5              # inner edges, tight to the row so no diffusion is 15 um from a tap (LU.2)
+RING_TOP = FINGER_W + 1.0
+BUS_HEIGHT = 0.5
+BUS_Y = {"D1": 27.2, "TAIL": 28.1, "D2": 29.0, "G1": -3.2, "G2": -4.1}  # outside the ring, TAIL between the drains
+
+
+def pair_placement():
+    """Units, fingers and source-drain strips, each with its x in um, as the drawing places them."""
+    units, fingers, strips = [], [], []
+    x = 0.0
+    for index, letter in enumerate(ROW):
+        dummy = letter == "X"
+        if dummy:
+            nets = ["VSS", "VSS"]
+        else:
+            drain = DEVICE_NETS[letter][0]
+            nets = [drain, "TAIL", drain]  # two fingers share the source, so current flows both ways
+        width = len(nets) * STRIP + (len(nets) - 1) * GATE_L
+        units.append({"device": letter, "dummy": dummy, "x0": x, "x1": x + width})
+        for position, net in enumerate(nets):
+            strip_x0 = x + position * (STRIP + GATE_L)
+            strips.append({"net": net, "x0": strip_x0, "x1": strip_x0 + STRIP})
+            if position < len(nets) - 1:
+                gate_x0 = strip_x0 + STRIP
+                fingers.append({
+                    "device": letter,
+                    "dummy": dummy,
+                    "unit": index,
+                    "x0": gate_x0,
+                    "x1": gate_x0 + GATE_L,
+                    "x": gate_x0 + GATE_L / 2,
+                    "y": FINGER_W / 2,
+                })
+        x += width + UNIT_GAP
+    return {"units": units, "fingers": fingers, "strips": strips}
+
+
+# DRAWING HELPERS
+# klayout is imported only where shapes are made, so the placement loads in plain Python.
+def rect(cell, layer, x0, y0, x1, y1):
+    import klayout.db as db
+    cell.shapes(layer).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def cut_positions(low, high, size, space, enclosure):
+    """Lower edges of as many cuts as fit between low and high, centred."""
+    room = high - low - 2 * enclosure
+    count = max(1, int(math.floor((room - size) / (size + space) + 1e-9)) + 1)
+    span = count * size + (count - 1) * space
+    start = round((low + (high - low - span) / 2) * 200)  # on the 5 nm grid, so every gap is exactly space
+    step = round((size + space) * 200)
+    return [(start + i * step) / 200 for i in range(count)]
+
+
+def contacts(cell, layer, box, size, space, enclosure_x, enclosure_y):
+    x0, y0, x1, y1 = box
+    for cx in cut_positions(x0, x1, size, space, enclosure_x):
+        for cy in cut_positions(y0, y1, size, space, enclosure_y):
+            rect(cell, layer, cx, cy, cx + size, cy + size)
+
+
+def label(cell, layer, text, x, y):
+    import klayout.db as db
+    cell.shapes(layer).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def new_cell(name):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layer = {key: layout.layer(*number) for key, number in LAYERS.items()}
+    return layout, layer, layout.create_cell(name)
+
+
+def finish(layout, top, layer, path):
+    """Merges each drawn layer but the cuts and labels, and writes the GDS."""
+    import klayout.db as db
+
+    for name in layer:
+        if name.endswith("_label") or name in CUTS:
+            continue
+        region = db.Region(top.shapes(layer[name]))
+        top.shapes(layer[name]).clear()
+        top.shapes(layer[name]).insert(region.merged())
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+
+
+# CORE DRAWING
+def via1_pad(cell, layer, x, y, half_width=0.5, half_height=0.5):
+    """met1 to met2 on a landing that the caller has drawn in met1."""
+    box = (x - half_width, y - half_height, x + half_width, y + half_height)
+    contacts(cell, layer["via"], box, 0.15, 0.17, 0.1, 0.1)
+    rect(cell, layer["met2"], *box)
+
+
+def via2_pad(cell, layer, x, y):
+    box = (x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    contacts(cell, layer["via2"], box, 0.2, 0.2, 0.1, 0.1)
+    rect(cell, layer["met2"], *box)
+    rect(cell, layer["met3"], *box)
+
+
+def vertical(cell, layer, x, y0, y1):
+    rect(cell, layer["met2"], x - 0.3, y0, x + 0.3, y1)
+
+
+def track(cell, layer, y, x0, x1):
+    rect(cell, layer["met3"], x0 - 0.4, y - 0.3, x1 + 0.4, y + 0.3)
+
+
+def span(y, side, near, far):
+    """The interval from near to far beyond y, above it for side +1 and below for -1."""
+    return tuple(sorted((y + side * near, y + side * far)))
+
+
+def draw_resistor(cell, layer, x, y):
+    body = UNIT_L / 2
+    end = body + HEAD
+    rect(cell, layer["poly"], x - UNIT_W / 2, y - end, x + UNIT_W / 2, y + end)
+    rect(cell, layer["poly_res"], x - UNIT_W / 2, y - body, x + UNIT_W / 2, y + body)
+    for side in (+1, -1):
+        low, high = span(y, side, body, body + 2.0)
+        for offset in (-0.355, 0.355):
+            rect(cell, layer["licon"], x + offset - 0.095, low, x + offset + 0.095, high)  # 0.19 x 2.0 resistor licon
+        low, high = span(y, side, body - 0.08, end)
+        rect(cell, layer["li1"], x - UNIT_W / 2, low, x + UNIT_W / 2, high)
+        low, high = span(y, side, body - 0.055, end - 0.03)
+        rect(cell, layer["met1"], x - 0.655, low, x + 0.655, high)
+        contacts(cell, layer["mcon"], (x - UNIT_W / 2, low, x + UNIT_W / 2, high), 0.17, 0.19, 0.08, 0.04)
+
+
+def head(unit, end):
+    return unit["x"], unit["y"] + (HEAD_Y if end == "top" else -HEAD_Y)
+
+
+def hop(cell, layer, first, second, end):
+    """Joins the heads of two units of one resistor at one end: R0 and R1 on met1 beyond the heads,
+    R2 and R3 on met2 across the heads, so interleaved hops never cross on one layer."""
+    side = 1 if end == "top" else -1
+    if first["group"] in ("R0", "R1"):
+        y = first["y"] + side * FAR_TRACK
+        for unit in (first, second):
+            rect(cell, layer["met1"], unit["x"] - 0.655, unit["y"] + side * HEAD_Y, unit["x"] + 0.655, y + side * 0.3)
+        rect(cell, layer["met1"], first["x"] - 0.655, y - 0.3, second["x"] + 0.655, y + 0.3)
+    else:
+        y = first["y"] + side * HEAD_Y
+        for unit in (first, second):
+            via1_pad(cell, layer, unit["x"], y, 0.5, 0.8)
+        rect(cell, layer["met2"], first["x"] - 0.5, y - 0.8, second["x"] + 0.5, y + 0.8)
+
+
+def drop(cell, layer, point, y_track):
+    """From a resistor head down or up on met2 to a met3 track."""
+    x, y = point
+    via1_pad(cell, layer, x, y, 0.5, 0.8)
+    vertical(cell, layer, x, y, y_track)
+    via2_pad(cell, layer, x, y_track)
+
+
+def draw_core(path):
+    import klayout.db as db
+
+    layout, layer, top = new_cell("bandgap_core")
+    layout.read(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), PNP_GDS))
+    pnp_cell = layout.cell(PNP_CELL)
+    placement = core_placement()
+    pnps, resistors = placement["pnp"], placement["resistors"]
+    slots = resistor_slots()
+    middle_y = slots[1][0][1]
+    y_of = {name: middle_y + value for name, value in TRACK_Y.items()}
+
+    # PNP ARRAY
+    for unit in pnps:
+        top.insert(db.DCellInstArray(pnp_cell.cell_index(), db.DTrans(db.DVector(unit["x0"], unit["y0"]))))
+
+    # BASE AND COLLECTOR TIES
+    # li1 from the base ring across to the collector ring on the right side, clear of the emitter.
+    # A dummy's bridge reaches on into the emitter, so all three of its terminals sit on VSS.
+    for unit in pnps:
+        x0, y0 = unit["x0"], unit["y0"]
+        if unit["group"] == "dummy":
+            rect(top, layer["li1"], x0 + 4.9, y0 + 3.1, x0 + 6.2, y0 + 3.6)
+        else:
+            rect(top, layer["li1"], x0 + 5.45, y0 + 1.6, x0 + 6.2, y0 + 2.4)
+
+    # COLLECTOR SEAMS
+    # Every collector ring joins its neighbours in li1, and psdm is closed across the 0.1 um seams.
+    columns = len(PNP_ARRAY[0])
+    rows = len(PNP_ARRAY)
+    array_x0, array_y0 = 0.0, pnps[-1]["y0"]
+    array_x1 = (columns - 1) * PNP_PITCH + PNP_SIZE
+    array_y1 = pnps[0]["y0"] + PNP_SIZE
+    for index in range(1, columns):
+        seam = index * PNP_PITCH - (PNP_PITCH - PNP_SIZE) / 2
+        rect(top, layer["li1"], seam - 0.4, array_y0 + 0.13, seam + 0.4, array_y1 - 0.13)
+        rect(top, layer["psdm"], seam - 0.15, array_y0, seam + 0.15, array_y1)
+    for index in range(1, rows):
+        seam = array_y0 + index * PNP_PITCH - (PNP_PITCH - PNP_SIZE) / 2
+        rect(top, layer["li1"], array_x0 + 0.13, seam - 0.4, array_x1 - 0.13, seam + 0.4)
+        rect(top, layer["psdm"], array_x0, seam - 0.15, array_x1, seam + 0.15)
+
+    # VSS STRAP
+    strap_x0, strap_x1 = array_x1 - 0.3, array_x1 + 0.8
+    rect(top, layer["li1"], strap_x0, array_y0 + 0.13, strap_x1, array_y1 - 0.13)
+    contacts(top, layer["mcon"], (strap_x0, array_y0 + 0.13, strap_x1, array_y1 - 0.13), 0.17, 0.19, 0.1, 0.1)
+    rect(top, layer["met1"], strap_x0, array_y0 + 0.13, strap_x1, y_of["VSS"] + 0.5)
+    via1_pad(top, layer, (strap_x0 + strap_x1) / 2, y_of["VSS"], 0.4, 0.4)
+    via2_pad(top, layer, (strap_x0 + strap_x1) / 2, y_of["VSS"])
+    label(top, layer["met1_label"], "VSS", (strap_x0 + strap_x1) / 2, 0.0)
+
+    # EMITTERS
+    # Neighbouring Q2 plates join in met1 across the channels, which carry no other met1.
+    plates = {(unit["row"], unit["column"]): unit for unit in pnps}
+    emitter_net = {key: {"Q1": "VBE1", "Q2": "VR3", "dummy": "VSS"}[unit["group"]] for key, unit in plates.items()}
+    for (row, column), unit in plates.items():
+        net = emitter_net[(row, column)]
+        if net == "VSS":
+            continue
+        for neighbour in ((row, column + 1), (row + 1, column)):
+            if emitter_net.get(neighbour) != net:
+                continue
+            other = plates[neighbour]
+            rect(top, layer["met1"], min(unit["x"], other["x"]) - 0.5, min(unit["y"], other["y"]) - 0.5,
+                 max(unit["x"], other["x"]) + 0.5, max(unit["y"], other["y"]) + 0.5)
+    q1 = next(unit for unit in pnps if unit["group"] == "Q1")
+    q2 = next(unit for unit in pnps if unit["group"] == "Q2" and unit["row"] > q1["row"] and unit["column"] > q1["column"])
+    for unit, net in ((q1, "VBE1"), (q2, "VR3")):
+        via1_pad(top, layer, unit["x"], unit["y"], 0.6, 0.6)
+        vertical(top, layer, unit["x"], y_of[net], unit["y"])
+        via2_pad(top, layer, unit["x"], y_of[net])
+
+    # RESISTOR UNITS AND IMPLANTS
+    for unit in resistors:
+        draw_resistor(top, layer, unit["x"], unit["y"])
+    for row in slots:
+        x0, x1, y = row[0][0], row[-1][0], row[0][1]
+        end = UNIT_L / 2 + HEAD
+        rect(top, layer["rpm"], x0 - UNIT_W / 2 - 0.2, y - end - 0.2, x1 + UNIT_W / 2 + 0.2, y + end + 0.2)
+        rect(top, layer["psdm"], x0 - UNIT_W / 2 - 0.11, y - end - 0.11, x1 + UNIT_W / 2 + 0.11, y + end + 0.11)
+        rect(top, layer["npc"], x0 - UNIT_W / 2 - 0.095, y - end - 0.095, x1 + UNIT_W / 2 + 0.095, y + end + 0.095)
+
+    # SERIES HOPS
+    chains = {}
+    for unit in resistors:
+        chains.setdefault(unit["group"], []).append(unit)
+    for group in CHAINS:
+        for first, second in zip(chains[group], chains[group][1:]):
+            if first["row"] == second["row"]:
+                ordered = sorted((first, second), key=lambda unit: unit["x"])
+                hop(top, layer, ordered[0], ordered[1], first["exit"])
+
+    # NETS BETWEEN ROWS
+    # Vertical runs on met2 and horizontal ones on met3, each net on its own track.
+    r0, r1, r2, r3 = (chains[group] for group in ("R0", "R1", "R2", "R3"))
+    r1_link = next(index for index in range(len(r1) - 1) if r1[index]["row"] != r1[index + 1]["row"])
+    r2_link = next(index for index in range(len(r2) - 1) if r2[index]["row"] != r2[index + 1]["row"])
+    pins = {
+        "A": [head(r0[-1], r0[-1]["exit"]), head(r1[0], r1[0]["entry"]), head(r2[0], r2[0]["entry"])],
+        "VBG": [head(r0[0], r0[0]["entry"])],
+        "VY": [head(r2[-1], r2[-1]["exit"]), head(r3[0], r3[0]["entry"])],
+        "VR3": [head(r3[-1], r3[-1]["exit"])],
+        "VBE1": [head(r1[-1], r1[-1]["exit"])],
+    }
+    for net, points in pins.items():
+        for point in points:
+            drop(top, layer, point, y_of[net])
+    left_edge = array_x1 + 1.5
+    track(top, layer, y_of["A"], min(x for x, _ in pins["A"]), max(x for x, _ in pins["A"]))
+    for net, x_left in (("VBG", left_edge), ("VY", left_edge), ("VR3", q2["x"]), ("VBE1", q1["x"])):
+        track(top, layer, y_of[net], x_left, max(x for x, _ in pins[net]))
+        label(top, layer["met3_label"], net, left_edge, y_of[net])
+
+    # R1 crosses past the end of the middle row straight down, then steps one slot.
+    upper, lower = head(r1[r1_link], r1[r1_link]["exit"]), head(r1[r1_link + 1], r1[r1_link + 1]["entry"])
+    via1_pad(top, layer, *upper, 0.5, 0.8)
+    vertical(top, layer, upper[0], y_of["R1_LINK"], upper[1])
+    via2_pad(top, layer, upper[0], y_of["R1_LINK"])
+    track(top, layer, y_of["R1_LINK"], upper[0], lower[0])
+    drop(top, layer, lower, y_of["R1_LINK"])
+
+    # R2 goes round it, through a column beyond the right-hand dummies.
+    upper, lower = head(r2[r2_link], r2[r2_link]["exit"]), head(r2[r2_link + 1], r2[r2_link + 1]["entry"])
+    column_x = slots[0][-1][0] + SLOT
+    drop(top, layer, upper, y_of["R2_LINK_TOP"])
+    track(top, layer, y_of["R2_LINK_TOP"], upper[0], column_x)
+    via2_pad(top, layer, column_x, y_of["R2_LINK_TOP"])
+    vertical(top, layer, column_x, y_of["R2_LINK_BOTTOM"], y_of["R2_LINK_TOP"])
+    via2_pad(top, layer, column_x, y_of["R2_LINK_BOTTOM"])
+    track(top, layer, y_of["R2_LINK_BOTTOM"], lower[0], column_x)
+    drop(top, layer, lower, y_of["R2_LINK_BOTTOM"])
+
+    # RESISTOR DUMMIES
+    # Both heads of every dummy on one met2 strip, tied to the VSS track. The end columns of the outer
+    # rows share one strip from top to bottom, clear of the shorter middle row.
+    dummies = [unit for unit in resistors if unit["group"] == "dummy"]
+    for unit in dummies:
+        for end in ("top", "bottom"):
+            via1_pad(top, layer, *head(unit, end), 0.5, 0.8)
+        reach = y_of["VSS"] if unit["row"] == 1 else middle_y
+        vertical(top, layer, unit["x"], min(unit["y"] - HEAD_Y, reach), max(unit["y"] + HEAD_Y, reach))
+    for x in sorted({unit["x"] for unit in dummies}):
+        via2_pad(top, layer, x, y_of["VSS"])
+    track(top, layer, y_of["VSS"], (strap_x0 + strap_x1) / 2, max(unit["x"] for unit in dummies))
+
+    finish(layout, top, layer, path)
+
+
+# PAIR DRAWING
+def draw_pair(path):
+    layout, layer, top = new_cell("bandgap_pair")
+    placement = pair_placement()
+    units, fingers, strips = placement["units"], placement["fingers"], placement["strips"]
+
+    left = units[0]["x0"]
+    right = units[-1]["x1"]
+    ring_x0 = left - RING_SIDE_GAP - RING_WIDTH
+    ring_x1 = right + RING_SIDE_GAP + RING_WIDTH
+    ring_y0 = RING_BOTTOM - RING_WIDTH
+    ring_y1 = RING_TOP + RING_WIDTH
+
+    # DIFFUSION AND IMPLANTS
+    for unit in units:
+        rect(top, layer["diff"], unit["x0"], 0, unit["x1"], FINGER_W)
+    rect(top, layer["nsdm"], left - 0.2, -0.2, right + 0.2, FINGER_W + 0.2)
+    rect(top, layer["lvtn"], left - 0.3, -0.4, right + 0.3, FINGER_W + 0.4)  # dummies are low-threshold as well
+
+    # SOURCE AND DRAIN STRIPS
+    # Every pair strip rises on met1 across all three buses, so each drain crosses the same wiring.
+    strip_top = max(BUS_Y[net] for net in ("D1", "TAIL", "D2")) + BUS_HEIGHT
+    for strip in strips:
+        x0, x1 = strip["x0"], strip["x1"]
+        wire_x0, wire_x1 = x0 + 0.165, x1 - 0.165
+        contacts(top, layer["licon"], (x0, 0, x1, FINGER_W), 0.17, 0.17, 0.265, 0.12)
+        if strip["net"] == "VSS":
+            rect(top, layer["li1"], wire_x0, 0.04, wire_x1, RING_TOP + 0.1)
+            continue
+        rect(top, layer["li1"], wire_x0, 0.04, wire_x1, FINGER_W - 0.04)
+        contacts(top, layer["mcon"], (x0, 0, x1, FINGER_W), 0.17, 0.19, 0.265, 0.12)
+        rect(top, layer["met1"], wire_x0, 0.04, wire_x1, strip_top)
+        bus = BUS_Y[strip["net"]]
+        contacts(top, layer["via"], (wire_x0, bus, wire_x1, bus + BUS_HEIGHT), 0.15, 0.17, 0.11, 0.175)
+
+    # GATES
+    # Pair gate stubs run down across both gate buses alike, and dummy gates go down to the ring on li1.
+    stub_bottom = min(BUS_Y["G1"], BUS_Y["G2"])
+    for finger in fingers:
+        x0, x1 = finger["x0"], finger["x1"]
+        rect(top, layer["poly"], x0, POLY_BOTTOM, x1, POLY_TOP)
+        pad = (x0 + 0.12, GATE_CUT_Y - 0.1, x1 - 0.12, GATE_CUT_Y + 0.27)
+        contacts(top, layer["licon"], (x0, GATE_CUT_Y, x1, GATE_CUT_Y + 0.17), 0.17, 0.17, 0.2, 0)
+        if finger["dummy"]:
+            rect(top, layer["li1"], pad[0], RING_BOTTOM - 0.1, pad[2], pad[3])
+            continue
+        rect(top, layer["li1"], *pad)
+        contacts(top, layer["mcon"], (x0, GATE_CUT_Y, x1, GATE_CUT_Y + 0.17), 0.17, 0.19, 0.3, 0)
+        stub_x0, stub_x1 = x0 + 0.2, x1 - 0.2
+        rect(top, layer["met1"], stub_x0, stub_bottom, stub_x1, pad[3])
+        bus = BUS_Y[DEVICE_NETS[finger["device"]][1]]
+        contacts(top, layer["via"], (stub_x0, bus, stub_x1, bus + BUS_HEIGHT), 0.15, 0.17, 0.085, 0.175)
+    rect(top, layer["npc"], left, GATE_CUT_Y - 0.1, right, GATE_CUT_Y + 0.27)
+
+    # BUSES
+    pair_x0 = min(strip["x0"] for strip in strips if strip["net"] != "VSS")
+    pair_x1 = max(strip["x1"] for strip in strips if strip["net"] != "VSS")
+    for net, y in BUS_Y.items():
+        rect(top, layer["met2"], pair_x0, y, pair_x1, y + BUS_HEIGHT)
+        label(top, layer["met2_label"], net, (pair_x0 + pair_x1) / 2, y + BUS_HEIGHT / 2)
+
+    # SUBSTRATE TAP RING
+    # The only substrate contact of the cell, and VSS's port. Its top and bottom sides are tap and li1 alone,
+    # because the strips and gate stubs cross them on met1 to reach the buses.
+    crossed_sides = [
+        (ring_x0, ring_y0, ring_x1, RING_BOTTOM),
+        (ring_x0, RING_TOP, ring_x1, ring_y1),
+    ]
+    metal_sides = [
+        (ring_x0, ring_y0, ring_x0 + RING_WIDTH, ring_y1),
+        (ring_x1 - RING_WIDTH, ring_y0, ring_x1, ring_y1),
+    ]
+    for x0, y0, x1, y1 in crossed_sides:
+        rect(top, layer["tap"], x0, y0, x1, y1)
+        rect(top, layer["li1"], x0, y0, x1, y1)
+        contacts(top, layer["licon"], (x0 + 0.1, y0, x1 - 0.1, y1), 0.17, 0.17, 0.2, 0.2)
+    for x0, y0, x1, y1 in metal_sides:
+        rect(top, layer["tap"], x0, y0, x1, y1)
+        rect(top, layer["li1"], x0, y0, x1, y1)
+        rect(top, layer["met1"], x0, y0, x1, y1)
+        inner = (x0, y0 + RING_WIDTH + 0.1, x1, y1 - RING_WIDTH - 0.1)  # corners belong to the crossed sides
+        contacts(top, layer["licon"], inner, 0.17, 0.17, 0.2, 0.2)
+        contacts(top, layer["mcon"], (x0, y0 + 0.1, x1, y1 - 0.1), 0.17, 0.19, 0.2, 0.2)
+    rect(top, layer["psdm"], ring_x0 - 0.125, ring_y0 - 0.125, ring_x1 + 0.125, RING_BOTTOM + 0.125)
+    rect(top, layer["psdm"], ring_x0 - 0.125, RING_TOP - 0.125, ring_x1 + 0.125, ring_y1 + 0.125)
+    rect(top, layer["psdm"], ring_x0 - 0.125, ring_y0 - 0.125, ring_x0 + RING_WIDTH + 0.125, ring_y1 + 0.125)
+    rect(top, layer["psdm"], ring_x1 - RING_WIDTH - 0.125, ring_y0 - 0.125, ring_x1 + 0.125, ring_y1 + 0.125)
+    label(top, layer["met1_label"], "VSS", ring_x0 + RING_WIDTH / 2, (ring_y0 + ring_y1) / 2)
+
+    finish(layout, top, layer, path)
+
+
+if __name__ == "__main__":
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    draw_core(folder / "bandgap_core.gds")
+    draw_pair(folder / "bandgap_pair.gds")

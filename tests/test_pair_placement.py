@@ -1,0 +1,72 @@
+import importlib.util
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "layout" / "bandgap_layout.py"
+AABB_PATCH = Path(__file__).parent / "cases" / "pair_aabb.patch"
+TOLERANCE_UM = 1e-6
+
+
+def load_script(path, name):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def placement_faults(placement):
+    """Every way the pair's placement departs from a common centroid with end dummies."""
+    fingers = placement["fingers"]
+    pair = [finger for finger in fingers if not finger["dummy"]]
+    centre_x = (min(finger["x0"] for finger in pair) + max(finger["x1"] for finger in pair)) / 2
+    centre_y = (min(finger["y"] for finger in pair) + max(finger["y"] for finger in pair)) / 2
+    faults = []
+
+    # CENTROIDS
+    counts = {}
+    for device in ("A", "B"):
+        own = [finger for finger in pair if finger["device"] == device]
+        counts[device] = len(own)
+        if not own:
+            faults.append(f"device {device} has no fingers")
+            continue
+        centroid_x = sum(finger["x"] for finger in own) / len(own)
+        centroid_y = sum(finger["y"] for finger in own) / len(own)
+        if abs(centroid_x - centre_x) > TOLERANCE_UM:
+            faults.append(f"device {device} centroid x {centroid_x:.3f} um, quad centre {centre_x:.3f} um")
+        if abs(centroid_y - centre_y) > TOLERANCE_UM:
+            faults.append(f"device {device} centroid y {centroid_y:.3f} um, quad centre {centre_y:.3f} um")
+    if counts["A"] != counts["B"]:
+        faults.append(f"unequal finger counts {counts}")
+
+    # END DUMMIES
+    ordered = sorted(fingers, key=lambda finger: finger["x"])
+    if not ordered[0]["dummy"]:
+        faults.append("no dummy at the left end")
+    if not ordered[-1]["dummy"]:
+        faults.append("no dummy at the right end")
+    return faults
+
+
+def test_pair_is_common_centroid_with_end_dummies():
+    layout = load_script(SCRIPT, "bandgap_layout")
+    assert placement_faults(layout.pair_placement()) == []
+
+
+def test_fingers_are_equal():
+    fingers = load_script(SCRIPT, "bandgap_layout").pair_placement()["fingers"]
+    assert len({round(finger["x1"] - finger["x0"], 6) for finger in fingers}) == 1
+
+
+def test_aabb_copy_is_caught(tmp_path):
+    copy = tmp_path / "layout" / "bandgap_layout.py"
+    copy.parent.mkdir()
+    shutil.copy(SCRIPT, copy)
+    with open(AABB_PATCH) as patch:
+        subprocess.run(["patch", "-p1", "--quiet"], stdin=patch, cwd=tmp_path, check=True)
+
+    faults = placement_faults(load_script(copy, "bandgap_layout_aabb").pair_placement())
+    assert any("device A centroid x" in fault for fault in faults)
+    assert any("device B centroid x" in fault for fault in faults)

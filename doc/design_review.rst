@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and recomputed its budgets. The table keeps each fault they could show, what was done about it, and the run that now covers it. A second reading of the plan added the case at the end.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and recomputed its budgets. The table keeps each fault they could show, what was done about it, and the run that now covers it. A second reading of the plan added the case after them, and a review of the layout step, with the working schematic in hand, added the last seven.
 
-Unless a row says otherwise, figures come from the schematic at typical (tt, 1.8 V, 27 C) in ``signoff run signoff/bandgap.toml``. The design runs that no row judges are the make targets named in the table, which call ``signoff sim`` on one bench at one corner.
+Unless a row says otherwise, the figures of the first eleven rows come from the schematic at typical (tt, 1.8 V, 27 C) in ``signoff run signoff/bandgap.toml`` on the first landing. The rows of the layout step quote the run on the commit that drew the core and the pair, in which every row of the macro simulates those two cells extracted. The design runs that no row judges are the make targets named in the table, which call ``signoff sim`` on one bench at one corner.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ Unless a row says otherwise, figures come from the schematic at typical (tt, 1.8
    * - The Vref sigma budget does not close with a 70 um2 pair and an offset gain of 11.6 to 13.7.
      - serious
      - Pair of 400 um2 a device (two fingers of 50/4) in a common-centroid quad, long mirror load (40/10).
-     - vref_sigma row: 5.17 mV over 30 samples at tt. The sweep of a source in series with the op-amp input waits for the model (signoff/pending).
+     - vref_sigma row: 5.17 mV over 30 samples at tt, and 6.96 mV with the core and the eight-finger pair extracted. The sweep of a source in series with the op-amp input waits for the model (signoff/pending).
    * - PSRR at 1 kHz sits at its limit at ss once the resistor and MIM corners slow the op-amp.
      - serious
      - Long pair (L = 4 um) and mirror load (L = 10 um) for A1, and a second stage of 96/4 for gm2 ro2.
@@ -40,7 +40,7 @@ Unless a row says otherwise, figures come from the schematic at typical (tt, 1.8
    * - The planted R0 fault cannot move the row it names, because the row is judged on the extracted core.
      - serious
      - The circuit fault that moves the model is the op-amp load one finger wider. A fault in the drawn core is planted in schematic and layout together. Resistor units are R3/4.
-     - Not built yet. The four faults are on the pending list.
+     - Faults check of ``signoff run``: the three circuit faults are caught in signoff/bandgap.toml and the layout fault by lvs in signoff/bandgap_core.toml (rows of the layout step below).
    * - Curvature is larger than planned: the kit's pnp bows the first-order core by about 2.3 mV.
      - minor
      - None in this version. The offset drift is budgeted at 0.28 mV referred to the input.
@@ -57,3 +57,31 @@ Unless a row says otherwise, figures come from the schematic at typical (tt, 1.8
      - serious
      - The wakeup, psrr, loop, supply and testmode measurements print no figure unless settled VREF lies in the vref_corners window, 1185 to 1285 mV. The noise bench is not written yet and carries the same rule on the pending list.
      - Measurement tests (a dead wake-up prints no figure). On a copy with the bias start-up device removed, the wakeup bench printed no figure, with VREF settled at 1790.6 mV at tt.
+   * - The start-up fault passed the startup row: with the start-up pull-down on the multiplier's NMOS gate, VREF settles near 1.79 V within a few microseconds and the measurement timed settling to that wrong value.
+     - serious
+     - The startup measurement prints vref_mv always and t_start_us only when settled VREF lies in 1185 to 1285 mV.
+     - Fault startup_pulldown_nmos on spec:startup, caught. VREF settles at 1790.6 mV at tt, 1592 mV at ss and 1987.5 mV at ff after the 1 us ramp, with no t_start_us. Two measurement tests (a start-up to 1.79 V and a good one).
+   * - The pair's limit had been derived from the PTAT gain, 9.5, instead of the offset gain, 12.2.
+     - serious
+     - Locked pair_offset_sigma limit of 0.98 mV.
+     - pair_offset_sigma row in signoff/bandgap_pair.toml: 0.481 mV over 30 samples at tt, extracted.
+   * - A load fault of one finger in twenty stays inside the nominal window (about 1212 mV).
+     - serious
+     - The fault widens the output-side load by 10% (w = 44 for 40). XML2 is one w = 40 device in the schematic, so the patch widens that device rather than adding a finger.
+     - Fault opamp_load_wide on spec:vref_typical, caught. VREF falls to 1184.2 mV at tt, below the predicted 1193 mV (``signoff sim signoff/bandgap.toml startup --corner tt --at ramp_us=1 --samples 0`` on a patched copy).
+   * - Shared-diffusion end dummies of the pair carry D1 and fail LVS against dummies wholly on VSS.
+     - serious
+     - The pair's end dummies sit on their own diffusion, one 25/4 finger at each end with every terminal on VSS, and the schematic carries the same two.
+     - lvs of bandgap_pair: 8 devices on each side after the dummies are dropped, the circuits match.
+   * - Nothing in sign-off judges placement.
+     - serious
+     - A test of the layout script's own placement: the centroids of Q1 and of the eight Q2 units, of each pair device against the centre of its row, R1 and R2 alternating, the dummy rings and row ends.
+     - tests/test_core_placement.py and tests/test_pair_placement.py. A copy of the script patched to draw the pair as AABB is caught, with both devices off centre.
+   * - A crossing case that failed and was mended outside signoff/ would never be rerun.
+     - minor
+     - A mended crossing becomes a row of a configuration under signoff/.
+     - ``make crossings`` (doc/crossings.rst): no block stopped working and no row was missed at the four crossings, so no row was added. The worst new case is PSRR at 52.7 dB at ff, 1.6 V, 100 C, schematic.
+   * - The core_tc sweep can cost hundreds of thousands of operating points with a fine VBG step.
+     - minor
+     - VBG in 0.5 mV steps from 1.1 to 1.4 V at 25 temperatures, with the crossing of VY and VBE1 interpolated.
+     - core bench: 15,025 points in 0.7 s a corner. core_tc reads 15.4, 15.0 and 16.3 ppm/C at tt, ss and ff, extracted.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the first cut, with its cause and fix. Figures are from the schematic.
+Each failure met while building, with its cause and fix. Figures up to the drawing of the core and pair are from the schematic.
 
 Bias current six times too high
   The first beta multiplier ran at 12.7 uA a branch instead of 2 uA, and the macro drew 120 uA at tt. Its resistor had been sized with the weak-inversion formula, but M5 and M6 sit in moderate inversion at that current. The resistor was made 0.69/100 um on res_high_po, which gives 1.8 uA at tt and 1.5 uA at ss.
@@ -26,3 +26,18 @@ PD driver leakage
 
 Model that does not converge
   nfet_01v8 at W = 0.42 um, L = 20 um found no operating point at ss with its drain and source together and its gate high (timestep too small in ngspice 45). The TM pull-downs use L = 15 um.
+
+Drawing the core and the pair
+-----------------------------
+
+Extracting the core and the pair (capacitance only) moved PSRR by at most 0.06 dB and wake-up by at most 0.07 us, and left TC as it was, so no row moved after extraction. The failures below were all in DRC.
+
+pnp collector taps too close
+  Placed at their 6.7 um size, the kit's pnp cells put the collector taps of neighbours 0.26 um apart, against the 0.27 um that the tap spacing rule asks. The array pitch is 6.8 um, and li1 and psdm close the 0.1 um seams so that every collector ring still joins its neighbours.
+
+Contact spacing lost to rounding
+  The first core drawing had 260 mcon spacing errors of 0.185 um against 0.19 um. Each cut's position was rounded to the 5 nm grid on its own, so floating-point error left some gaps a grid step short. The layout script now rounds the first cut once and steps by an exact number of grid units.
+
+Pair diffusion too far from a tap
+  The first pair drawing failed Magic's latch-up rule that n-diffusion lies within 15 um of a p-tap. With 25 um fingers and the buses between the row and the tap ring, the middle of the row sat about 16.4 um from the tap. The ring now runs inside the buses, 1.5 um below and 1 um above the diffusion. Its crossed sides are tap and li1 alone, and the drain strips and gate stubs cross them on met1.
+

@@ -1,6 +1,6 @@
 # nutshell-bandgap
 
-A bandgap voltage reference macro on SKY130 for the reference input of an on-chip DAC. It gives about 1.23 V from a 1.6 to 2.0 V supply over -20 to 100 C, untrimmed. The core is a first-order bandgap with a series resistor R0 in the summed current path, so that VBG = VBE1 + VT ln 8 (R1 + 2 R0) / R3 and R0 sets the temperature coefficient apart from the R1/R3 ratio. A PD pin powers every branch down between DAC bursts, and the macro wakes into a defined state. Two test-mode pins route VBE1, the R3 node or the op-amp bias gate to the ATEST pin for the production tester. Every block is hand-written SPICE on the kit's devices, and every figure below is simulated in ngspice.
+A bandgap voltage reference macro on SKY130 for the reference input of an on-chip DAC. It gives about 1.23 V from a 1.6 to 2.0 V supply over -20 to 100 C, untrimmed. The core is a first-order bandgap with a series resistor R0 in the summed current path, so that VBG = VBE1 + VT ln 8 (R1 + 2 R0) / R3 and R0 sets the temperature coefficient apart from the R1/R3 ratio. A PD pin powers every branch down between DAC bursts, and the macro wakes into a defined state. Two test-mode pins route VBE1, the R3 node or the op-amp bias gate to the ATEST pin for the production tester. Every block is hand-written SPICE on the kit's devices, and every figure below is simulated in ngspice. The core and the op-amp input pair are drawn by a klayout.db script, and every row simulates their extracted netlists.
 
 ```
             PD ──► bandgap_pd_driver ──► EN, ENB (to every block)
@@ -16,6 +16,8 @@ A bandgap voltage reference macro on SKY130 for the reference input of an on-chi
                      └──► ATEST (10 pF, 1 Gohm on the tester)
 ```
 
+Drawn: bandgap_core and bandgap_pair. The other blocks and the top level are schematic.
+
 ## Pins
 
 | pin | function |
@@ -28,35 +30,70 @@ A bandgap voltage reference macro on SKY130 for the reference input of an on-chi
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet) in `signoff run signoff/bandgap.toml`, run on the commit that added this table. The start-up time is the worse of the two ramps. After a 100 us ramp VREF is settled before the supply is, and that case is printed as 0. The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, high resistors and MIM) and ff (2.0 V, 100 C, low resistors and MIM).
+The core and the op-amp input pair are drawn (layout/bandgap_layout.py). Every row of the macro simulates their extracted netlists (capacitance only) with the other blocks as schematic. signoff's own table calls such a result "on the schematic", because some blocks in the deck have no layout yet. The figures below come from `signoff run signoff/bandgap.toml` on the commit that added this table. The start-up time is the worse of the two ramps. After a 100 us ramp VREF is settled before the supply is, and that case is printed as 0. The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, high resistors and MIM) and ff (2.0 V, 100 C, low resistors and MIM).
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| VREF after a supply ramp, tt | 1205 to 1265 mV | 1231.8 | | | schematic |
-| VREF after a supply ramp, every corner | 1185 to 1285 mV | 1231.8 | 1230.5 | 1229.3 | schematic |
-| start-up time, ramps of 1 and 100 us | at most 50 us | 4.4 | 5.8 | 3.1 | schematic |
+| VREF after a supply ramp, tt | 1205 to 1265 mV | 1231.8 | | | extracted core and pair |
+| VREF after a supply ramp, every corner | 1185 to 1285 mV | 1231.8 | 1230.5 | 1229.3 | extracted core and pair |
+| start-up time, ramps of 1 and 100 us | at most 50 us | 4.4 | 5.8 | 3.0 | extracted core and pair |
+| TC, box method, 1.8 V | at most 40 ppm/C | 15.6 | 16.4 | 15.1 | extracted core and pair |
 | TC, box method, 1.8 V | at most 40 ppm/C | 15.6 | 16.4 | 15.1 | schematic |
-| TC at tt (stretch) | at most 15 ppm/C | 15.6, missed | | | schematic |
-| VREF sigma, 30 mismatch samples, 27 C | at most 12 mV | 5.17 | | | schematic |
+| TC at tt (stretch) | at most 15 ppm/C | 15.6, missed | | | extracted core and pair |
+| VREF sigma, 30 mismatch samples, 27 C | at most 12 mV | 6.96 | | | extracted core and pair |
+| PSRR at 1 kHz | at least 50 dB | 56.7 | 53.7 | 58.7 | extracted core and pair |
 | PSRR at 1 kHz | at least 50 dB | 56.6 | 53.7 | 58.6 | schematic |
-| PSRR at 1 kHz (stretch) | at least 65 dB | 56.6, missed | 53.7, missed | 58.6, missed | schematic |
+| PSRR at 1 kHz (stretch) | at least 65 dB | 56.7, missed | 53.7, missed | 58.7, missed | extracted core and pair |
+| wake-up from PD release to 0.5% | at most 20 us | 4.5 | 6.0 | 3.1 | extracted core and pair |
 | wake-up from PD release to 0.5% | at most 20 us | 4.5 | 6.0 | 3.2 | schematic |
-| supply current, 1.8 V, 27 C | at most 50 uA | 27.0 | | | schematic |
-| power-down current, 2.0 V, 100 C | at most 1000 nA | | | 14.7 | schematic |
-| ATEST error, codes 01, 10, 11 | at most 1 mV | 0.58 | 0.73 | 0.44 | schematic |
-| VREF shift for any TM code | at most 0.5 mV | 0.057 | 0.071 | 0.042 | schematic |
-| loop phase margin, worst TM code | at least 45 deg | 66.6 | 70.9 | 62.2 | schematic |
+| supply current, 1.8 V, 27 C | at most 50 uA | 27.0 | | | extracted core and pair |
+| power-down current, 2.0 V, 100 C | at most 1000 nA | | | 14.9 | extracted core and pair |
+| ATEST error, codes 01, 10, 11 | at most 1 mV | 0.58 | 0.73 | 0.44 | extracted core and pair |
+| VREF shift for any TM code | at most 0.5 mV | 0.057 | 0.071 | 0.042 | extracted core and pair |
+| loop phase margin, worst TM code | at least 45 deg | 66.0 | 70.3 | 61.6 | extracted core and pair |
 | model against transistors | at most 2 mV | not built | | | |
+
+The schematic lines for TC, PSRR and wake-up come from `signoff sim signoff/bandgap.toml BENCH --corner tt,ss,ff --schematic` on the same commit. The 30-sample sigma reads 6.96 mV, against 5.17 mV on the first landing. The pair is now eight fingers a side and the core has four more dummy units, so the fixed seeds give other mismatch draws, and a 30-sample estimate of sigma spreads by about a quarter either way.
+
+### Drawn cells
+
+Each drawn cell has its own configuration, which adds DRC, LVS and extraction to a row on the cell alone. Both end SIGNOFF PASS in `signoff run` on the commit that added this table.
+
+| cell | row | limit | tt | ss | ff | area | wiring |
+|---|---|---|---|---|---|---|---|
+| bandgap_core | core_tc, box method of the null VBG | at most 40 ppm/C | 15.4 | 15.0 | 16.3 | 8577 um2 | 167 fF |
+| bandgap_pair | pair_offset_sigma, 30 mismatch samples | at most 0.98 mV | 0.48 | | | 1937 um2 | 91 fF |
+
+Both figures are from the extracted layout. The core is a 5 x 5 array of the kit's pnp cell (Q1 in the centre, the eight Q2 units around it, a ring of sixteen dummies) beside three rows of equal res_high_po units with R1 and R2 interleaved and R0 and R3 symmetric about the centre. The pair is one row of units X A B B A X, each pair unit two 25/4 fingers around a shared source, inside a substrate tap ring.
+
+### Corner crossings
+
+`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges (slow and cold; fast and hot at 1.6 V; slow transistors against low passives; fast transistors against high passives), on the schematic and outside CI. No block stopped working and no row was missed there. The table and the worst cases are in doc/crossings.rst.
+
+### Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each is caught at every run.
+
+| fault | configuration | caught by |
+|---|---|---|
+| output-side op-amp load 10% wider (VREF falls to 1184 mV at tt) | bandgap | vref_typical |
+| start-up pull-down on the multiplier's NMOS gate (VREF settles near 1.79 V) | bandgap | startup |
+| decoder select lines of codes 01 and 10 swapped | bandgap | atest_error |
+| a Q2 unit of the pnp array wired to the Q1 emitter, in the layout script | bandgap_core | lvs |
+
+A pytest case applies a patch that draws the pair as AABB and checks that the placement test catches it, because nothing in sign-off sees placement.
 
 The rows still open, with their reasons, are listed in signoff/pending and printed by CI. The design review of the plan, with the run that covers each finding, is in doc/design_review.rst, and the design failures met while building are in doc/failures.rst.
 
 ## Use
 
-    make sim     # start-up bench at typical, prints the settled VREF
-    make test    # what CI runs: the measurement tests, then signoff run signoff/bandgap.toml
+    make sim        # start-up bench at typical, prints the settled VREF
+    make layout     # draws build/gds/bandgap_core.gds and build/gds/bandgap_pair.gds
+    make test       # what CI runs: the layout, the measurement and placement tests, then signoff run on every configuration in signoff/
+    make crossings  # the crossing corners, outside CI
 
 `make headroom`, `make opamp-ac`, `make mux-gate` and `make supply-open` run the design benches that no row judges, at `CORNER=tt` unless another is given.
 
 ## Tools
 
-The project needs ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy and pytest (.ci/run installs both), and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run` judges every row of the specification on the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy and pytest (.ci/run installs both), the klayout Python module (`PYTHON_EXE` names an interpreter that has it, else python3 is used), Magic and netgen (which signoff runs for DRC, LVS and extraction), and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run` judges every row of the specification on the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.

@@ -156,21 +156,22 @@ def synthetic_startup(final):
     return {"time": time, "v(vsup)": np.minimum(time / 1e-6, 1) * 1.8, "v(vref)": first_order(time, 1e-6, 2e-6, 0.0, final)}
 
 
-def test_startup_of_a_working_reference(tmp_path, monkeypatch, capsys):
-    write_table(tmp_path / "startup.txt", synthetic_startup(1.234))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def printed_startup(folder, monkeypatch, capsys, final):
+    write_table(folder / "startup.txt", synthetic_startup(final))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     assert measure.main(["measure.py", "startup"]) == 0
-    printed = capsys.readouterr().out
+    return capsys.readouterr().out
+
+
+def test_startup_of_a_working_reference(tmp_path, monkeypatch, capsys):
+    printed = printed_startup(tmp_path, monkeypatch, capsys, 1.234)
     assert float(printed.split("vref_mv = ")[1].split()[0]) == pytest.approx(1234, abs=0.01)
     assert float(printed.split("t_start_us = ")[1]) == pytest.approx(2 * math.log(200), rel=0.01)
 
 
 def test_startup_to_the_wrong_state_prints_vref_and_no_time(tmp_path, monkeypatch, capsys):
     # The dead-bias state: the op-amp's own kick drives VBG up to about 1.79 V, where VREF settles cleanly.
-    write_table(tmp_path / "startup.txt", synthetic_startup(1.79))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["measure.py", "startup"]) == 0
-    printed = capsys.readouterr().out
+    printed = printed_startup(tmp_path, monkeypatch, capsys, 1.79)
     assert float(printed.split("vref_mv = ")[1].split()[0]) == pytest.approx(1790, abs=0.01)
     assert "t_start_us =" not in printed
 

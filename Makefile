@@ -4,13 +4,13 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: sim test pytest signoff layout headroom opamp-ac mux-gate supply-open crossings
+.PHONY: sim test pytest signoff layout model model-typical headroom opamp-ac mux-gate supply-open crossings noise spread figures
 
 # Start-up bench at typical: prints the settled VREF
 sim:
 	signoff sim $(CONFIG) startup --corner tt --samples 0
 
-test: layout pytest signoff
+test: layout pytest signoff noise
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -22,7 +22,19 @@ signoff: layout
 layout:
 	$(PYTHON_EXE) layout/bandgap_layout.py
 
+# The model bench at the three corners, against the extracted core and pair
+model: layout
+	signoff sim $(CONFIG) model --corner tt,ss,ff -j 3
+
+# The model alone at typical, on the kit and the schematics, failing when Vref at 27 C leaves the nominal window
+model-typical:
+	$(PYTHON) -m model --standalone build/model/typical --window 1205 1265
+
 # DESIGN RUNS, NOT LOCKED
+# No row reads the noise bench, so signoff run leaves it out, and CI runs it here.
+noise:
+	signoff sim $(CONFIG) noise --corner tt,ss,ff --samples 0 -j 2 --out build/noise
+
 headroom:
 	signoff sim $(CONFIG) headroom --corner $(CORNER)
 	grep vds_minus_vdsat build/signoff/bandgap.sim.headroom/spec/headroom/$(CORNER)/run.log
@@ -50,3 +62,16 @@ crossings:
 	for cell in core pair; do \
 		signoff sim crossings/bandgap_$${cell}_crossings.toml $$cell --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings/$$cell || status=1; \
 	done; exit $$status
+
+# MISMATCH SPREAD AND DATASHEET FIGURES, OUTSIDE CI
+SPREAD_SAMPLES := 200
+SPREAD_JOBS ?= 4
+
+# The 200 samples are those of the vref_sigma row at tt, 27 C. The nominal run and the two ramp runs of the other start-up rows come along.
+spread:
+	signoff sim $(CONFIG) startup --corner tt --samples $(SPREAD_SAMPLES) -j $(SPREAD_JOBS) --out build/spread
+	$(PYTHON) benches/spread.py build/spread $(SPREAD_SAMPLES)
+
+# Needs matplotlib and the runs of make signoff, make noise and make spread
+figures:
+	$(PYTHON) doc/make_figures.py

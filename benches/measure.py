@@ -139,6 +139,25 @@ def phase_margin(frequency, gain):
     return 180 + np.degrees(phase[i] + share * (phase[i + 1] - phase[i])), crossover
 
 
+def band_power(frequency, power, low, high):
+    """The integral of a power density (V^2/Hz) from low to high, taken as a power law between points, so that
+    the density runs straight between them in log-log."""
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise BenchError(f"the band {low:g} to {high:g} Hz lies outside the sweep, {frequency[0]:g} to {frequency[-1]:g} Hz")
+    if np.any(power <= 0):
+        raise BenchError("the noise density is zero or negative at some frequency")
+    inside = (frequency > low) & (frequency < high)
+    edges = np.concatenate(([low], frequency[inside], [high]))
+    level = 10 ** np.interp(np.log10(edges), np.log10(frequency), np.log10(power))
+
+    # Each step is p0 f0 (r^(a+1) - 1) / (a+1) with r = f1 / f0 and slope a, which is p0 f0 ln r where a = -1.
+    span = np.log(edges[1:] / edges[:-1])
+    exponent = np.diff(np.log(level)) / span + 1
+    growth = exponent * span
+    shape = np.divide(np.expm1(growth), growth, out=np.ones_like(growth), where=growth != 0)
+    return np.sum(level[:-1] * edges[:-1] * span * shape)
+
+
 # BENCHES
 
 def startup(folder):
@@ -193,6 +212,16 @@ def psrr(folder):
     data = read_table(folder / "psrr.txt")
     ratio = at_frequency(column(data, "frequency").real, column(data, "v(vref)"), 1e3)
     return {"psrr_1k_db": -20 * math.log10(ratio)}
+
+
+def noise(folder):
+    operating_vref(folder, "noise_op.txt")
+    data = read_table(folder / "noise.txt")
+    frequency, density = column(data, "frequency").real, column(data, "onoise_spectrum").real
+    power = density**2
+    return {"noise_1khz_nv": at_frequency(frequency, density, 1e3) * 1e9,
+            "noise_0p1_10hz_uv": math.sqrt(band_power(frequency, power, 0.1, 10)) * 1e6,
+            "noise_10hz_100khz_uv": math.sqrt(band_power(frequency, power, 10, 100e3)) * 1e6}
 
 
 def wakeup(folder):
@@ -262,7 +291,7 @@ def loop(folder):
             "opamp_a0_db": 20 * math.log10(abs(opamp[0])), "a1_db": 20 * math.log10(abs(first_stage[0]))}
 
 
-BENCHES = {"startup": startup, "tc": tc, "psrr": psrr, "wakeup": wakeup, "supply": supply, "testmode": testmode, "loop": loop, "core": core}
+BENCHES = {"startup": startup, "tc": tc, "psrr": psrr, "noise": noise, "wakeup": wakeup, "supply": supply, "testmode": testmode, "loop": loop, "core": core}
 
 
 def main(argv):

@@ -32,7 +32,7 @@ Unless a row says otherwise, the figures of the first eleven rows come from the 
    * - The Vref sigma budget does not close with a 70 um2 pair and an offset gain of 11.6 to 13.7.
      - serious
      - Pair of 400 um2 a device (two fingers of 50/4) in a common-centroid quad, long mirror load (40/10).
-     - vref_sigma row: 5.17 mV over 30 samples at tt, and 6.96 mV with the core and the eight-finger pair extracted. The sweep of a source in series with the op-amp input waits for the model (signoff/pending).
+     - vref_sigma row: 5.17 mV over 30 samples at tt, and 6.96 mV with the core and the eight-finger pair extracted. The model bench steps a source in series with the op-amp's VBE1 input of the whole macro by 1 mV at 27 C: dVREF/dVos is 12.11 at tt against the model's 12.19. The 0.7% between them is the op-amp's finite gain (about 65 dB), which the model carries in the offset in place rather than in the gain. The model's sigma is 6.33 mV at tt, against 6.40 mV over 200 samples (``make spread``).
    * - PSRR at 1 kHz sits at its limit at ss once the resistor and MIM corners slow the op-amp.
      - serious
      - Long pair (L = 4 um) and mirror load (L = 10 um) for A1, and a second stage of 96/4 for gm2 ro2.
@@ -40,11 +40,11 @@ Unless a row says otherwise, the figures of the first eleven rows come from the 
    * - The planted R0 fault cannot move the row it names, because the row is judged on the extracted core.
      - serious
      - The circuit fault that moves the model is the op-amp load one finger wider. A fault in the drawn core is planted in schematic and layout together. Resistor units are R3/4.
-     - Faults check of ``signoff run``: the three circuit faults are caught in signoff/bandgap.toml and the layout fault by lvs in signoff/bandgap_core.toml (rows of the layout step below).
+     - Faults check of ``signoff run``: the three circuit faults are caught in signoff/bandgap.toml and the layout fault by lvs in signoff/bandgap_core.toml (rows of the layout step below). Fault opamp_load_wide_model runs ``make model-typical`` on the patched copy: the model's Vref at 27 C is 1183.9 mV, outside 1205 to 1265 mV, with an offset in place of -3.87 mV.
    * - Curvature is larger than planned: the kit's pnp bows the first-order core by about 2.3 mV.
      - minor
      - None in this version. The offset drift is budgeted at 0.28 mV referred to the input.
-     - tc row: 15.6 ppm/C at tt, 16.4 ppm/C at ss and 15.1 ppm/C at ff, with a spread of 2.31 mV at tt. The 15 ppm/C stretch row is missed and listed.
+     - tc row: 15.6 ppm/C at tt, 16.4 ppm/C at ss and 15.1 ppm/C at ff, with a spread of 2.31 mV at tt. The model bench gives 15.6, 16.5 and 15.1 ppm/C at each corner's own supply. The 15 ppm/C stretch row is missed and listed.
    * - Nominal VREF sits at 1.234 V, so a window around 1.21 V leaves no room above the null.
      - minor
      - Windows centred on 1.234 V, and the systematic offset kept small by sizing the second stage for the load's current density.
@@ -55,7 +55,7 @@ Unless a row says otherwise, the figures of the first eleven rows come from the 
      - ``make supply-open``: with both TM pins open, 27.0 uA active and 0.45 nA powered down at tt, the same as with the pins driven low.
    * - The wake-up and PSRR rows can pass on a dead reference: VREF settles to a wrong value within 20 us, and a core stuck at zero current still rejects the supply by some 80 dB.
      - serious
-     - The wakeup, psrr, loop, supply and testmode measurements print no figure unless settled VREF lies in the vref_corners window, 1185 to 1285 mV. The noise bench is not written yet and carries the same rule on the pending list.
+     - The wakeup, psrr, loop, supply and testmode measurements print no figure unless settled VREF lies in the vref_corners window, 1185 to 1285 mV. The noise bench and the model's noise figures follow the same rule.
      - Measurement tests (a dead wake-up prints no figure). On a copy with the bias start-up device removed, the wakeup bench printed no figure, with VREF settled at 1790.6 mV at tt.
    * - The start-up fault passed the startup row: with the start-up pull-down on the multiplier's NMOS gate, VREF settles near 1.79 V within a few microseconds and the measurement timed settling to that wrong value.
      - serious

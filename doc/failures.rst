@@ -41,3 +41,17 @@ Contact spacing lost to rounding
 Pair diffusion too far from a tap
   The first pair drawing failed Magic's latch-up rule that n-diffusion lies within 15 um of a p-tap. With 25 um fingers and the buses between the row and the tap ring, the middle of the row sat about 16.4 um from the tap. The ring now runs inside the buses, 1.5 um below and 1 um above the diffusion. Its crossed sides are tap and li1 alone, and the drain strips and gate stubs cross them on met1.
 
+
+Model
+-----
+
+The model met the transistors within a few microvolts at the first full run, so no row moved. The failures below were in the model's own runs.
+
+Op-amp copies that took four minutes
+  The first offset-sigma deck held 100 copies of the op-amp in one ngspice run. ngspice spent 241 of its 246 s expanding subcircuits, because every sky130 MOSFET instance carries its own binned model cards and the expansion grows with the square of the copies (10 copies took 6.5 s, 40 took 42 s). The model now runs five decks of 20 copies with seeds 1 to 5, and the whole bench takes about 13 s a corner.
+
+Mismatch that did not switch on
+  Run alone on the kit's library, the model first read an offset sigma of exactly zero. The deck set MC_MM_SWITCH to 1 before ``.lib ... tt``, whose section sets it back to 0. The standalone run now takes the kit's tt_mm section for its mismatch decks, and the model fails when any set of copies shows no spread.
+
+Load fault reported as a dead macro
+  On the op-amp load fault the standalone run first stopped in its noise run, whose operating point (1184.2 mV) lies outside the working window, before it could judge the model's Vref. Like the noise bench, the model now prints no noise figure for a macro that is not working, and the window check on Vref at 27 C decides the run.

@@ -258,3 +258,67 @@ def test_testmode_refuses_another_code_sequence(tmp_path):
     write_table(tmp_path / "testmode.txt", data)
     with pytest.raises(measure.BenchError, match="codes"):
         measure.testmode(tmp_path)
+
+
+# NOISE
+
+BENCH_GRID = np.logspace(-1, 7, 161)
+
+
+def test_band_power_of_a_white_density():
+    power = np.full_like(BENCH_GRID, 4e-16)
+    assert measure.band_power(BENCH_GRID, power, 0.3, 47e3) == pytest.approx(4e-16 * (47e3 - 0.3), rel=1e-9)
+
+
+def test_band_power_of_a_flicker_density_is_its_log_ratio():
+    power = 1e-12 / BENCH_GRID
+    assert measure.band_power(BENCH_GRID, power, 0.1, 10) == pytest.approx(1e-12 * math.log(100), rel=1e-9)
+    assert measure.band_power(BENCH_GRID, power, 13, 7e4) == pytest.approx(1e-12 * math.log(7e4 / 13), rel=1e-9)
+
+
+def test_band_power_of_a_filtered_roll_off():
+    # Falling 40 dB a decade, so the integral from f0 upward is p0 f0 / 3.
+    power = 1e-14 * (BENCH_GRID / 1e6) ** -4
+    assert measure.band_power(BENCH_GRID, power, 1e6, 1e7) == pytest.approx(1e-14 * 1e6 / 3 * (1 - 1e-3), rel=1e-9)
+
+
+def test_band_power_outside_the_sweep_fails():
+    with pytest.raises(measure.BenchError, match="outside"):
+        measure.band_power(BENCH_GRID, np.ones_like(BENCH_GRID), 0.01, 10)
+
+
+def test_band_power_of_a_zero_density_fails():
+    power = np.ones_like(BENCH_GRID)
+    power[40] = 0
+    with pytest.raises(measure.BenchError, match="not positive|zero"):
+        measure.band_power(BENCH_GRID, power, 0.1, 10)
+
+
+def test_noise_of_white_and_flicker_with_a_1khz_corner(tmp_path, monkeypatch, capsys):
+    white = (300e-9) ** 2
+    density = np.sqrt(white * (1 + 1e3 / BENCH_GRID))
+    write_table(tmp_path / "noise_op.txt", {"vsup": [1.8], "v(vref)": [1.2318]})
+    write_table(tmp_path / "noise.txt", {"frequency": BENCH_GRID, "onoise_spectrum": density})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "noise"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+    # The sum of the two is not straight in log-log, so the bench's grid leaves a small error.
+    assert float(printed["noise_1khz_nv"]) == pytest.approx(300 * math.sqrt(2), rel=1e-6)
+    low_band = white * (9.9 + 1e3 * math.log(100))
+    wide_band = white * (1e5 - 10 + 1e3 * math.log(1e4))
+    assert float(printed["noise_0p1_10hz_uv"]) == pytest.approx(math.sqrt(low_band) * 1e6, rel=1e-4)
+    assert float(printed["noise_10hz_100khz_uv"]) == pytest.approx(math.sqrt(wide_band) * 1e6, rel=1e-4)
+
+
+def test_noise_of_a_dead_reference_prints_no_figure(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "noise_dead"))
+    assert measure.main(["measure.py", "noise"]) == 0
+    printed = capsys.readouterr().out
+    assert "no figure" in printed
+    assert " = " not in printed
+
+
+def test_noise_without_its_spectrum_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "noise_missing"))
+    assert measure.main(["measure.py", "noise"]) == 1

@@ -1,0 +1,43 @@
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import spread  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_known_samples_give_their_mean_and_sigma(tmp_path, capsys):
+    run = tmp_path / "spread"
+    shutil.copytree(CASES / "spread_known", run)
+    assert spread.main(["spread.py", str(run), "5"]) == 0
+    printed = capsys.readouterr().out
+
+    # 1225, 1230, 1235, 1240 and 1180 mV: squared deviations from 1222 add to 2330, over n - 1 = 4.
+    assert "samples read           5" in printed
+    assert "mean VREF              1222.00 mV" in printed
+    assert f"sigma                  {math.sqrt(2330 / 4):.3f} mV" in printed
+    assert "min, max               1180.00, 1240.00 mV" in printed
+    assert "outside 1185 to 1285 mV  1" in printed
+    table = np.genfromtxt(run / "spread.csv", delimiter=",", names=True)
+    assert list(table["sample"]) == [1, 2, 3, 4, 5]
+    assert list(table["vref_mv"]) == [1225, 1230, 1235, 1240, 1180]
+
+
+def test_a_sample_without_vref_fails(capsys):
+    assert spread.main(["spread.py", str(CASES / "spread_missing"), "3"]) == 1
+    assert "tt_sample_2 printed 0 VREF figures" in capsys.readouterr().err
+
+
+def test_fewer_samples_than_asked_fail():
+    with pytest.raises(spread.SpreadError, match="5 sample runs, not samples 1 to 200"):
+        spread.read_samples(CASES / "spread_known", 200)
+
+
+def test_a_missing_run_fails(tmp_path):
+    assert spread.main(["spread.py", str(tmp_path / "spread"), "200"]) == 1

@@ -16,7 +16,9 @@ A bandgap voltage reference macro on SKY130 for the reference input of an on-chi
                      └──► ATEST (10 pF, 1 Gohm on the tester)
 ```
 
-Drawn: bandgap_core and bandgap_pair. The other blocks and the top level are schematic.
+Drawn: bandgap_core and bandgap_pair. The other blocks and the top level are schematic. The PD driver and the test-mode decoder are transistors, and this version has no clocked logic, so there is no logic bench and no OpenROAD flow.
+
+The datasheet, with pins, electrical characteristics, power-down, test mode, noise, layout and plots, is doc/datasheet.rst.
 
 ## Pins
 
@@ -51,7 +53,9 @@ The core and the op-amp input pair are drawn (layout/bandgap_layout.py). Every r
 | ATEST error, codes 01, 10, 11 | at most 1 mV | 0.58 | 0.73 | 0.44 | extracted core and pair |
 | VREF shift for any TM code | at most 0.5 mV | 0.057 | 0.071 | 0.042 | extracted core and pair |
 | loop phase margin, worst TM code | at least 45 deg | 66.0 | 70.3 | 61.6 | extracted core and pair |
-| model against transistors | at most 2 mV | not built | | | |
+| model against transistors, worst over -20 to 100 C | at most 2 mV | 0.0031 | 0.0023 | 0.0051 | model against extracted core and pair |
+
+The model row compares the Python model's Vref(T) with the whole macro's at each corner's own supply. The model builds Vref(T) from the core's equations with simulated pnp, resistor and op-amp data, and it also gives the spread and the output noise. It is described, with every figure of the macro, in the datasheet (doc/datasheet.rst).
 
 The schematic lines for TC, PSRR and wake-up come from `signoff sim signoff/bandgap.toml BENCH --corner tt,ss,ff --schematic` on the same commit. The 30-sample sigma reads 6.96 mV, against 5.17 mV on the first landing. The pair is now eight fingers a side and the core has four more dummy units, so the fixed seeds give other mismatch draws, and a 30-sample estimate of sigma spreads by about a quarter either way.
 
@@ -79,6 +83,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each is
 | output-side op-amp load 10% wider (VREF falls to 1184 mV at tt) | bandgap | vref_typical |
 | start-up pull-down on the multiplier's NMOS gate (VREF settles near 1.79 V) | bandgap | startup |
 | decoder select lines of codes 01 and 10 swapped | bandgap | atest_error |
+| the same op-amp load fault, run through the model alone at typical (its Vref at 27 C falls to 1183.9 mV) | bandgap | `make model-typical` |
 | a Q2 unit of the pnp array wired to the Q1 emitter, in the layout script | bandgap_core | lvs |
 
 A pytest case applies a patch that draws the pair as AABB and checks that the placement test catches it, because nothing in sign-off sees placement.
@@ -90,10 +95,15 @@ The rows still open, with their reasons, are listed in signoff/pending and print
     make sim        # start-up bench at typical, prints the settled VREF
     make layout     # draws build/gds/bandgap_core.gds and build/gds/bandgap_pair.gds
     make test       # what CI runs: the layout, the measurement and placement tests, then signoff run on every configuration in signoff/
+    make model      # the model bench at tt, ss and ff, against the extracted core and pair
+    make model-typical  # the model alone at typical on the schematics; fails if Vref at 27 C leaves 1205 to 1265 mV
+    make noise      # the output-noise bench at tt, ss and ff (CI runs it after the sign-off)
     make crossings  # the crossing corners, outside CI
+    make spread     # the start-up bench with 200 mismatch samples at tt, outside CI
+    make figures    # the datasheet's plots in doc/figures, from the runs of make signoff, noise and spread
 
 `make headroom`, `make opamp-ac`, `make mux-gate` and `make supply-open` run the design benches that no row judges, at `CORNER=tt` unless another is given.
 
 ## Tools
 
-The project needs ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy and pytest (.ci/run installs both), the klayout Python module (`PYTHON_EXE` names an interpreter that has it, else python3 is used), Magic and netgen (which signoff runs for DRC, LVS and extraction), and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run` judges every row of the specification on the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest (.ci/run installs them; `make figures` also needs matplotlib), the klayout Python module (`PYTHON_EXE` names an interpreter that has it, else python3 is used), Magic and netgen (which signoff runs for DRC, LVS and extraction), and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run` judges every row of the specification on the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.

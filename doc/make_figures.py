@@ -36,20 +36,6 @@ class MissingInput(Exception):
 
 # READING
 
-def table(path):
-    try:
-        return measure.read_table(path)
-    except measure.BenchError as reason:
-        raise MissingInput(str(reason)) from None
-
-
-def column(data, name):
-    try:
-        return measure.column(data, name)
-    except measure.BenchError as reason:
-        raise MissingInput(str(reason)) from None
-
-
 def bench_folder(run, bench, corner, **at):
     """spec/BENCH/LABEL of one corner, where signoff may print a swept value as 1 or 1.0."""
     label = re.escape(corner) + "".join(f"_{name}_{re.escape(str(value))}(\\.0+)?" for name, value in at.items())
@@ -88,10 +74,10 @@ def vref_temperature(folders, path):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         model_file = bench_folder(folders.model, "model", corner) / "model_vref.txt"
-        data = table(model_file)
-        temperature = column(data, "temperature")
-        axes.plot(temperature, column(data, "vref_macro") * 1e3, color=COLOURS[corner], label=corner)
-        axes.plot(temperature, column(data, "vref_model") * 1e3, "--", color="black", linewidth=0.8)
+        data = measure.read_table(model_file)
+        temperature = measure.column(data, "temperature")
+        axes.plot(temperature, measure.column(data, "vref_macro") * 1e3, color=COLOURS[corner], label=corner)
+        axes.plot(temperature, measure.column(data, "vref_model") * 1e3, "--", color="black", linewidth=0.8)
         used.append(model_file)
     axes.plot([], [], "--", color="black", linewidth=0.8, label="model")
     axes.set_xlabel("temperature (C)")
@@ -106,8 +92,8 @@ def psrr(folders, path):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         psrr_file = bench_folder(folders.run, "psrr", corner) / "psrr.txt"
-        data = table(psrr_file)
-        frequency, vref = column(data, "frequency").real, column(data, "v(vref)")
+        data = measure.read_table(psrr_file)
+        frequency, vref = measure.column(data, "frequency").real, measure.column(data, "v(vref)")
         axes.semilogx(frequency, -20 * np.log10(np.abs(vref)), color=COLOURS[corner], label=corner)
         used.append(psrr_file)
     axes.set_xlabel("frequency (Hz)")
@@ -120,27 +106,27 @@ def psrr(folders, path):
 def startup_wakeup(folders, path):
     startup_file = bench_folder(folders.run, "startup", "tt", ramp_us=1) / "startup.txt"
     wakeup_file = bench_folder(folders.run, "wakeup", "tt") / "wakeup.txt"
-    startup, wakeup = table(startup_file), table(wakeup_file)
+    startup, wakeup = measure.read_table(startup_file), measure.read_table(wakeup_file)
     figure, (ramp_axes, release_axes) = plt.subplots(1, 2, figsize=(7.0, 3.0), sharey=True)
 
     # START-UP
-    time, supply = column(startup, "time"), column(startup, "v(vsup)")
+    time, supply = measure.column(startup, "time"), measure.column(startup, "v(vsup)")
     ramp_end = time[np.nonzero(supply >= 0.999 * supply[-1])[0][0]]
     shown = time <= ramp_end + 20e-6
     ramp_axes.plot(time[shown] * 1e6, supply[shown], color="grey", label="VDD")
-    ramp_axes.plot(time[shown] * 1e6, column(startup, "v(vref)")[shown], color=COLOURS["tt"], label="VREF")
+    ramp_axes.plot(time[shown] * 1e6, measure.column(startup, "v(vref)")[shown], color=COLOURS["tt"], label="VREF")
     ramp_axes.set_xlabel("time (us)")
     ramp_axes.set_ylabel("voltage (V)")
     ramp_axes.legend(loc="lower right")
 
     # WAKE-UP
-    time, drive = column(wakeup, "time"), column(wakeup, "v(pd_drive)")
+    time, drive = measure.column(wakeup, "time"), measure.column(wakeup, "v(pd_drive)")
     edges = measure.crossings(time, drive, drive.max() / 2)
     if len(edges) != 2:
         raise MissingInput(f"{wakeup_file}: the PD drive crosses half-supply {len(edges)} times, not twice")
     shown = (time >= edges[0] - 10e-6) & (time <= edges[1] + 30e-6)
     release_axes.plot(time[shown] * 1e6, drive[shown], color="grey", label="PD")
-    release_axes.plot(time[shown] * 1e6, column(wakeup, "v(vref)")[shown], color=COLOURS["tt"], label="VREF")
+    release_axes.plot(time[shown] * 1e6, measure.column(wakeup, "v(vref)")[shown], color=COLOURS["tt"], label="VREF")
     release_axes.set_xlabel("time (us)")
     release_axes.legend(loc="center right")
 
@@ -160,9 +146,9 @@ def loop(folders, path):
     worst = min(margins, key=margins.get)
 
     voltage_file, current_file = worst / "loop_v.txt", worst / "loop_i.txt"
-    voltage_run, current_run = table(voltage_file), table(current_file)
-    frequency = column(voltage_run, "frequency").real
-    gain = measure.tian_loop_gain(*((column(run, "v(load)"), column(run, "i(vprobe)")) for run in (voltage_run, current_run)))
+    voltage_run, current_run = measure.read_table(voltage_file), measure.read_table(current_file)
+    frequency = measure.column(voltage_run, "frequency").real
+    gain = measure.tian_loop_gain(*((measure.column(run, "v(load)"), measure.column(run, "i(vprobe)")) for run in (voltage_run, current_run)))
     margin, crossover = measure.phase_margin(frequency, gain)
     # The phase is taken from 0 degrees at low frequency, as measure.phase_margin takes it.
     phase = np.degrees(np.unwrap(np.angle(gain)))
@@ -227,13 +213,13 @@ def vref_histogram(folders, path):
 def noise(folders, path):
     noise_file = bench_folder(folders.noise, "noise", "tt") / "noise.txt"
     model_file = bench_folder(folders.model, "model", "tt") / "model_noise.txt"
-    data, model = table(noise_file), table(model_file)
+    data, model = measure.read_table(noise_file), measure.read_table(model_file)
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.loglog(column(data, "frequency").real, np.abs(column(data, "onoise_spectrum")) * 1e9, color=COLOURS["tt"], label="noise bench")
-    frequency = column(model, "frequency")
-    axes.loglog(frequency, column(model, "total") * 1e9, "--", color="black", label="model")
+    axes.loglog(measure.column(data, "frequency").real, np.abs(measure.column(data, "onoise_spectrum")) * 1e9, color=COLOURS["tt"], label="noise bench")
+    frequency = measure.column(model, "frequency")
+    axes.loglog(frequency, measure.column(model, "total") * 1e9, "--", color="black", label="model")
     for group, style in (("pnp", ":"), ("opamp", "-.")):
-        axes.loglog(frequency, column(model, group) * 1e9, style, color="grey", linewidth=0.8, label=f"model, {group}")
+        axes.loglog(frequency, measure.column(model, group) * 1e9, style, color="grey", linewidth=0.8, label=f"model, {group}")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("VREF noise (nV/rtHz)")
     axes.grid(True, which="both", alpha=0.2)

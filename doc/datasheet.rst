@@ -232,6 +232,11 @@ The model runs as the command bench ``model`` in signoff/bandgap.toml. It compar
      - 12.19
      - 12.20
      -
+   * - Gain from a source at the op-amp's VBE1 input to VREF, whole macro at 27 C
+     - 12.11
+     - 12.10
+     - 12.12
+     -
    * - Vref sigma at 27 C
      - 6.33
      - 6.56
@@ -253,7 +258,7 @@ The model runs as the command bench ``model`` in signoff/bandgap.toml. It compar
      - 169
      - uV rms
 
-These figures come from the model bench in the same ``signoff run``, on the extracted core and pair. The model runs at each corner's own supply, so its Vref is not the 1.8 V figure of the tc bench at ss and ff. The model matches the transistors to a few microvolts because its equations are exact for this core and every input is a simulation of the same devices. The gap left is the solver's tolerance.
+These figures come from the model bench in the same ``signoff run``, on the extracted core and pair. The model runs at each corner's own supply, so its Vref is not the 1.8 V figure of the tc bench at ss and ff. The model matches the transistors to a few microvolts because its equations are exact for this core and every input is a simulation of the same devices. The gap left is the solver's tolerance. The macro's own offset gain is 0.7% below the model's, because the op-amp's finite gain (about 65 dB) sits in the model's offset in place rather than in its gain.
 
 ``make model-typical`` runs the model alone at typical, on the kit's library and the schematics, with no signoff run around it (about 1 minute). It fails when the model's Vref at 27 C leaves the nominal window of 1205 to 1265 mV. On a clean copy it gives 1231.8 mV. With the op-amp load fault planted it gives 1183.9 mV, because the offset in place becomes -3.87 mV.
 

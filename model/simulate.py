@@ -15,7 +15,7 @@ SWEEP = "temp -20 100 5"       # the tc bench's points, where the model meets th
 FINE_SWEEP = "temp -20 100 1"  # pnp and resistor tables, fine enough to read at 27 C
 PNP_CURRENTS = (1e-6, 8e-6, 0.05e-6)
 MISMATCH_COPIES = {"opamp": 20, "resistor": 200, "pnp": 100}
-OPAMP_SEEDS = (1, 2, 3, 4, 5)  # ngspice's subcircuit expansion grows with the square of the op-amp copies, so three short runs
+OPAMP_SEEDS = (1, 2, 3, 4, 5)  # ngspice's subcircuit expansion grows with the square of the op-amp copies, so five short runs
 NETLIST_LEVELS = ("cells/bandgap.spice", "cells/bandgap_opamp.spice")
 
 
@@ -185,7 +185,7 @@ def opamp_offset(setting, temperatures, vbe1, vbg, current):
 def mismatch(setting, design, operating):
     """Sigmas of the op-amp offset, of VBE1 and VBE2 at their currents, and of one resistor unit, at 27 C.
 
-    Every copy of a subcircuit draws its own mismatch, so one run holds all the samples.
+    Every copy of a subcircuit draws its own mismatch, so one run holds many samples.
     """
     copies = MISMATCH_COPIES
     offsets = []
@@ -219,13 +219,13 @@ def mismatch(setting, design, operating):
         if np.std(values) == 0:
             raise ModelError(f"the {name} copies show no mismatch, so the kit's mismatch did not switch on")
     return {"offset": np.std(offsets, ddof=1), "vbe1": np.std(vbe1, ddof=1), "vbe2": np.std(vbe2, ddof=1),
-            "resistor_unit": np.std(resistors, ddof=1) / np.mean(resistors), "offset_mean": np.mean(offsets)}
+            "resistor_unit": np.std(resistors, ddof=1) / np.mean(resistors)}
 
 
 # MACRO
 
-def macro_sources(supply_ac=0):
-    return [f"VSUP vsup 0 dc {{vdd}} ac {supply_ac}", "VPD pd_drive 0 0", "VTM1 tm1_drive 0 0", "VTM0 tm0_drive 0 0",
+def macro_sources():
+    return ["VSUP vsup 0 dc {vdd} ac 0", "VPD pd_drive 0 0", "VTM1 tm1_drive 0 0", "VTM0 tm0_drive 0 0",
             "XDUT vdd_pin 0 pd tm1 tm0 vref atest bandgap", f".include {ROOT / 'benches/harness.spice'}"]
 
 

@@ -94,7 +94,7 @@ The rows still open, with their reasons, are listed in signoff/pending and print
 
     make sim        # start-up bench at typical, prints the settled VREF
     make layout     # draws build/gds/bandgap_core.gds and build/gds/bandgap_pair.gds
-    make test       # what CI runs: the layout, the measurement and placement tests, then signoff run on every configuration in signoff/
+    make test       # what CI runs: the layout, the measurement, placement and model tests, signoff run on every configuration in signoff/, then the noise bench
     make model      # the model bench at tt, ss and ff, against the extracted core and pair
     make model-typical  # the model alone at typical on the schematics; fails if Vref at 27 C leaves 1205 to 1265 mV
     make noise      # the output-noise bench at tt, ss and ff (CI runs it after the sign-off)

@@ -1,9 +1,9 @@
 bandgap input pair offset at its design tail current
 
 * OPTIONS
-* VBE1 at 27 C serves every corner: the tail node sits at 0.23 V at ss and 0.34 V at ff, so the mirror stays saturated.
+* VBE1 at 27 C serves every corner. The op-amp's cascodes hold both drains near 0.6 V at every corner, about 0.3 V above the tail.
 .param vcm=0.72
-.param vdrain={vdd-1.05}
+.param vdrain=0.61
 
 * SUPPLY
 VSUP vdd 0 {vdd}
@@ -16,7 +16,7 @@ EG1 g1 cm diff 0 0.5m
 EG2 g2 cm diff 0 -0.5m
 
 * TAIL
-* Two NBIAS units as the diode and five as the tail, as in the bias cell and the op-amp. 1.85 uA gives the 4.5 uA tail at tt.
+* Two NBIAS units as the diode and five as the tail, the share of the op-amp's six tail units that reaches the pair. 1.85 uA gives its 4.5 uA at tt.
 IREF vdd nbias 1.85u
 XMN1 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -31,7 +31,7 @@ XMT5 tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 XDUT d1 d2 g1 g2 tail 0 bandgap_pair
 
 * LOADS
-* Both drains held where the PMOS mirror load holds them, and their currents read here.
+* Both drains held where the cascodes hold them, and their currents read here.
 VD1 d1 0 {vdrain}
 VD2 d2 0 {vdrain}
 

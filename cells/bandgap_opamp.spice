@@ -2,14 +2,28 @@
 
 * INPUT PAIR
 * INN drives the diode side of the load, so it is the inverting input through both stages.
-XPAIR D1 N1 INN INP TAIL VSS bandgap_pair
+XPAIR S1 S2 INN INP TAIL VSS bandgap_pair
 
 * TAIL
-XMT1 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ five NBIAS units, 4.5 uA at tt
+* Six NBIAS units: one carries the cascode bias current into TAIL, so the pair keeps 4.5 uA at tt.
+XMT1 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT3 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT4 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT5 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT6 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* CASCODES
+* The pair's own output conductance held A1 near 44 dB. The cascodes lift it to about 60 dB of loop gain at DC.
+XMC1 D1 NC S1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.2 V of margin at ss, 1.6 V, -20 C
+XMC2 N1 NC S2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* CASCODE BIAS
+* NC sits one standard-threshold VGS above TAIL, so the pair keeps about 0.3 V of VDS at every corner and temperature.
+XMB1 PB NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB3 NC PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB4 NC NC TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, for a VGS about 0.3 V above the cascodes'
 
 * MIRROR LOAD
 * Low-threshold and long: headroom at ss, 1.6 V, -20 C, and a small share of the offset.
@@ -17,7 +31,7 @@ XML1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.5
 XML2 N1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * SECOND STAGE
-XMO OUT N1 HS VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ the load's current density, so the systematic offset stays in microvolts
+XMO OUT N1 HS VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=6 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ L for gm2 ro2 at 1.6 V, 100 C, W for the load's current density
 XMS1 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight NBIAS units, 7 uA beside the core current
 XMS2 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS3 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -28,8 +42,9 @@ XMS7 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 XMS8 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMPENSATION
-XRZ N1 NZ VSS sky130_fd_pr__res_high_po w=1.41 l=20 $ about 4.8 kohm, near 1/gm2
-XCC NZ OUT sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pF
+* Cascode compensation: Cc returns to the low-impedance source of the N1-side cascode, not to N1. N1 must follow VDD
+* for the second stage to reject it, and a capacitor from N1 to VBG drew a current from N1 that grew with frequency.
+XCC S2 OUT sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF, 60 degrees at ff
 
 * START-UP
 XMK N1 KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -39,4 +54,6 @@ XMK N1 KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 XMH HS ENB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ a few millivolts of the 0.35 V left at ss
 XMPU N1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB PB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPC NC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bandgap_opamp

@@ -8,6 +8,7 @@ import numpy as np
 VREF_WINDOW_MV = (1185.0, 1285.0)  # the vref_corners window: anything outside is not the working state
 SETTLE_BAND = 0.005                # wake-up and start-up are judged to 0.5% of the settled value
 SETTLED_SPAN = 5e-6                # the tail of a run that is averaged as its settled value
+LOOP_ERROR_MV = 5.0                # |VY - VBE1| of a closed loop: tens of uV nominal, ten pair-offset sigmas
 
 
 class BenchError(Exception):
@@ -90,6 +91,25 @@ def check_working(vref):
         raise NotWorking(f"VREF settled at {vref * 1e3:.1f} mV, outside {low:g} to {high:g} mV, so the reference is not working")
 
 
+def check_working_sweep(sweep, vref, unit):
+    """Raise NotWorking unless VREF (V) lies in the working window at every point of the sweep."""
+    low, high = VREF_WINDOW_MV
+    outside = np.nonzero((vref * 1e3 < low) | (vref * 1e3 > high))[0]
+    if len(outside):
+        i = outside[np.argmax(np.abs(vref[outside] * 1e3 - (low + high) / 2))]
+        raise NotWorking(f"VREF is {vref[i] * 1e3:.1f} mV at {sweep[i]:g} {unit}, outside {low:g} to {high:g} mV, "
+                         f"at {len(outside)} of {len(vref)} points, so the reference is not working")
+
+
+def check_loop_closed(sweep, vbe1, vy, unit):
+    """Raise NotWorking where the op-amp no longer holds VY on VBE1, as in a core stuck with its loop open."""
+    error = np.abs(vy - vbe1) * 1e3
+    i = np.argmax(error)
+    if error[i] > LOOP_ERROR_MV:
+        raise NotWorking(f"VY is {error[i]:.2f} mV off VBE1 at {sweep[i]:g} {unit}, more than {LOOP_ERROR_MV:g} mV, "
+                         "so the loop is not closed")
+
+
 # SPECTRAL AND SWEEP MEASURES
 
 def box_tc_ppm(temperature, vref):
@@ -102,6 +122,24 @@ def at_frequency(frequency, response, target):
     if not frequency[0] <= target <= frequency[-1]:
         raise BenchError(f"{target:g} Hz is outside the sweep, {frequency[0]:g} to {frequency[-1]:g} Hz")
     return 10 ** (np.interp(np.log10(target), np.log10(frequency), 20 * np.log10(np.abs(response))) / 20)
+
+
+def worst_point(frequency, response):
+    """(largest magnitude, its frequency) of a response sampled evenly in log frequency.
+
+    Inside the sweep, a parabola in dB over log frequency through the worst point and its two neighbours gives
+    the peak between points. At either end of the sweep the end point itself is taken.
+    """
+    level = 20 * np.log10(np.abs(response))
+    i = int(np.argmax(level))
+    if i == 0 or i == len(level) - 1:
+        return 10 ** (level[i] / 20), frequency[i]
+    x = np.log10(frequency[i - 1:i + 2])
+    curvature, slope, offset = np.polyfit(x, level[i - 1:i + 2], 2)
+    if curvature >= 0:
+        return 10 ** (level[i] / 20), frequency[i]
+    peak = -slope / (2 * curvature)
+    return 10 ** (np.polyval((curvature, slope, offset), peak) / 20), 10 ** peak
 
 
 def tian_loop_gain(voltage_run, current_run):
@@ -181,9 +219,8 @@ def startup(folder):
 def tc(folder):
     data = read_table(folder / "tc.txt")
     temperature, vref = column(data, "temp-sweep"), column(data, "v(vref)")
-    if np.min(vref) < 1.0:
-        worst = temperature[np.argmin(vref)]
-        raise NotWorking(f"VREF is {np.min(vref) * 1e3:.1f} mV at {worst:g} C, off the working state")
+    check_working_sweep(temperature, vref, "C")
+    check_loop_closed(temperature, column(data, "v(xdut.xbody.vbe1)"), column(data, "v(xdut.xbody.vy)"), "C")
     return {"tc_ppm": box_tc_ppm(temperature, vref), "vref_spread_mv": (np.max(vref) - np.min(vref)) * 1e3}
 
 
@@ -210,8 +247,27 @@ def operating_vref(folder, name):
 def psrr(folder):
     operating_vref(folder, "psrr_op.txt")
     data = read_table(folder / "psrr.txt")
-    ratio = at_frequency(column(data, "frequency").real, column(data, "v(vref)"), 1e3)
-    return {"psrr_1k_db": -20 * math.log10(ratio)}
+    frequency, response = column(data, "frequency").real, column(data, "v(vref)")
+    ratio = at_frequency(frequency, response, 1e3)
+    worst, where = worst_point(frequency, response)
+    return {"psrr_1k_db": -20 * math.log10(ratio), "psrr_min_db": -20 * math.log10(worst), "psrr_min_khz": where / 1e3}
+
+
+def linereg(folder):
+    data = read_table(folder / "linereg.txt")
+    supply, vref = column(data, "v-sweep"), column(data, "v(vref)")
+    order = np.argsort(supply)
+    supply, vref = supply[order], vref[order]
+    if not (supply[0] <= 1.6 + 1e-9 and supply[-1] >= 2.0 - 1e-9):
+        raise BenchError(f"the sweep runs {supply[0]:g} to {supply[-1]:g} V, not 1.6 to 2.0 V")
+    check_working_sweep(supply, vref, "V")
+    check_loop_closed(supply, column(data, "v(xdut.xbody.vbe1)")[order], column(data, "v(xdut.xbody.vy)")[order], "V")
+
+    low, nominal, high = np.interp([1.6, 1.8, 2.0], supply, vref)
+    slope = (high - low) / 0.4
+    steepest = np.max(np.abs(np.diff(vref) / np.diff(supply)))
+    return {"line_reg_mv_per_v": slope * 1e3, "line_reg_ppm_per_v": slope / nominal * 1e6,
+            "line_reg_steepest_mv_per_v": steepest * 1e3}
 
 
 def noise(folder):
@@ -291,7 +347,8 @@ def loop(folder):
             "opamp_a0_db": 20 * math.log10(abs(opamp[0])), "a1_db": 20 * math.log10(abs(first_stage[0]))}
 
 
-BENCHES = {"startup": startup, "tc": tc, "psrr": psrr, "noise": noise, "wakeup": wakeup, "supply": supply, "testmode": testmode, "loop": loop, "core": core}
+BENCHES = {"startup": startup, "tc": tc, "psrr": psrr, "linereg": linereg, "noise": noise, "wakeup": wakeup, "supply": supply,
+           "testmode": testmode, "loop": loop, "core": core}
 
 
 def main(argv):

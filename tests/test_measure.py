@@ -233,6 +233,53 @@ def test_core_prints_no_figure_when_a_temperature_has_no_null(tmp_path, monkeypa
     assert "100 C" in printed
 
 
+def synthetic_tc(vref, loop_error=0.0):
+    """The tc bench's sweep with VY held off VBE1 by loop_error (V) at every temperature."""
+    temperature = np.arange(-20, 101, 5.0)
+    vbe1 = 0.714 - 2e-3 * (temperature - 27)
+    return {"temp-sweep": temperature, "v(vref)": vref(temperature), "v(xdut.xbody.vbe1)": vbe1,
+            "v(xdut.xbody.vy)": vbe1 + loop_error}
+
+
+def printed_tc(folder, monkeypatch, capsys, data):
+    write_table(folder / "tc.txt", data)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert measure.main(["measure.py", "tc"]) == 0
+    return capsys.readouterr().out
+
+
+def bowed_vref(temperature):
+    return 1.2318 - 1.3e-7 * (temperature - 40) ** 2
+
+
+@pytest.mark.parametrize("loop_error", [0.0, 40e-6, -2e-3])
+def test_tc_of_a_working_reference(tmp_path, monkeypatch, capsys, loop_error):
+    # A pair offset of a few sigma leaves VY that far off VBE1 and still counts as working.
+    printed = printed_tc(tmp_path, monkeypatch, capsys, synthetic_tc(bowed_vref, loop_error))
+    vref = bowed_vref(np.arange(-20, 101, 5.0))
+    expected = (vref.max() - vref.min()) / (vref.mean() * 120) * 1e6
+    assert float(printed.split("tc_ppm = ")[1].split()[0]) == pytest.approx(expected, rel=1e-5)
+
+
+def test_tc_of_a_reference_stuck_high_prints_no_figure(tmp_path, monkeypatch, capsys):
+    # The start-up fault's state: a clean, flat curve near 1.79 V whose box TC alone would pass.
+    printed = printed_tc(tmp_path, monkeypatch, capsys, synthetic_tc(lambda temperature: 1.79 - 25e-6 * (temperature + 20), 48e-3))
+    assert "tc_ppm" not in printed
+    assert "1790.0 mV at -20 C" in printed
+
+
+def test_tc_with_one_point_off_the_window_prints_no_figure(tmp_path, monkeypatch, capsys):
+    printed = printed_tc(tmp_path, monkeypatch, capsys, synthetic_tc(lambda temperature: bowed_vref(temperature) - 0.1 * (temperature > 97)))
+    assert "tc_ppm" not in printed
+    assert "at 100 C" in printed
+
+
+def test_tc_with_vy_far_off_vbe1_prints_no_figure(tmp_path, monkeypatch, capsys):
+    printed = printed_tc(tmp_path, monkeypatch, capsys, synthetic_tc(bowed_vref, -40e-3))
+    assert "tc_ppm" not in printed
+    assert "40.00 mV off VBE1" in printed
+
+
 def synthetic_testmode(errors):
     """The bench's code sequence with ATEST off the selected node by the given error (V) for codes 01, 10 and 11."""
     time = np.linspace(0, 600e-6, 6001)
@@ -322,3 +369,75 @@ def test_noise_of_a_dead_reference_prints_no_figure(monkeypatch, capsys):
 def test_noise_without_its_spectrum_fails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "noise_missing"))
     assert measure.main(["measure.py", "noise"]) == 1
+
+
+# PSRR AND LINE REGULATION
+
+PSRR_GRID = np.logspace(1, 7, 121)
+
+
+def band_pass(frequency, peak, centre, quality):
+    """A second-order band-pass, whose largest magnitude is exactly peak, at exactly centre."""
+    s = 2j * np.pi * frequency / (2 * np.pi * centre)
+    return peak * (s / quality) / (1 + s / quality + s**2)
+
+
+def printed_psrr(folder, monkeypatch, capsys, response):
+    write_table(folder / "psrr_op.txt", {"v(vref)": [1.2318]})
+    rows = np.column_stack([PSRR_GRID, response.real, response.imag])
+    np.savetxt(folder / "psrr.txt", rows, header="frequency v(vref) v(vref)", comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert measure.main(["measure.py", "psrr"]) == 0
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_psrr_worst_between_sweep_points(tmp_path, monkeypatch, capsys):
+    # The peak lies at 447 kHz, between the points at 422 and 473 kHz, and is 14 dB below the supply.
+    response = band_pass(PSRR_GRID, 10 ** (-14 / 20), 447e3, 0.5)
+    printed = printed_psrr(tmp_path, monkeypatch, capsys, response)
+    assert float(printed["psrr_min_db"]) == pytest.approx(14.0, abs=0.01)
+    assert float(printed["psrr_min_khz"]) == pytest.approx(447, rel=0.01)
+    assert float(printed["psrr_1k_db"]) == pytest.approx(-20 * math.log10(abs(band_pass(1e3, 10 ** (-14 / 20), 447e3, 0.5))), rel=1e-6)
+
+
+def test_psrr_worst_at_the_end_of_the_sweep(tmp_path, monkeypatch, capsys):
+    response = 1e-3 * (1 + 1j * PSRR_GRID / 1e5)
+    printed = printed_psrr(tmp_path, monkeypatch, capsys, response)
+    assert float(printed["psrr_min_db"]) == pytest.approx(-20 * math.log10(1e-3 * abs(1 + 100j)), abs=1e-3)
+    assert float(printed["psrr_min_khz"]) == pytest.approx(1e4, rel=1e-9)
+
+
+def synthetic_linereg(vref, supply=np.linspace(1.6, 2.0, 41)):
+    vbe1 = np.full_like(supply, 0.714)
+    return {"v-sweep": supply, "v(vref)": vref(supply), "v(xdut.xbody.vbe1)": vbe1, "v(xdut.xbody.vy)": vbe1 + 30e-6}
+
+
+def test_line_regulation_of_a_line(tmp_path):
+    write_table(tmp_path / "linereg.txt", synthetic_linereg(lambda supply: 1.2318 + 0.8e-3 * (supply - 1.8)))
+    figures = measure.linereg(tmp_path)
+    assert figures["line_reg_mv_per_v"] == pytest.approx(0.8, rel=1e-6)
+    assert figures["line_reg_ppm_per_v"] == pytest.approx(0.8e-3 / 1.2318 * 1e6, rel=1e-6)
+    assert figures["line_reg_steepest_mv_per_v"] == pytest.approx(0.8, rel=1e-6)
+
+
+def test_line_regulation_takes_the_ends_and_the_steepest_step(tmp_path):
+    # Flat above 1.7 V, rising 3 mV/V below it: the ends differ by 0.3 mV.
+    write_table(tmp_path / "linereg.txt", synthetic_linereg(lambda supply: 1.2318 - 3e-3 * np.maximum(1.7 - supply, 0)))
+    figures = measure.linereg(tmp_path)
+    assert figures["line_reg_mv_per_v"] == pytest.approx(0.3 / 0.4, rel=1e-6)
+    assert figures["line_reg_steepest_mv_per_v"] == pytest.approx(3, rel=1e-6)
+
+
+def test_line_regulation_refuses_a_point_in_the_zero_state(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path / "linereg.txt", synthetic_linereg(lambda supply: np.where(supply < 1.63, 0.02, 1.2318)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "linereg"]) == 0
+    printed = capsys.readouterr().out
+    assert "line_reg" not in printed
+    assert "20.0 mV at 1.6 V" in printed
+
+
+def test_line_regulation_refuses_a_short_sweep(tmp_path):
+    write_table(tmp_path / "linereg.txt", synthetic_linereg(lambda supply: np.full_like(supply, 1.2318), np.linspace(1.8, 2.0, 21)))
+    with pytest.raises(measure.BenchError, match="not 1.6 to 2.0 V"):
+        measure.linereg(tmp_path)

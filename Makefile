@@ -4,10 +4,10 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: sim test pytest signoff layout model model-typical headroom opamp-ac mux-gate supply-open crossings noise spread figures
+.PHONY: sim test pytest signoff layout model model-typical headroom opamp-ac mux-gate supply-open crossings noise spread figures linereg
 
 # Start-up bench at typical: prints the settled VREF
-sim:
+sim: layout
 	signoff sim $(CONFIG) startup --corner tt --samples 0
 
 test: layout pytest signoff noise
@@ -32,28 +32,34 @@ model-typical:
 
 # DESIGN RUNS, NOT LOCKED
 # No row reads the noise bench, so signoff run leaves it out, and CI runs it here.
-noise:
+noise: layout
 	signoff sim $(CONFIG) noise --corner tt,ss,ff --samples 0 -j 2 --out build/noise
 
-headroom:
-	signoff sim $(CONFIG) headroom --corner $(CORNER)
+# On the schematic, because the bench reads devices by their schematic names.
+headroom: layout
+	signoff sim $(CONFIG) headroom --corner $(CORNER) --schematic
 	grep vds_minus_vdsat build/signoff/bandgap.sim.headroom/spec/headroom/$(CORNER)/run.log
 
-opamp-ac:
+opamp-ac: layout
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at tm=0
 
-mux-gate:
+mux-gate: layout
 	signoff sim $(CONFIG) mux_gate --corner $(CORNER)
 
-supply-open:
+supply-open: layout
 	signoff sim $(CONFIG) supply --corner $(CORNER) --at tm_open=1
+
+# VREF over a 1.6 to 2.0 V supply at 27 C, with each corner's process and passives. signoff refuses a deck that
+# sets its own temperature, so 27 C is given here.
+linereg: layout
+	signoff sim $(CONFIG) linereg --corner tt,ss,ff --samples 0 -j 3 --at temp=27 --out build/linereg
 
 # CORNER CROSSINGS, OUTSIDE CI
 # Every bench runs even when one before it fails, so that each crossing gets its figures.
 CROSSINGS := crossings/bandgap_crossings.toml
 CROSSING_CORNERS := ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high
 
-crossings:
+crossings: layout
 	@status=0; \
 	for run in "startup --at ramp_us=1" "loop --at tm=0" psrr tc wakeup testmode supply; do \
 		bench=$${run%% *}; \
@@ -68,7 +74,7 @@ SPREAD_SAMPLES := 200
 SPREAD_JOBS ?= 4
 
 # The 200 samples are those of the vref_sigma row at tt, 27 C. The nominal run and the two ramp runs of the other start-up rows come along.
-spread:
+spread: layout
 	signoff sim $(CONFIG) startup --corner tt --samples $(SPREAD_SAMPLES) -j $(SPREAD_JOBS) --out build/spread
 	$(PYTHON) benches/spread.py build/spread $(SPREAD_SAMPLES)
 

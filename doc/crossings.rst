@@ -76,14 +76,14 @@ Benches
      - pair
      - design tail current, no mismatch
 
-The psrr bench is run beside the loop bench because its row has the least margin at the locked corners. Each line of ``make crossings`` is ``signoff sim crossings/bandgap_crossings.toml BENCH --corner ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high --samples 0``, with ``--at ramp_us=1`` for startup and ``--at tm=0`` for loop. The core and pair lines use their own configurations in the same way.
+The psrr bench is run beside the loop bench because supply rejection depends on the output stage's headroom, which the crossings squeeze most. Each line of ``make crossings`` is ``signoff sim crossings/bandgap_crossings.toml BENCH --corner ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high --samples 0``, with ``--at ramp_us=1`` for startup and ``--at tm=0`` for loop. The core and pair lines use their own configurations in the same way.
 
 Because ``--corner`` takes the place of each row's own corners, ``signoff sim`` also prints vref_typical and tc_typical_stretch at these corners. Both rows are set at tt alone and are not judged here.
 
 Results
 -------
 
-Every figure below is from the schematic, printed by ``make crossings``. Figures in parentheses belong to rows that the specification sets at other conditions (supply current at tt, power-down current at ff, 2.0 V, 100 C) and are given for comparison only.
+Every figure below is from the schematic, printed by ``make crossings`` on the commit that cascoded the op-amp's input pair. Figures in parentheses belong to rows that the specification sets at other conditions (supply current at tt, power-down current at ff, 2.0 V, 100 C) and are given for comparison only.
 
 .. list-table::
    :header-rows: 1
@@ -96,40 +96,40 @@ Every figure below is from the schematic, printed by ``make crossings``. Figures
      - ff_passives_high
    * - vref_corners (mV)
      - 1185 to 1285
-     - 1230.5
-     - 1229.0
-     - 1230.1
-     - 1229.2
+     - 1230.3
+     - 1228.8
+     - 1229.8
+     - 1228.8
    * - startup, 1 us ramp (us)
      - at most 50
-     - 5.82
-     - 3.28
-     - 3.24
-     - 5.70
+     - 3.72
+     - 3.38
+     - 3.77
+     - 5.69
    * - phase_margin, code 00 (deg)
      - at least 45
-     - 70.9
-     - 63.3
-     - 65.5
-     - 67.9
+     - 68.8
+     - 61.8
+     - 63.9
+     - 66.1
    * - psrr at 1 kHz (dB)
-     - at least 50
-     - 53.7
-     - 52.7
-     - 55.7
-     - 54.8
+     - at least 50 (stretch 65)
+     - 75.6
+     - 70.1
+     - 76.1
+     - 77.8
    * - tc at 1.8 V (ppm/C)
      - at most 40
-     - 16.4
-     - 15.1
-     - 15.1
+     - 15.3
+     - 16.1
      - 16.3
+     - 16.0
    * - wakeup (us)
      - at most 20
-     - 6.00
-     - 2.80
-     - 3.46
-     - 5.98
+     - 5.53
+     - 3.53
+     - 2.27
+     - 5.61
    * - atest_error (mV)
      - at most 1
      - 0.73
@@ -144,16 +144,16 @@ Every figure below is from the schematic, printed by ``make crossings``. Figures
      - 0.059
    * - powerdown_current (nA)
      - at most 1000
-     - (0.43)
-     - (14.6)
-     - (0.43)
-     - 14.9
+     - (1.58)
+     - (15.9)
+     - (1.46)
+     - 16.3
    * - supply_current (uA)
      - at most 50
-     - (20.5)
-     - (36.8)
-     - (28.9)
-     - (27.1)
+     - (22.0)
+     - (39.5)
+     - (31.1)
+     - (29.2)
    * - core_tc (ppm/C)
      - at most 40
      - 15.0
@@ -161,15 +161,13 @@ Every figure below is from the schematic, printed by ``make crossings``. Figures
      - 16.5
      - 15.3
 
-The pair bench carries no mismatch at the crossings, so it prints a zero offset there and judges no row. It shows that the pair balances at every crossing with its tail in saturation: 4.46 uA with the tail node at 0.232 V in both slow crossings, and 4.56 uA at 0.339 to 0.341 V in both fast ones.
+The pair bench carries no mismatch at the crossings, so it prints a zero offset there and judges no row. It shows that the pair balances at every crossing with its tail in saturation: 4.46 uA with the tail node at 0.232 V in both slow crossings, and 4.56 uA at 0.339 V in both fast ones.
 
-No block stopped working and no row was missed at any crossing, so nothing was mended and no crossing case needs a row of its own. The PSRR stretch row stays missed here as at the locked corners (52.7 to 55.7 dB against 65).
+No block stopped working and no row was missed at any crossing, so nothing was mended and no crossing case needs a row of its own. The PSRR stretch row is met at every crossing too.
 
-One crossing sets a new worst case for a binding row, though the row holds. PSRR at 1 kHz is 52.7 dB at ff_hot_low, below the 53.7 dB that ``signoff run signoff/bandgap.toml`` gives at the locked ss corner. The op-amp's DC gain is lowest there (62.8 dB against 64.2 dB at ss_cold_low), with the second stage's gm2 ro2 at 34.7 dB.
+The lowest PSRR at 1 kHz is 70.1 dB at ff_hot_low, against 75.6 dB at the locked ss corner. It was 52.7 dB there before the pair was cascoded. At 1.6 V and 100 C the fast output device has only about 0.37 V of VSD at 22 uA, so its gm2 ro2 falls to 38.0 dB, and the op-amp's DC gain to 77.2 dB. The phase margin is lowest at ff_hot_low too, 61.8 degrees, above the 60.5 degrees that ``signoff run signoff/bandgap.toml`` gives at the locked ff corner (code 01).
 
-The phase margin is lowest at ff_hot_low too, 63.3 degrees, above the 62.2 degrees that the same run gives at the locked ff corner (code 01). With all four TM codes (the same command for loop without ``--at``) the margins at each crossing differ by under 0.2 degrees, and the worst is 63.2 degrees at ff_hot_low with code 01.
-
-The design figures that the loop and testmode benches print beside their rows:
+The design figures that the psrr, loop and testmode benches print beside their rows:
 
 .. list-table::
    :header-rows: 1
@@ -179,44 +177,55 @@ The design figures that the loop and testmode benches print beside their rows:
      - ff_hot_low
      - ss_passives_low
      - ff_passives_high
+   * - lowest PSRR, 10 Hz to 10 MHz (dB)
+     - 37.6
+     - 32.3
+     - 35.0
+     - 40.8
+   * - frequency of the lowest PSRR (kHz)
+     - 302
+     - 461
+     - 549
+     - 287
    * - loop crossover (kHz)
-     - 424
-     - 591
-     - 680
-     - 402
+     - 367
+     - 484
+     - 573
+     - 336
    * - op-amp unity-gain frequency (MHz)
-     - 3.15
-     - 3.82
-     - 4.71
-     - 2.76
+     - 11.6
+     - 12.0
+     - 14.4
+     - 10.5
    * - op-amp DC gain (dB)
-     - 64.2
-     - 62.8
-     - 63.7
-     - 64.9
+     - 81.9
+     - 77.2
+     - 82.1
+     - 78.0
    * - first-stage gain A1 (dB)
-     - 43.1
-     - 43.8
-     - 43.3
-     - 43.7
+     - 60.6
+     - 57.7
+     - 61.4
+     - 56.7
    * - second stage gm2 ro2 (dB)
-     - 43.8
-     - 34.7
-     - 42.7
-     - 49.0
+     - 47.6
+     - 38.0
+     - 46.6
+     - 52.6
    * - lowest VBG on entering code 01 from ATEST at 0 V (mV)
-     - 1118.9
-     - 1164.3
-     - 1111.0
-     - 1167.7
+     - 1119.3
+     - 1165.0
+     - 1111.6
+     - 1168.0
    * - VBG back within 0.1% after that step (us)
-     - 37.5
+     - 37.6
      - 29.1
-     - 28.2
-     - 38.6
+     - 28.3
+     - 38.7
 
 Not run
 -------
 
 - The startup bench ran with the 1 us ramp alone, not the 100 us ramp of its row.
+- The loop bench ran with TM code 00 alone.
 - No mismatch samples were run at the crossings.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and recomputed its budgets. The table keeps each fault they could show, what was done about it, and the run that now covers it. A second reading of the plan added the case after them, and a review of the layout step, with the working schematic in hand, added the last seven.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and recomputed its budgets. The table keeps each fault they could show, what was done about it, and the run that now covers it. A second reading of the plan added the case after them, and a review of the layout step, with the working schematic in hand, added the seven after that. The review of version 1.1 and a reading of the landed design added the last four.
 
 Unless a row says otherwise, the figures of the first eleven rows come from the schematic at typical (tt, 1.8 V, 27 C) in ``signoff run signoff/bandgap.toml`` on the first landing. The rows of the layout step quote the run on the commit that drew the core and the pair, in which every row of the macro simulates those two cells extracted. The design runs that no row judges are the make targets named in the table, which call ``signoff sim`` on one bench at one corner.
 
@@ -36,7 +36,7 @@ Unless a row says otherwise, the figures of the first eleven rows come from the 
    * - PSRR at 1 kHz sits at its limit at ss once the resistor and MIM corners slow the op-amp.
      - serious
      - Long pair (L = 4 um) and mirror load (L = 10 um) for A1, and a second stage of 96/4 for gm2 ro2.
-     - psrr row: 56.6 dB at tt, 53.7 dB at ss. ``make opamp-ac``: A1 44.1 dB, gm2 ro2 47.5 dB, op-amp unity-gain frequency 3.6 MHz at tt; A1 43.1 dB and gm2 ro2 43.8 dB at ss, so A1 gm2 ro2 is 87 dB there. The loop gain at 1 kHz is about 39 dB at ss, which sets the rejection, so the unity-gain frequency was not pushed to the planned 8 MHz.
+     - psrr row on the first landing: 56.6 dB at tt, 53.7 dB at ss, with A1 near 44 dB. Version 1.1 cascodes the input pair and returns the compensation capacitor to the N1-side cascode's source: the psrr row gives 79.6, 75.6 and 79.1 dB at tt, ss and ff, extracted. ``make opamp-ac``: A1 61.4 dB, gm2 ro2 51.2 dB, op-amp unity-gain frequency 12.2 MHz at tt; A1 60.6 dB and gm2 ro2 47.6 dB at ss. The steps to this design are in doc/failures.rst.
    * - The planted R0 fault cannot move the row it names, because the row is judged on the extracted core.
      - serious
      - The circuit fault that moves the model is the op-amp load one finger wider. A fault in the drawn core is planted in schematic and layout together. Resistor units are R3/4.
@@ -44,15 +44,15 @@ Unless a row says otherwise, the figures of the first eleven rows come from the 
    * - Curvature is larger than planned: the kit's pnp bows the first-order core by about 2.3 mV.
      - minor
      - None in this version. The offset drift is budgeted at 0.28 mV referred to the input.
-     - tc row: 15.6 ppm/C at tt, 16.4 ppm/C at ss and 15.1 ppm/C at ff, with a spread of 2.31 mV at tt. The model bench gives 15.6, 16.5 and 15.1 ppm/C at each corner's own supply. The 15 ppm/C stretch row is missed and listed.
+     - tc row: 15.2 ppm/C at tt, 15.3 ppm/C at ss and 16.1 ppm/C at ff, with a spread of 2.25 mV at tt, extracted, with the cascoded op-amp of version 1.1. The model bench gives 15.2, 15.4 and 16.1 ppm/C at each corner's own supply. The 15 ppm/C stretch row is missed and listed.
    * - Nominal VREF sits at 1.234 V, so a window around 1.21 V leaves no room above the null.
      - minor
      - Windows centred on 1.234 V, and the systematic offset kept small by sizing the second stage for the load's current density.
-     - vref_typical row: 1231.8 mV.
+     - vref_typical row: 1231.5 mV (version 1.1, extracted). The op-amp's offset in place is -4.8 uV at tt (model bench).
    * - An open TM pin can drift into code 01 or sit at mid-rail and draw crowbar current.
      - minor
      - Eight long NMOS in series on each TM pin, gate at VDD, about 0.5 uA with the pin driven high.
-     - ``make supply-open``: with both TM pins open, 27.0 uA active and 0.45 nA powered down at tt, the same as with the pins driven low.
+     - ``make supply-open``: with both TM pins open, 29.1 uA active and 1.7 nA powered down at tt, the same as with the pins driven low (version 1.1).
    * - The wake-up and PSRR rows can pass on a dead reference: VREF settles to a wrong value within 20 us, and a core stuck at zero current still rejects the supply by some 80 dB.
      - serious
      - The wakeup, psrr, loop, supply and testmode measurements print no figure unless settled VREF lies in the vref_corners window, 1185 to 1285 mV. The noise bench and the model's noise figures follow the same rule.
@@ -60,15 +60,15 @@ Unless a row says otherwise, the figures of the first eleven rows come from the 
    * - The start-up fault passed the startup row: with the start-up pull-down on the multiplier's NMOS gate, VREF settles near 1.79 V within a few microseconds and the measurement timed settling to that wrong value.
      - serious
      - The startup measurement prints vref_mv always and t_start_us only when settled VREF lies in 1185 to 1285 mV.
-     - Fault startup_pulldown_nmos on spec:startup, caught. VREF settles at 1790.6 mV at tt, 1592 mV at ss and 1987.5 mV at ff after the 1 us ramp, with no t_start_us. Two measurement tests (a start-up to 1.79 V and a good one).
+     - Fault startup_pulldown_nmos on spec:startup, caught. With the op-amp of version 1.1, VREF settles at 1791.6 mV at tt, 1593.5 mV at ss and 1988.1 mV at ff after the 1 us ramp, with no t_start_us (``signoff sim signoff/bandgap.toml startup --corner tt,ss,ff --at ramp_us=1`` on a patched copy, extracted). Two measurement tests (a start-up to 1.79 V and a good one).
    * - The pair's limit had been derived from the PTAT gain, 9.5, instead of the offset gain, 12.2.
      - serious
      - Locked pair_offset_sigma limit of 0.98 mV.
-     - pair_offset_sigma row in signoff/bandgap_pair.toml: 0.481 mV over 30 samples at tt, extracted.
+     - pair_offset_sigma row in signoff/bandgap_pair.toml: 0.481 mV over 30 samples at tt, extracted. In version 1.1 the pair bench holds both drains at 0.61 V, where the cascodes hold them, and gives 0.481 mV.
    * - A load fault of one finger in twenty stays inside the nominal window (about 1212 mV).
      - serious
      - The fault widens the output-side load by 10% (w = 44 for 40). XML2 is one w = 40 device in the schematic, so the patch widens that device rather than adding a finger.
-     - Fault opamp_load_wide on spec:vref_typical, caught. VREF falls to 1184.2 mV at tt, below the predicted 1193 mV (``signoff sim signoff/bandgap.toml startup --corner tt --at ramp_us=1 --samples 0`` on a patched copy).
+     - Fault opamp_load_wide on spec:vref_typical, caught. VREF falls to 1184.2 mV at tt, below the predicted 1193 mV (``signoff sim signoff/bandgap.toml startup --corner tt --at ramp_us=1 --samples 0`` on a patched copy). Version 1.1 row below.
    * - Shared-diffusion end dummies of the pair carry D1 and fail LVS against dummies wholly on VSS.
      - serious
      - The pair's end dummies sit on their own diffusion, one 25/4 finger at each end with every terminal on VSS, and the schematic carries the same two.
@@ -80,8 +80,24 @@ Unless a row says otherwise, the figures of the first eleven rows come from the 
    * - A crossing case that failed and was mended outside signoff/ would never be rerun.
      - minor
      - A mended crossing becomes a row of a configuration under signoff/.
-     - ``make crossings`` (doc/crossings.rst): no block stopped working and no row was missed at the four crossings, so no row was added. The worst new case is PSRR at 52.7 dB at ff, 1.6 V, 100 C, schematic.
+     - ``make crossings`` (doc/crossings.rst): no block stopped working and no row was missed at the four crossings, so no row was added. The worst case was PSRR at 52.7 dB at ff, 1.6 V, 100 C, schematic. With the cascoded op-amp of version 1.1 the same crossing gives 70.1 dB, still the lowest, and no row is missed.
    * - The core_tc sweep can cost hundreds of thousands of operating points with a fine VBG step.
      - minor
      - VBG in 0.5 mV steps from 1.1 to 1.4 V at 25 temperatures, with the crossing of VY and VBE1 interpolated.
      - core bench: 15,025 points in 0.7 s a corner. core_tc reads 15.4, 15.0 and 16.3 ppm/C at tt, ss and ff, extracted.
+   * - The planted load fault no longer applies to a split-length load, and widening one half moves the composite by only about 5%.
+     - serious
+     - The landed op-amp keeps one 40/10 load device a side, because the split-length load was tried and set aside (doc/failures.rst), so the patch still widens XML2 by 10%. The prediction comes from the new nominal: 1231.5 mV less 12.2 times the 3.9 mV offset that a 10% mirror imbalance needs at the pair, about 1184 mV.
+     - Fault opamp_load_wide on spec:vref_typical, caught. VREF falls to 1183.9 mV at tt (``signoff sim signoff/bandgap.toml startup --corner tt --at ramp_us=1 --samples 0 --schematic`` on a patched copy). Fault opamp_load_wide_model: ``make model-typical`` on the patched copy gives 1183.9 mV, with an offset in place of -3.87 mV.
+   * - The tc measurement accepted any VREF above 1.0 V, so the start-up fault (VREF near 1.79 V) met the tc row and even the stretch row (14.1 ppm/C at tt).
+     - serious
+     - tc gives no figure unless every temperature point lies in 1185 to 1285 mV and VY is within 5 mV of VBE1. The bench now saves VBE1 and VY.
+     - Fault startup_pulldown_nmos_tc on spec:tc, caught. On the patched copy the tc bench printed no figure at tt, ss and ff, with 16, 21 and 17 of the 25 points near 1.79 V (``signoff sim signoff/bandgap.toml tc --corner tt,ss,ff``, extracted). The other points of the DC sweep fall on the working state, because the faulty circuit has more than one DC solution. On the working design VY stays within 10 to 11 uV of VBE1 at every corner (tc bench of ``signoff run signoff/bandgap.toml``). Three measurement tests: a curve at 1.79 V, a curve with VY 40 mV off VBE1 and a curve with one point out of the window.
+   * - ``make headroom`` stopped at every corner, because its bench names the pair's schematic devices and the rows simulate the extracted pair.
+     - minor
+     - The target runs on the schematic (``--schematic``), and its device list includes the cascodes and their bias.
+     - ``make headroom CORNER=ss``: least VDS - VDSAT 195 mV, on the N1-side cascode. ``CORNER=ff``: 78 mV, on the op-amp tail.
+   * - On a fresh clone, ``make sim``, the README's first command, stopped because the layout had not been drawn.
+     - minor
+     - Every target that simulates the drawn cells draws the layout first, and CI runs ``make sim`` and then ``make test`` on its fresh clone.
+     - .ci/run.

@@ -36,28 +36,30 @@ The core and the op-amp input pair are drawn (layout/bandgap_layout.py). Every r
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| VREF after a supply ramp, tt | 1205 to 1265 mV | 1231.8 | | | extracted core and pair |
-| VREF after a supply ramp, every corner | 1185 to 1285 mV | 1231.8 | 1230.5 | 1229.3 | extracted core and pair |
-| start-up time, ramps of 1 and 100 us | at most 50 us | 4.4 | 5.8 | 3.0 | extracted core and pair |
-| TC, box method, 1.8 V | at most 40 ppm/C | 15.6 | 16.4 | 15.1 | extracted core and pair |
-| TC, box method, 1.8 V | at most 40 ppm/C | 15.6 | 16.4 | 15.1 | schematic |
-| TC at tt (stretch) | at most 15 ppm/C | 15.6, missed | | | extracted core and pair |
-| VREF sigma, 30 mismatch samples, 27 C | at most 12 mV | 6.96 | | | extracted core and pair |
-| PSRR at 1 kHz | at least 50 dB | 56.7 | 53.7 | 58.7 | extracted core and pair |
-| PSRR at 1 kHz | at least 50 dB | 56.6 | 53.7 | 58.6 | schematic |
-| PSRR at 1 kHz (stretch) | at least 65 dB | 56.7, missed | 53.7, missed | 58.7, missed | extracted core and pair |
-| wake-up from PD release to 0.5% | at most 20 us | 4.5 | 6.0 | 3.1 | extracted core and pair |
-| wake-up from PD release to 0.5% | at most 20 us | 4.5 | 6.0 | 3.2 | schematic |
-| supply current, 1.8 V, 27 C | at most 50 uA | 27.0 | | | extracted core and pair |
-| power-down current, 2.0 V, 100 C | at most 1000 nA | | | 14.9 | extracted core and pair |
+| VREF after a supply ramp, tt | 1205 to 1265 mV | 1231.5 | | | extracted core and pair |
+| VREF after a supply ramp, every corner | 1185 to 1285 mV | 1231.5 | 1230.3 | 1228.8 | extracted core and pair |
+| start-up time, ramps of 1 and 100 us | at most 50 us | 1.7 | 3.9 | 2.5 | extracted core and pair |
+| TC, box method, 1.8 V | at most 40 ppm/C | 15.2 | 15.3 | 16.1 | extracted core and pair |
+| TC, box method, 1.8 V | at most 40 ppm/C | 15.2 | 15.3 | 16.1 | schematic |
+| TC at tt (stretch) | at most 15 ppm/C | 15.2, missed | | | extracted core and pair |
+| VREF sigma, 30 mismatch samples, 27 C | at most 12 mV | 6.81 | | | extracted core and pair |
+| PSRR at 1 kHz | at least 50 dB | 79.6 | 75.6 | 79.1 | extracted core and pair |
+| PSRR at 1 kHz | at least 50 dB | 79.6 | 75.6 | 79.1 | schematic |
+| PSRR at 1 kHz (stretch) | at least 65 dB | 79.6 | 75.6 | 79.1 | extracted core and pair |
+| wake-up from PD release to 0.5% | at most 20 us | 4.0 | 5.5 | 1.3 | extracted core and pair |
+| wake-up from PD release to 0.5% | at most 20 us | 4.0 | 5.5 | 2.0 | schematic |
+| supply current, 1.8 V, 27 C | at most 50 uA | 29.1 | | | extracted core and pair |
+| power-down current, 2.0 V, 100 C | at most 1000 nA | | | 16.2 | extracted core and pair |
 | ATEST error, codes 01, 10, 11 | at most 1 mV | 0.58 | 0.73 | 0.44 | extracted core and pair |
 | VREF shift for any TM code | at most 0.5 mV | 0.057 | 0.071 | 0.042 | extracted core and pair |
-| loop phase margin, worst TM code | at least 45 deg | 66.0 | 70.3 | 61.6 | extracted core and pair |
-| model against transistors, worst over -20 to 100 C | at most 2 mV | 0.0031 | 0.0023 | 0.0051 | model against extracted core and pair |
+| loop phase margin, worst TM code | at least 45 deg | 64.5 | 68.5 | 60.5 | extracted core and pair |
+| model against transistors, worst over -20 to 100 C | at most 2 mV | 0.0007 | 0.0004 | 0.0009 | model against extracted core and pair |
 
 The model row compares the Python model's Vref(T) with the whole macro's at each corner's own supply. The model builds Vref(T) from the core's equations with simulated pnp, resistor and op-amp data, and it also gives the spread and the output noise. It is described, with every figure of the macro, in the datasheet (doc/datasheet.rst).
 
-The schematic lines for TC, PSRR and wake-up come from `signoff sim signoff/bandgap.toml BENCH --corner tt,ss,ff --schematic` on the same commit. The 30-sample sigma reads 6.96 mV, against 5.17 mV on the first landing. The pair is now eight fingers a side and the core has four more dummy units, so the fixed seeds give other mismatch draws, and a 30-sample estimate of sigma spreads by about a quarter either way.
+The schematic lines for TC, PSRR and wake-up come from `signoff sim signoff/bandgap.toml BENCH --corner tt,ss,ff --schematic` on the same commit. Wake-up at ff differs by 0.7 us between the two, because VREF reaches the 0.5% band on the slow tail of the Rd0/C1 filter, where a small change moves the crossing a long way. The 30-sample sigma reads 6.81 mV, against 6.96 mV before the op-amp gained its cascodes and 5.17 mV on the first landing. Each change of the device count gives the fixed seeds other mismatch draws, and a 30-sample estimate of sigma spreads by about a quarter either way.
+
+The op-amp's input pair is cascoded, and its compensation capacitor returns to the N1-side cascode's source. That source follows the tail rather than VDD, so the capacitor draws no current from the first stage when VDD moves, and the rejection at 1 kHz is set by the loop gain at DC (82 dB of op-amp gain at tt). The psrr bench also prints the lowest rejection between 10 Hz and 10 MHz, 38.9, 37.6 and 38.9 dB at tt, ss and ff near the loop's crossover (401, 305 and 494 kHz), against about 14 dB before. `make linereg` sweeps the supply from 1.6 to 2.0 V at 27 C and prints the line regulation at each corner's process and passives (datasheet).
 
 ### Drawn cells
 
@@ -72,7 +74,7 @@ Both figures are from the extracted layout. The core is a 5 x 5 array of the kit
 
 ### Corner crossings
 
-`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges (slow and cold; fast and hot at 1.6 V; slow transistors against low passives; fast transistors against high passives), on the schematic and outside CI. No block stopped working and no row was missed there. The table and the worst cases are in doc/crossings.rst.
+`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges (slow and cold; fast and hot at 1.6 V; slow transistors against low passives; fast transistors against high passives), on the schematic and outside CI. No block stopped working and no row was missed there. The lowest PSRR at 1 kHz is 70.1 dB, at ff, 1.6 V, 100 C. The table and the worst cases are in doc/crossings.rst.
 
 ### Planted faults
 
@@ -80,8 +82,9 @@ Each fault is a patch that signoff applies to a copy of the project, and each is
 
 | fault | configuration | caught by |
 |---|---|---|
-| output-side op-amp load 10% wider (VREF falls to 1184 mV at tt) | bandgap | vref_typical |
+| output-side op-amp load 10% wider (VREF falls to 1183.9 mV at tt) | bandgap | vref_typical |
 | start-up pull-down on the multiplier's NMOS gate (VREF settles near 1.79 V) | bandgap | startup |
+| the same start-up fault over temperature (most points of the sweep sit far above the working window) | bandgap | tc |
 | decoder select lines of codes 01 and 10 swapped | bandgap | atest_error |
 | the same op-amp load fault, run through the model alone at typical (its Vref at 27 C falls to 1183.9 mV) | bandgap | `make model-typical` |
 | a Q2 unit of the pnp array wired to the Q1 emitter, in the layout script | bandgap_core | lvs |
@@ -92,12 +95,16 @@ The rows still open, with their reasons, are listed in signoff/pending and print
 
 ## Use
 
-    make sim        # start-up bench at typical, prints the settled VREF
+    make sim        # draws the layout, then the start-up bench at typical, which prints the settled VREF
     make layout     # draws build/gds/bandgap_core.gds and build/gds/bandgap_pair.gds
-    make test       # what CI runs: the layout, the measurement, placement and model tests, signoff run on every configuration in signoff/, then the noise bench
+    make test       # the layout, the measurement, placement and model tests, signoff run on every configuration in signoff/, then the noise bench
+
+CI runs `make sim` and then `make test` on a fresh clone. Every target that simulates the drawn cells draws the layout first. `make headroom` runs on the schematic, because its bench reads devices by their schematic names.
+
     make model      # the model bench at tt, ss and ff, against the extracted core and pair
     make model-typical  # the model alone at typical on the schematics; fails if Vref at 27 C leaves 1205 to 1265 mV
     make noise      # the output-noise bench at tt, ss and ff (CI runs it after the sign-off)
+    make linereg    # line regulation from 1.6 to 2.0 V at 27 C, at tt, ss and ff
     make crossings  # the crossing corners, outside CI
     make spread     # the start-up bench with 200 mismatch samples at tt, outside CI
     make figures    # the datasheet's plots in doc/figures, from the runs of make signoff, noise and spread

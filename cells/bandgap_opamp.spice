@@ -14,7 +14,7 @@ XMT5 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 XMT6 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CASCODES
-* The pair's own output conductance held A1 near 44 dB. The cascodes lift it to about 60 dB of loop gain at DC.
+* The pair's own output conductance held A1 near 44 dB. The cascodes lift it to about 60 dB.
 XMC1 D1 NC S1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.2 V of margin at ss, 1.6 V, -20 C
 XMC2 N1 NC S2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 

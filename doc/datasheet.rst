@@ -347,7 +347,7 @@ The op-amp's input pair is cascoded by two nfet_01v8_lvt devices whose gates sit
 
 PSRR comes from the psrr bench and the op-amp gains from the loop bench of ``signoff run signoff/bandgap.toml``, and line regulation from ``make linereg``, all on the extracted core and pair. Line regulation is taken at 27 C with each corner's process and passives, as the VREF change from 1.6 to 2.0 V over 0.4 V, which is 65 to 67 ppm/V. The rejection is lowest near the loop crossover, where the loop gain has fallen and the Rd0/C1 filter has not yet cut, and it rises again above a few megahertz. Among the crossings of the specification's ranges, PSRR at 1 kHz is lowest at ff, 1.6 V, 100 C, 70.1 dB on the schematic (doc/crossings.rst), because the output device has the least headroom there.
 
-Before the cascodes (version 1) the figures were 56.7, 53.7 and 58.7 dB at 1 kHz, about 14 dB at the worst frequency, and 0.80 mV/V of line regulation at tt (the same runs on the earlier op-amp). The cascodes and their bias cost about 2 uA of supply current.
+Before the cascodes (version 1) the figures were 56.7, 53.7 and 58.7 dB at 1 kHz, about 14 dB at the worst frequency, and 0.80 mV/V of line regulation at tt (the psrr and linereg benches on the earlier op-amp, extracted core and pair). The cascodes and their bias cost about 2 uA of supply current.
 
 Power-down and wake-up
 ----------------------

@@ -66,10 +66,10 @@ Dominant supply path
   A scratch AC run fed the mirror load, the second stage and the bias from three separate supplies at tt. The load's path alone gave -22.4 dB at VREF and the second stage's alone -22.4 dB, with opposite signs, and together -56.6 dB. The bias path gave -70.4 dB. So N1 follows VDD and the two paths cancel, and what is left is the Miller capacitor's current. With N1 moving with VDD and VBG held by the loop, Cc draws a current from N1 that grows with frequency, and only the input pair can supply it. That makes PSRR about the loop crossover over the frequency, 520 kHz over 1 kHz or 54 dB, in any scheme whose capacitor returns to a node that follows VDD.
 
 Attempt 1: split-length load, 56.2 dB at ss
-  XML1 and XML2 were each split into two 40/5 halves, with Cc moved to the mid node of the N1 half and the nulling resistor removed. With 1 pF the crossover rose from 0.52 to 0.91 MHz and PSRR reached 59.8 dB at tt and 56.2 dB at ss (phase margin 61 and 65 degrees). With 0.55 pF the crossover reached 1.5 MHz and PSRR 61.8 and 57.7 dB, at 41 degrees. Each step gained less, because the rejection at low frequency (62.6 dB at tt, 58.6 dB at ss) capped it. The mid node still follows VDD through the upper half, so the capacitor's current remains.
+  XML1 and XML2 were each split into two 40/5 halves, with Cc moved to the mid node of the N1 half and the nulling resistor removed. With 1 pF the crossover rose from 0.52 to 0.91 MHz and PSRR reached 59.8 dB at tt and 56.2 dB at ss (phase margin 61 and 65 degrees). With 0.25 pF the crossover reached 1.5 MHz and PSRR 61.8 and 57.7 dB, at 41 degrees. Each step gained less, because the rejection at low frequency (62.6 dB at tt, 58.6 dB at ss) capped it. The mid node still follows VDD through the upper half, so the capacitor's current remains.
 
 Attempt 2: cancelling capacitor on the mirror, 58.6 dB at ss
-  A second 1 pF from D1 to VSS makes the diode side draw the same current as Cc when VDD moves, and the mirror then supplies Cc's current into N1. PSRR became flat up to 10 kHz at 62.6 dB at tt and 58.6 dB at ss, the low-frequency floor. That floor is the first stage's gain over the second stage's own rejection, about beta A1 / (1/(gm2 ro2) + the tracking error of N1). A1 was 43 dB at ss, set by the input pair's own output conductance (321 nS a side against 44 nS for the load), so more rejection needed more A1.
+  A second 1 pF from D1 to VSS makes the diode side draw the same current as Cc when VDD moves, and the mirror then supplies Cc's current into N1. PSRR became nearly flat up to 10 kHz at 62.6 dB at tt and 58.6 dB at ss, the low-frequency floor. That floor is the first stage's gain over the second stage's own rejection, about beta A1 / (1/(gm2 ro2) + the tracking error of N1). A1 was 43 dB at ss, set by the input pair's own output conductance (321 nS a side against 44 nS for the load), so more rejection needed more A1.
 
 Attempt 3: cascoded pair with cascode compensation, 75.6 dB at ss
-  The pair had 0.5 V of VDS - VDSAT at ss, 1.6 V, -20 C, which leaves room for an NMOS cascode. The cascode gates sit one standard-threshold VGS above TAIL, so the pair keeps about 0.3 V at every corner. Cc moved to the source of the N1-side cascode, which is referred to the tail rather than VDD, so it draws no current when VDD moves. A1 rose to 61 dB, the op-amp's DC gain to 82 dB, and PSRR at 1 kHz to 79.6, 75.6 and 79.1 dB at tt, ss and ff. The lowest rejection over frequency rose from 14 dB to 38 dB. With 1.0 pF the phase margin was 57 degrees at ff, so Cc is 1.2 pF (60.5 degrees). A 96/4 output device left 67.8 dB at the ff, 1.6 V, 100 C crossing, where it has only 0.37 V of VSD and a gm2 ro2 of 35 dB. At 144/6 the same crossing gives 70.1 dB.
+  The pair had 0.5 V of VDS - VDSAT at ss, 1.6 V, -20 C, which leaves room for an NMOS cascode. The cascode gates sit one standard-threshold VGS above TAIL, so the pair keeps about 0.3 V at every corner. Cc moved to the source of the N1-side cascode, which is referred to the tail rather than VDD, so it draws no current when VDD moves. In ``signoff run signoff/bandgap.toml`` on the extracted core and pair, A1 rose to 61 dB, the op-amp's DC gain to 82 dB, and PSRR at 1 kHz to 79.6, 75.6 and 79.1 dB at tt, ss and ff. The lowest rejection over frequency rose from 14 dB to 38 dB. With 1.0 pF the phase margin was 57 degrees at ff, so Cc is 1.2 pF (60.5 degrees). A 96/4 output device left 67.8 dB at the ff, 1.6 V, 100 C crossing, where it has only 0.37 V of VSD and a gm2 ro2 of 35 dB. At 144/6 the same crossing gives 70.1 dB.

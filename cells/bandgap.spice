@@ -2,7 +2,8 @@
 XDRV PD EN ENB VDD VSS bandgap_pd_driver
 XBIAS EN ENB NBIAS KICK VBG VDD VSS bandgap_bias
 XAMP VY VBE1 AMPOUT NBIAS KICK EN ENB VDD VSS bandgap_opamp
-XCORE VBG VBE1 VY VR3 VSS bandgap_core
+XCORE VBG VB VBE1 VY VR3 VE3 VSS bandgap_core
+XCURV VB VE3 NBIAS EN ENB VDD VSS bandgap_curvature
 XFILT VBG VREF VSS bandgap_filter
 XMUX TM1 TM0 EN VBE1 VR3 NBIAS ATEST VDD VSS bandgap_test_mux
 
@@ -16,6 +17,8 @@ CWVBG VBG VSS 40f
 CWX VBE1 VSS 20f
 CWY VY VSS 20f
 CWR3 VR3 VSS 15f
+CWB VB VSS 20f
+CWE3 VE3 VSS 20f
 CWREF VREF VSS 30f
 CWAT ATEST VSS 50f
 .ends bandgap_body

@@ -32,14 +32,12 @@ XML2 N1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.5
 
 * SECOND STAGE
 XMO OUT N1 HS VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=6 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ L for gm2 ro2 at 1.6 V, 100 C, W for the load's current density
-XMS1 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight NBIAS units, 7 uA beside the core current
+XMS1 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six NBIAS units: RG draws 3 uA from VBG, so the output device keeps its step-1 current
 XMS2 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS3 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS4 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS5 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS6 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS7 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS8 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMPENSATION
 * Cascode compensation: Cc returns to the low-impedance source of the N1-side cascode, not to N1. N1 must follow VDD

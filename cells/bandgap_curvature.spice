@@ -1,0 +1,31 @@
+.subckt bandgap_curvature VB VE3 NBIAS EN ENB VDD VSS
+
+* AMPLIFIER
+* Forces node B across RZ. Z drives the diode side of the load, so it is the non-inverting input through MP.
+XMT TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one NBIAS unit
+XM1 DA Z TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard threshold: TAIL keeps 0.3 V at ss, -20 C
+XM2 GO VB TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM3 DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4 GO DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* CURRENT SOURCE
+* MP and the four MC units are equal strong-inversion units, so the 1:4 ratio holds to about 0.5% under mismatch.
+XMP MPD GO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 128 um2 a unit for the ratio
+XRZA Z ZT VSS sky130_fd_pr__res_high_po w=0.69 l=794 $ RZ, 1280 um in all: tuned for the flattest VREF at tt
+XRZB ZT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=486 $ tap at 38%, about 0.4 V
+XMC1 MCD GO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMC2 MCD GO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMC3 MCD GO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMC4 MCD GO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* CASCODES
+* Equal cascodes on MP and MC, gated from a tap on RZ, give both the same VSD, so a supply step moves both alike.
+XMKP Z ZT MPD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMK1 VE3 ZT MCD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMK2 VE3 ZT MCD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMK3 VE3 ZT MCD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMK4 VE3 ZT MCD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* POWER-DOWN
+XMPU GO EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bandgap_curvature

@@ -12,8 +12,16 @@ RDRIVE drive vbg {rout}
 * temper in a B source puts the sweep temperature beside every point.
 BTEMP temperature 0 v=temper
 
+* CURVATURE CURRENT
+* The curvature cell forces node B across RZ and feeds four times that current into the emitter of Q3. Here EZ copies
+* VB across the same kit resistor and FQ3 mirrors its current four times into VE3, an ideal stand-in for the cell.
+EZ z 0 vb 0 1
+VZ z zr 0
+XRZ zr 0 0 sky130_fd_pr__res_high_po w=0.69 l=1280
+FQ3 0 ve3 VZ 4
+
 * DUT
-XDUT vbg vbe1 vy vr3 0 bandgap_core
+XDUT vbg vb vbe1 vy vr3 ve3 0 bandgap_core
 
 * ANALYSIS
 * VBG in 0.5 mV steps over a window that holds the null at every corner, then temperature in 5 C steps.

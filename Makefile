@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: sim test pytest signoff layout model model-typical headroom opamp-ac mux-gate supply-open crossings noise spread figures linereg
+.PHONY: sim test pytest signoff layout model model-typical headroom opamp-ac mux-gate supply-open crossings noise spread tc-spread figures linereg
 
 # Start-up bench at typical: prints the settled VREF
 sim: layout
@@ -78,6 +78,11 @@ spread: layout
 	signoff sim $(CONFIG) startup --corner tt --samples $(SPREAD_SAMPLES) -j $(SPREAD_JOBS) --out build/spread
 	$(PYTHON) benches/spread.py build/spread $(SPREAD_SAMPLES)
 
-# Needs matplotlib and the runs of make signoff, make noise and make spread
+# Box TC of the tc bench over the same 200 mismatch samples at tt, 1.8 V, on the extracted core and pair.
+tc-spread: layout
+	signoff sim $(CONFIG) tc --corner tt --samples $(SPREAD_SAMPLES) -j $(SPREAD_JOBS) --out build/tc_spread
+	$(PYTHON) benches/spread.py build/tc_spread $(SPREAD_SAMPLES) tc
+
+# Needs matplotlib and the runs of make signoff, make noise, make spread and make tc-spread
 figures:
 	$(PYTHON) doc/make_figures.py

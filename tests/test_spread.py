@@ -31,7 +31,7 @@ def test_known_samples_give_their_mean_and_sigma(tmp_path, capsys):
 
 def test_a_sample_without_vref_fails(capsys):
     assert spread.main(["spread.py", str(CASES / "spread_missing"), "3"]) == 1
-    assert "tt_sample_2 printed 0 VREF figures" in capsys.readouterr().err
+    assert "tt_sample_2 printed 0 vref_mv figures" in capsys.readouterr().err
 
 
 def test_fewer_samples_than_asked_fail():
@@ -41,3 +41,23 @@ def test_fewer_samples_than_asked_fail():
 
 def test_a_missing_run_fails(tmp_path):
     assert spread.main(["spread.py", str(tmp_path / "spread"), "200"]) == 1
+
+
+def test_known_tc_samples_give_their_spread(tmp_path, capsys):
+    run = tmp_path / "tc_spread"
+    shutil.copytree(CASES / "tc_spread_known", run)
+    assert spread.main(["spread.py", str(run), "4", "tc"]) == 0
+    printed = capsys.readouterr().out
+
+    # 4, 6, 10 and 12 ppm/C: squared deviations from 8 add to 40, over n - 1 = 3.
+    assert "min TC                 4.00 ppm/C" in printed
+    assert "mean TC                8.00 ppm/C" in printed
+    assert f"sigma                  {math.sqrt(40 / 3):.2f} ppm/C" in printed
+    assert "max TC                 12.00 ppm/C" in printed
+    table = np.genfromtxt(run / "tc_spread.csv", delimiter=",", names=True)
+    assert list(table["tc_ppm"]) == [4, 6, 10, 12]
+
+
+def test_an_unknown_bench_is_refused(capsys):
+    assert spread.main(["spread.py", str(CASES / "tc_spread_known"), "4", "loop"]) == 2
+    assert "usage" in capsys.readouterr().err

@@ -178,18 +178,24 @@ def loop(folders, path):
     return [worst / "post.log", voltage_file, current_file]
 
 
-def vref_histogram(folders, path):
-    spread_file = folders.spread / "spread.csv"
+def spread_column(spread_file, name):
+    """One figure of every sample, from the table that benches/spread.py wrote."""
     if not spread_file.is_file():
         raise MissingInput(f"{spread_file} is missing")
     with open(spread_file, newline="") as stream:
         rows = list(csv.DictReader(stream))
     try:
-        vref = np.array([float(row["vref_mv"]) for row in rows])
+        values = np.array([float(row[name]) for row in rows])
     except (KeyError, TypeError, ValueError):
-        raise MissingInput(f"{spread_file} has no column vref_mv of numbers") from None
-    if len(vref) < 2:
-        raise MissingInput(f"{spread_file} holds {len(vref)} samples")
+        raise MissingInput(f"{spread_file} has no column {name} of numbers") from None
+    if len(values) < 2:
+        raise MissingInput(f"{spread_file} holds {len(values)} samples")
+    return values
+
+
+def vref_histogram(folders, path):
+    spread_file = folders.spread / "spread.csv"
+    vref = spread_column(spread_file, "vref_mv")
     model_folder = bench_folder(folders.model, "model", "tt")
     mean, mean_log = logged_figure(model_folder, "vref_27c_mv")
     sigma, sigma_log = logged_figure(model_folder, "vref_sigma_mv")
@@ -208,6 +214,21 @@ def vref_histogram(folders, path):
     axes.set_ylim(0, max(counts.max(), axes.get_ylim()[1]) * 1.25)
     saved(figure, path)
     return [spread_file, mean_log] + ([sigma_log] if sigma_log != mean_log else [])
+
+
+def tc_histogram(folders, path):
+    spread_file = folders.tc_spread / "tc_spread.csv"
+    tc_ppm = spread_column(spread_file, "tc_ppm")
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.hist(tc_ppm, bins="auto", color=COLOURS["tt"], alpha=0.6,
+              label=f"{len(tc_ppm)} samples: mean {tc_ppm.mean():.1f}, sigma {tc_ppm.std(ddof=1):.1f} ppm/C")
+    axes.axvline(40, linestyle="--", color="black", label="limit, 40 ppm/C")
+    axes.set_xlabel("box TC, -20 to 100 C, untrimmed (ppm/C)")
+    axes.set_ylabel("samples")
+    axes.set_xlim(0, max(45, tc_ppm.max() * 1.05))
+    axes.legend(loc="upper right")
+    saved(figure, path)
+    return [spread_file]
 
 
 def noise(folders, path):
@@ -278,7 +299,7 @@ def layout_pair(folders, path):
 
 
 FIGURES = {"vref_temperature": vref_temperature, "psrr": psrr, "startup_wakeup": startup_wakeup, "loop": loop,
-           "vref_histogram": vref_histogram, "noise": noise, "layout_core": layout_core, "layout_pair": layout_pair}
+           "vref_histogram": vref_histogram, "tc_histogram": tc_histogram, "noise": noise, "layout_core": layout_core, "layout_pair": layout_pair}
 
 
 # SOURCES
@@ -287,7 +308,7 @@ def sources(used, folders):
     """One line naming each folder the figure read and the files it read there."""
     roots = {}
     for file in used:
-        for root in (folders.run, folders.model, folders.noise, folders.spread, folders.gds):
+        for root in (folders.run, folders.model, folders.noise, folders.spread, folders.tc_spread, folders.gds):
             if file.is_relative_to(root):
                 roots.setdefault(root, []).append(str(file.relative_to(root)))
                 break
@@ -307,6 +328,7 @@ def main(argv):
     parser.add_argument("--model", type=Path, help="run folder that holds spec/model/CORNER, the --run folder by default")
     parser.add_argument("--noise", type=Path, default=ROOT / "build/noise", help="folder of the noise bench's run (make noise)")
     parser.add_argument("--spread", type=Path, default=ROOT / "build/spread", help="folder that holds spread.csv")
+    parser.add_argument("--tc-spread", type=Path, default=ROOT / "build/tc_spread", help="folder that holds tc_spread.csv")
     parser.add_argument("--gds", type=Path, default=ROOT / "build/gds", help="folder that holds the drawn cells' GDS")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/figures", help="folder the PNGs are written to")
     folders = parser.parse_args(argv[1:])

@@ -9,8 +9,8 @@ XM3 DA DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 XM4 GO DA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CURRENT SOURCE
-* MP and the four MC units are equal strong-inversion units, so the 1:4 ratio holds to about 0.5% under mismatch.
-XMP MPD GO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 128 um2 a unit for the ratio
+* MP and the four MC units are equal units of 128 um2 in moderate inversion (gm/ID about 9 /V at tt), large for the 1:4 ratio.
+XMP MPD GO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1.7 uA at 27 C, so I3 is 6.8 uA
 XRZA Z ZT VSS sky130_fd_pr__res_high_po w=0.69 l=678 $ RZ, 1280 um in all: tuned for the flattest VREF at tt
 XRZB ZT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=602 $ tap at 47%, about 0.45 V: both cascodes saturated at ss, 1.6 V
 XMC1 MCD GO VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -32,31 +32,83 @@ PNP_CELL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 PNP_GDS = "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp/" + PNP_CELL + ".gds"
 
 # CORE PLACEMENT
-# Q1 sits at the centre of the 5 x 5 array and the eight Q2 units round it, so both share one centroid.
-# The outer ring is dummies, so every active unit sees the same neighbours.
+# Q3 sits at the centre of the 5 x 9 array, Q1's two units on either side of it and the sixteen Q2 units round
+# them, so all three share one centroid. The outer ring is dummies, so every active unit sees the same neighbours.
 PNP_ARRAY = [
-    "DDDDD",
-    "D222D",
-    "D212D",
-    "D222D",
-    "DDDDD",
+    "DDDDDDDDD",
+    "D2222222D",
+    "DD21312DD",
+    "D2222222D",
+    "DDDDDDDDD",
 ]
 
-# One letter a resistor unit, rows from the top: 0 to 3 are R0 to R3, D a dummy.
-# R1 and R2 alternate unit by unit, and the bottom row is the top row mirrored, so both centroids fall on the
-# array centre. R0 and R3 are symmetric about the centre unit of the middle row.
+PNP_GROUPS = {"1": "Q1", "2": "Q2", "3": "Q3", "D": "dummy"}
+
+# One letter a resistor unit, rows from the top, D a dummy.
+# R1 and R2 alternate unit by unit, and so do RCX and RCY. Each of those rows has its mirror image as far below
+# the middle row as it is above, so both centroids of each pair fall on the array centre. R0 and R3 are symmetric
+# about the centre of the middle row. Rs spreads three units through each scaling row, symmetric about its centre
+# unit, so Rs and Rg share a centroid.
+SCALING_ROW = "D" + "G" * 7 + "S" + "G" * 15 + "S" + "G" * 15 + "S" + "G" * 7 + "D"
 RESISTOR_ROWS = [
+    SCALING_ROW,
+    "D" + "XY" * 8 + "D",
     "D" + "12" * 12 + "D",
-    "D03003030030D",
+    "D330033D",
     "D" + "21" * 12 + "D",
+    "D" + "YX" * 8 + "D",
+    SCALING_ROW,
 ]
 
-# Series order of each resistor: the rows it crosses and the direction in each.
+RESISTOR_GROUPS = {"0": "R0", "1": "R1", "2": "R2", "3": "R3", "S": "RS", "G": "RG", "X": "RCX", "Y": "RCY"}
+
+# Series order of each resistor: its runs, each a row, a direction and the end where current enters the run.
 CHAINS = {
-    "R0": [(1, +1)],
-    "R1": [(0, +1), (2, -1)],
-    "R2": [(0, +1), (2, -1)],
-    "R3": [(1, +1)],
+    "RS": [(0, +1, "top"), (6, -1, "top")],
+    "RG": [(6, +1, "bottom"), (0, -1, "bottom")],
+    "R0": [(3, +1, "top")],
+    "R1": [(2, -1, "bottom"), (4, +1, "top")],
+    "R2": [(2, +1, "bottom"), (4, -1, "top")],
+    "R3": [(3, +1, "bottom")],
+    "RCX": [(5, +1, "top"), (1, -1, "bottom")],
+    "RCY": [(5, -1, "top"), (1, -1, "bottom")],
+}
+
+# Hops of these resistors go on met1 beyond the heads and all others on met2 across the heads, so the two
+# resistors of an interleaved row never cross on one layer.
+FAR_HOPS = {"R0", "R1", "RG", "RCX"}
+
+# Pins of every net: the current's entry ("in") or exit ("out") of a run, or the emitters of a pnp group.
+NETS = {
+    "VBG": [("RS", 0, "in")],
+    "VB": [("RS", 1, "out"), ("RG", 0, "in"), ("R0", 0, "in")],
+    "A": [("R0", 0, "out"), ("R1", 0, "in"), ("R2", 0, "in")],
+    "VBE1": [("R1", 1, "out"), ("RCX", 0, "in"), ("Q1",)],
+    "VY": [("R2", 1, "out"), ("R3", 0, "in"), ("RCY", 0, "in")],
+    "VR3": [("R3", 0, "out"), ("Q2",)],
+    "VE3": [("RCX", 1, "out"), ("RCY", 1, "out"), ("Q3",)],
+    "RS_LINK": [("RS", 0, "out"), ("RS", 1, "in")],
+    "RG_LINK": [("RG", 0, "out"), ("RG", 1, "in")],
+    "R1_LINK": [("R1", 0, "out"), ("R1", 1, "in")],
+    "R2_LINK": [("R2", 0, "out"), ("R2", 1, "in")],
+    "RCX_LINK": [("RCX", 0, "out"), ("RCX", 1, "in")],
+    "RCY_LINK": [("RCY", 0, "out"), ("RCY", 1, "in")],
+}
+PORTS = ("VBG", "VB", "VBE1", "VY", "VR3", "VE3")
+
+# Horizontal met3 tracks of each gap, top to bottom. Gap n lies below resistor row n, and gap -1 above row 0.
+# A head drops to its net's track in the gap it faces, or further on where that gap holds none: R1 and R2 run
+# straight down past the short middle row. Where a link drops from row 2 and a net rises from row 4 in one
+# column, the link's track lies above.
+TRACKS = {
+    -1: ["VBG"],
+    0: ["RS_LINK", "RG_LINK"],
+    1: ["RCX_LINK", "RCY_LINK", "VE3"],
+    2: ["VB", "A"],
+    3: ["R1_LINK", "R2_LINK", "VY", "VBE1", "VR3"],
+    4: ["VBE1", "VY", "RCX_LINK", "RCY_LINK"],
+    5: ["RS_LINK"],
+    6: ["VB", "RG_LINK"],
 }
 
 # CORE GEOMETRY (um)
@@ -70,34 +122,29 @@ ROW_PITCH = 30.0
 ARRAY_GAP = 6.1                 # from the pnp array to the first resistor slot
 HEAD_Y = UNIT_L / 2 + 1.0       # centre of a head's contacts, from the unit centre
 FAR_TRACK = UNIT_L / 2 + 2.85   # centre of the met1 hops beyond the heads
-
-# Horizontal met3 tracks in the gaps between resistor rows, y from the middle row's centre.
-TRACK_Y = {
-    "VSS": 18.0,
-    "A": 15.0,
-    "R2_LINK_TOP": 12.0,
-    "R1_LINK": -11.5,
-    "VBG": -13.0,
-    "VY": -14.5,
-    "VR3": -16.0,
-    "VBE1": -17.5,
-    "R2_LINK_BOTTOM": -19.0,
-}
+TRACK_PITCH = 1.5
+EDGE_TRACK = UNIT_L / 2 + 4.0   # first track beyond the outer rows, from the row centre
+RING_WIDTH = 1.0
+RING_GAP = 1.5                  # from the end dummies' heads to the VSS ring
+COLUMN_GAP = 1.5                # from the VSS ring to the first riser column
 
 
 def pnp_placement():
     """The pnp units with their centres in um, the array centred on y = 0."""
     rows = len(PNP_ARRAY)
     origin_y = -((rows - 1) * PNP_PITCH + PNP_SIZE) / 2
-    units, count = [], {"2": 0, "D": 0}
+    totals = {letter: "".join(PNP_ARRAY).count(letter) for letter in PNP_GROUPS}
+    units, count = [], {letter: 0 for letter in PNP_GROUPS}
     for row, pattern in enumerate(PNP_ARRAY):
         for column, letter in enumerate(pattern):
-            if letter == "1":
-                name, group = "Q1", "Q1"
+            group = PNP_GROUPS[letter]
+            count[letter] += 1
+            if group == "dummy":
+                name = f"QD{count[letter]:02d}"
+            elif totals[letter] == 1:
+                name = group
             else:
-                count[letter] += 1
-                name = f"Q2_{count[letter]}" if letter == "2" else f"QD{count[letter]:02d}"
-                group = "Q2" if letter == "2" else "dummy"
+                name = f"{group}_{count[letter]:0{len(str(totals[letter]))}d}"  # as in the schematic: Q1_1, Q2_01
             x0 = column * PNP_PITCH
             y0 = origin_y + (rows - 1 - row) * PNP_PITCH
             units.append({
@@ -122,32 +169,28 @@ def resistor_slots():
 def resistor_placement():
     """Resistor units in series order, with the head where current enters and where it leaves."""
     slots = resistor_slots()
+    letters = {group: letter for letter, group in RESISTOR_GROUPS.items()}
     units = []
     for group, runs in CHAINS.items():
-        letter = group[1]
-        entry = "bottom"
-        previous_row = None
         number = 0
-        for row, direction in runs:
-            found = [slot for slot, mark in enumerate(RESISTOR_ROWS[row]) if mark == letter]
+        for run, (row, direction, entry) in enumerate(runs):
+            found = [slot for slot, mark in enumerate(RESISTOR_ROWS[row]) if mark == letters[group]]
             for slot in found[::direction]:
-                if previous_row is not None and previous_row != row:
-                    entry = "top" if previous_row < row else "bottom"
                 number += 1
                 exit_ = "top" if entry == "bottom" else "bottom"
                 x, y = slots[row][slot]
                 units.append({
-                    "name": f"R{letter}{number:02d}", "group": group, "row": row, "slot": slot,
+                    "name": f"{group}{number:02d}", "group": group, "row": row, "slot": slot, "run": run,
                     "x": x, "y": y, "entry": entry, "exit": exit_,
                 })
-                entry, previous_row = exit_, row
+                entry = exit_
     count = 0
     for row, pattern in enumerate(RESISTOR_ROWS):
         for slot, mark in enumerate(pattern):
             if mark == "D":
                 count += 1
                 x, y = slots[row][slot]
-                units.append({"name": f"RD{count}", "group": "dummy", "row": row, "slot": slot, "x": x, "y": y})
+                units.append({"name": f"RD{count:02d}", "group": "dummy", "row": row, "slot": slot, "x": x, "y": y})
     return units
 
 
@@ -162,7 +205,7 @@ ROW = "XABBAX"
 DEVICE_NETS = {"A": ("D1", "G1"), "B": ("D2", "G2")}
 
 # PAIR GEOMETRY (um)
-FINGER_W = 25.0                 # four fingers of 25/4 a device, 100 um a side
+FINGER_W = 25.0                 # eight fingers of 25/4 a device, 200 um a side
 GATE_L = 4.0
 STRIP = 0.7                     # one licon column with room to the gate on both sides
 UNIT_GAP = 0.6                  # between diffusion islands, so the end gates of every unit see the same neighbour
@@ -187,12 +230,12 @@ def pair_placement():
             nets = ["VSS", "VSS"]
         else:
             drain = DEVICE_NETS[letter][0]
-            nets = [drain, "TAIL", drain]  # two fingers share the source, so current flows both ways
+            nets = [drain, "TAIL", drain, "TAIL", drain]  # four fingers on shared strips, current flowing both ways
         width = len(nets) * STRIP + (len(nets) - 1) * GATE_L
         units.append({"device": letter, "dummy": dummy, "x0": x, "x1": x + width})
         for position, net in enumerate(nets):
             strip_x0 = x + position * (STRIP + GATE_L)
-            strips.append({"net": net, "x0": strip_x0, "x1": strip_x0 + STRIP})
+            strips.append({"net": net, "unit": index, "x0": strip_x0, "x1": strip_x0 + STRIP})
             if position < len(nets) - 1:
                 gate_x0 = strip_x0 + STRIP
                 fingers.append({
@@ -309,10 +352,9 @@ def head(unit, end):
 
 
 def hop(cell, layer, first, second, end):
-    """Joins the heads of two units of one resistor at one end: R0 and R1 on met1 beyond the heads,
-    R2 and R3 on met2 across the heads, so interleaved hops never cross on one layer."""
+    """Joins the heads of two units of one resistor at one end, on met1 beyond the heads or on met2 across them."""
     side = 1 if end == "top" else -1
-    if first["group"] in ("R0", "R1"):
+    if first["group"] in FAR_HOPS:
         y = first["y"] + side * FAR_TRACK
         for unit in (first, second):
             rect(cell, layer["met1"], unit["x"] - 0.655, unit["y"] + side * HEAD_Y, unit["x"] + 0.655, y + side * 0.3)
@@ -324,12 +366,30 @@ def hop(cell, layer, first, second, end):
         rect(cell, layer["met2"], first["x"] - 0.5, y - 0.8, second["x"] + 0.5, y + 0.8)
 
 
-def drop(cell, layer, point, y_track):
-    """From a resistor head down or up on met2 to a met3 track."""
-    x, y = point
-    via1_pad(cell, layer, x, y, 0.5, 0.8)
-    vertical(cell, layer, x, y, y_track)
-    via2_pad(cell, layer, x, y_track)
+def track_heights(slots):
+    """The y of every net's track in every gap."""
+    rows_y = [row[0][1] for row in slots]
+    heights = {}
+    for gap, nets in TRACKS.items():
+        count = len(nets)
+        for index, net in enumerate(nets):
+            if gap < 0:
+                y = rows_y[0] + EDGE_TRACK + (count - 1 - index) * TRACK_PITCH
+            elif gap == len(rows_y) - 1:
+                y = rows_y[-1] - EDGE_TRACK - index * TRACK_PITCH
+            else:
+                y = (rows_y[gap] + rows_y[gap + 1]) / 2 + ((count - 1) / 2 - index) * TRACK_PITCH
+            heights[gap, net] = y
+    return heights
+
+
+def run_end(chains, group, run, end):
+    """The head where current enters ("in") or leaves ("out") one run of a resistor, and the gap it faces."""
+    units = [unit for unit in chains[group] if unit["run"] == run]
+    unit = units[0] if end == "in" else units[-1]
+    side = unit["entry"] if end == "in" else unit["exit"]
+    gap = unit["row"] - 1 if side == "top" else unit["row"]
+    return head(unit, side), gap, -1 if side == "top" else +1
 
 
 def draw_core(path):
@@ -341,8 +401,7 @@ def draw_core(path):
     placement = core_placement()
     pnps, resistors = placement["pnp"], placement["resistors"]
     slots = resistor_slots()
-    middle_y = slots[1][0][1]
-    y_of = {name: middle_y + value for name, value in TRACK_Y.items()}
+    heights = track_heights(slots)
 
     # PNP ARRAY
     for unit in pnps:
@@ -374,19 +433,26 @@ def draw_core(path):
         rect(top, layer["li1"], array_x0 + 0.13, seam - 0.4, array_x1 - 0.13, seam + 0.4)
         rect(top, layer["psdm"], array_x0, seam - 0.15, array_x1, seam + 0.15)
 
-    # VSS STRAP
+    # VSS RING
+    # met1 round the resistor array, its left side on the strap that ties the pnp collectors. It carries the dummies,
+    # the far end of Rg and the VSS port.
     strap_x0, strap_x1 = array_x1 - 0.3, array_x1 + 0.8
     rect(top, layer["li1"], strap_x0, array_y0 + 0.13, strap_x1, array_y1 - 0.13)
     contacts(top, layer["mcon"], (strap_x0, array_y0 + 0.13, strap_x1, array_y1 - 0.13), 0.17, 0.19, 0.1, 0.1)
-    rect(top, layer["met1"], strap_x0, array_y0 + 0.13, strap_x1, y_of["VSS"] + 0.5)
-    via1_pad(top, layer, (strap_x0 + strap_x1) / 2, y_of["VSS"], 0.4, 0.4)
-    via2_pad(top, layer, (strap_x0 + strap_x1) / 2, y_of["VSS"])
+    ring_y1 = slots[0][0][1] + FAR_TRACK + 0.3 + RING_GAP
+    ring_y0 = slots[-1][0][1] - FAR_TRACK - 0.3 - RING_GAP
+    ring_x1 = max(row[-1][0] for row in slots) + 0.655 + RING_GAP
+    rect(top, layer["met1"], strap_x0, ring_y0 - RING_WIDTH, strap_x1, ring_y1 + RING_WIDTH)
+    rect(top, layer["met1"], ring_x1, ring_y0 - RING_WIDTH, ring_x1 + RING_WIDTH, ring_y1 + RING_WIDTH)
+    rect(top, layer["met1"], strap_x0, ring_y1, ring_x1 + RING_WIDTH, ring_y1 + RING_WIDTH)
+    rect(top, layer["met1"], strap_x0, ring_y0 - RING_WIDTH, ring_x1 + RING_WIDTH, ring_y0)
     label(top, layer["met1_label"], "VSS", (strap_x0 + strap_x1) / 2, 0.0)
 
     # EMITTERS
-    # Neighbouring Q2 plates join in met1 across the channels, which carry no other met1.
+    # Neighbouring plates of one net join in met1 across the channels, which carry no other met1.
     plates = {(unit["row"], unit["column"]): unit for unit in pnps}
-    emitter_net = {key: {"Q1": "VBE1", "Q2": "VR3", "dummy": "VSS"}[unit["group"]] for key, unit in plates.items()}
+    group_nets = {"Q1": "VBE1", "Q2": "VR3", "Q3": "VE3", "dummy": "VSS"}
+    emitter_net = {key: group_nets[unit["group"]] for key, unit in plates.items()}
     for (row, column), unit in plates.items():
         net = emitter_net[(row, column)]
         if net == "VSS":
@@ -397,12 +463,11 @@ def draw_core(path):
             other = plates[neighbour]
             rect(top, layer["met1"], min(unit["x"], other["x"]) - 0.5, min(unit["y"], other["y"]) - 0.5,
                  max(unit["x"], other["x"]) + 0.5, max(unit["y"], other["y"]) + 0.5)
-    q1 = next(unit for unit in pnps if unit["group"] == "Q1")
-    q2 = next(unit for unit in pnps if unit["group"] == "Q2" and unit["row"] > q1["row"] and unit["column"] > q1["column"])
-    for unit, net in ((q1, "VBE1"), (q2, "VR3")):
-        via1_pad(top, layer, unit["x"], unit["y"], 0.6, 0.6)
-        vertical(top, layer, unit["x"], y_of[net], unit["y"])
-        via2_pad(top, layer, unit["x"], y_of[net])
+
+    # Both Q1 units and Q3 reach their tracks on met2, and the Q2 ring from its unit diagonally below the second Q1.
+    q1 = [unit for unit in pnps if unit["group"] == "Q1"]
+    q2 = plates[(q1[-1]["row"] + 1, q1[-1]["column"] + 1)]
+    emitter_pins = {"Q1": q1, "Q2": [q2], "Q3": [unit for unit in pnps if unit["group"] == "Q3"]}
 
     # RESISTOR UNITS AND IMPLANTS
     for unit in resistors:
@@ -420,62 +485,62 @@ def draw_core(path):
         chains.setdefault(unit["group"], []).append(unit)
     for group in CHAINS:
         for first, second in zip(chains[group], chains[group][1:]):
-            if first["row"] == second["row"]:
+            if first["run"] == second["run"]:
                 ordered = sorted((first, second), key=lambda unit: unit["x"])
                 hop(top, layer, ordered[0], ordered[1], first["exit"])
 
-    # NETS BETWEEN ROWS
-    # Vertical runs on met2 and horizontal ones on met3, each net on its own track.
-    r0, r1, r2, r3 = (chains[group] for group in ("R0", "R1", "R2", "R3"))
-    r1_link = next(index for index in range(len(r1) - 1) if r1[index]["row"] != r1[index + 1]["row"])
-    r2_link = next(index for index in range(len(r2) - 1) if r2[index]["row"] != r2[index + 1]["row"])
-    pins = {
-        "A": [head(r0[-1], r0[-1]["exit"]), head(r1[0], r1[0]["entry"]), head(r2[0], r2[0]["entry"])],
-        "VBG": [head(r0[0], r0[0]["entry"])],
-        "VY": [head(r2[-1], r2[-1]["exit"]), head(r3[0], r3[0]["entry"])],
-        "VR3": [head(r3[-1], r3[-1]["exit"])],
-        "VBE1": [head(r1[-1], r1[-1]["exit"])],
-    }
-    for net, points in pins.items():
-        for point in points:
-            drop(top, layer, point, y_of[net])
-    left_edge = array_x1 + 1.5
-    track(top, layer, y_of["A"], min(x for x, _ in pins["A"]), max(x for x, _ in pins["A"]))
-    for net, x_left in (("VBG", left_edge), ("VY", left_edge), ("VR3", q2["x"]), ("VBE1", q1["x"])):
-        track(top, layer, y_of[net], x_left, max(x for x, _ in pins[net]))
-        label(top, layer["met3_label"], net, left_edge, y_of[net])
-
-    # R1 crosses past the end of the middle row straight down, then steps one slot.
-    upper, lower = head(r1[r1_link], r1[r1_link]["exit"]), head(r1[r1_link + 1], r1[r1_link + 1]["entry"])
-    via1_pad(top, layer, *upper, 0.5, 0.8)
-    vertical(top, layer, upper[0], y_of["R1_LINK"], upper[1])
-    via2_pad(top, layer, upper[0], y_of["R1_LINK"])
-    track(top, layer, y_of["R1_LINK"], upper[0], lower[0])
-    drop(top, layer, lower, y_of["R1_LINK"])
-
-    # R2 goes round it, through a column beyond the right-hand dummies.
-    upper, lower = head(r2[r2_link], r2[r2_link]["exit"]), head(r2[r2_link + 1], r2[r2_link + 1]["entry"])
-    column_x = slots[0][-1][0] + SLOT
-    drop(top, layer, upper, y_of["R2_LINK_TOP"])
-    track(top, layer, y_of["R2_LINK_TOP"], upper[0], column_x)
-    via2_pad(top, layer, column_x, y_of["R2_LINK_TOP"])
-    vertical(top, layer, column_x, y_of["R2_LINK_BOTTOM"], y_of["R2_LINK_TOP"])
-    via2_pad(top, layer, column_x, y_of["R2_LINK_BOTTOM"])
-    track(top, layer, y_of["R2_LINK_BOTTOM"], lower[0], column_x)
-    drop(top, layer, lower, y_of["R2_LINK_BOTTOM"])
-
     # RESISTOR DUMMIES
-    # Both heads of every dummy on one met2 strip, tied to the VSS track. The end columns of the outer
-    # rows share one strip from top to bottom, clear of the shorter middle row.
-    dummies = [unit for unit in resistors if unit["group"] == "dummy"]
-    for unit in dummies:
+    # Both heads of every dummy reach out on met1 to the side of the ring, and Rg ends on its row's dummy.
+    for unit in chains["dummy"]:
+        ring_side = strap_x1 if unit["slot"] == 0 else ring_x1
         for end in ("top", "bottom"):
-            via1_pad(top, layer, *head(unit, end), 0.5, 0.8)
-        reach = y_of["VSS"] if unit["row"] == 1 else middle_y
-        vertical(top, layer, unit["x"], min(unit["y"] - HEAD_Y, reach), max(unit["y"] + HEAD_Y, reach))
-    for x in sorted({unit["x"] for unit in dummies}):
-        via2_pad(top, layer, x, y_of["VSS"])
-    track(top, layer, y_of["VSS"], (strap_x0 + strap_x1) / 2, max(unit["x"] for unit in dummies))
+            x, y = head(unit, end)
+            rect(top, layer["met1"], min(x, ring_side), y - 0.5, max(x, ring_side), y + 0.5)
+    last = chains["RG"][-1]
+    beside = next(unit for unit in chains["dummy"] if unit["row"] == last["row"] and abs(unit["slot"] - last["slot"]) == 1)
+    x, y = head(last, last["exit"])
+    rect(top, layer["met1"], min(x, beside["x"]), y - 0.5, max(x, beside["x"]), y + 0.5)
+
+    # NETS
+    # Heads drop on met2 to met3 tracks, and a net with tracks in more than one gap climbs a met2 column right of
+    # the ring. The pnp emitters reach the track of their net nearest the array.
+    columns_x = {}
+    for net in NETS:
+        if len({gap for gap, name in heights if name == net}) > 1:
+            columns_x[net] = ring_x1 + RING_WIDTH + COLUMN_GAP + 0.3 + len(columns_x) * TRACK_PITCH
+    for net, pins in NETS.items():
+        reach = {}
+        for pin in pins:
+            if len(pin) == 1:
+                for unit in emitter_pins[pin[0]]:
+                    gaps = [gap for gap, name in heights if name == net]
+                    gap = min(gaps, key=lambda gap: abs(heights[gap, net] - unit["y"]))
+                    y = heights[gap, net]
+                    via1_pad(top, layer, unit["x"], unit["y"], 0.6, 0.6)
+                    vertical(top, layer, unit["x"], min(y, unit["y"]), max(y, unit["y"]))
+                    via2_pad(top, layer, unit["x"], y)
+                    reach.setdefault(gap, []).append(unit["x"])
+                continue
+            (x, y_head), gap, step = run_end(chains, *pin)
+            facing = range(gap, len(RESISTOR_ROWS)) if step > 0 else range(gap, -2, -1)
+            gap = next(candidate for candidate in facing if (candidate, net) in heights)
+            y = heights[gap, net]
+            via1_pad(top, layer, x, y_head, 0.5, 0.8)
+            vertical(top, layer, x, min(y, y_head), max(y, y_head))
+            via2_pad(top, layer, x, y)
+            reach.setdefault(gap, []).append(x)
+        if net in columns_x:
+            column = columns_x[net]
+            ys = [heights[gap, net] for gap in reach]
+            vertical(top, layer, column, min(ys), max(ys))
+            for gap in reach:
+                via2_pad(top, layer, column, heights[gap, net])
+                reach[gap].append(column)
+        for gap, xs in reach.items():
+            track(top, layer, heights[gap, net], min(xs), max(xs))
+        if net in PORTS:
+            gap = min(reach, key=lambda gap: abs(heights[gap, net]))
+            label(top, layer["met3_label"], net, min(reach[gap]), heights[gap, net])
 
     finish(layout, top, layer, path)
 

@@ -3,8 +3,11 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "bandgap_layout.py"
+SCHEMATIC = ROOT / "cells" / "bandgap_pair.spice"
 AABB_PATCH = Path(__file__).parent / "cases" / "pair_aabb.patch"
 TOLERANCE_UM = 1e-6
 
@@ -58,6 +61,45 @@ def test_pair_is_common_centroid_with_end_dummies():
 def test_fingers_are_equal():
     fingers = load_script(SCRIPT, "bandgap_layout").pair_placement()["fingers"]
     assert len({round(finger["x1"] - finger["x0"], 6) for finger in fingers}) == 1
+
+
+def test_eight_fingers_a_device():
+    fingers = load_script(SCRIPT, "bandgap_layout").pair_placement()["fingers"]
+    assert [sum(finger["device"] == device for finger in fingers) for device in "AB"] == [8, 8]
+
+
+def schematic_devices():
+    """Drain, source and sizes of every device line in the pair's schematic."""
+    devices = []
+    for line in SCHEMATIC.read_text().splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            sizes = {key: float(value) for key, value in (field.split("=") for field in fields[6:])}
+            devices.append({"drain": fields[1], "source": fields[3], **sizes})
+    return devices
+
+
+def test_schematic_follows_the_drawing():
+    layout = load_script(SCRIPT, "bandgap_layout")
+    placement = layout.pair_placement()
+    devices = schematic_devices()
+    for letter, drain, source in (("A", "D1", "TAIL"), ("B", "D2", "TAIL"), ("X", "VSS", "VSS")):
+        fingers = [finger for finger in placement["fingers"] if finger["device"] == letter]
+        lines = [device for device in devices if device["drain"] == drain and device["source"] == source]
+        assert len(lines) == len(fingers)
+        assert all(device["w"] == layout.FINGER_W and device["l"] == layout.GATE_L for device in lines)
+
+        # Junctions: the strips of the device's own units, shared out among its lines.
+        strips = [strip for strip in placement["strips"] if layout.ROW[strip["unit"]] == letter]
+        checks = [(("ad", "as"), {drain, source})]
+        if drain != source:
+            checks += [(("ad",), {drain}), (("as",), {source})]
+        for keys, nets in checks:
+            widths = [strip["x1"] - strip["x0"] for strip in strips if strip["net"] in nets]
+            perimeters = ["p" + key[1] for key in keys]
+            assert sum(device[key] for device in lines for key in keys) == pytest.approx(sum(widths) * layout.FINGER_W)
+            assert sum(device[key] for device in lines for key in perimeters) == pytest.approx(
+                sum(2 * (width + layout.FINGER_W) for width in widths))
 
 
 def test_aabb_copy_is_caught(tmp_path):

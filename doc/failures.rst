@@ -73,3 +73,27 @@ Attempt 2: cancelling capacitor on the mirror, 58.6 dB at ss
 
 Attempt 3: cascoded pair with cascode compensation, 75.6 dB at ss
   The pair had 0.5 V of VDS - VDSAT at ss, 1.6 V, -20 C, which leaves room for an NMOS cascode. The cascode gates sit one standard-threshold VGS above TAIL, so the pair keeps about 0.3 V at every corner. Cc moved to the source of the N1-side cascode, which is referred to the tail rather than VDD, so it draws no current when VDD moves. In ``signoff run signoff/bandgap.toml`` on the extracted core and pair, A1 rose to 61 dB, the op-amp's DC gain to 82 dB, and PSRR at 1 kHz to 79.6, 75.6 and 79.1 dB at tt, ss and ff. The lowest rejection over frequency rose from 14 dB to 38 dB. With 1.0 pF the phase margin was 57 degrees at ff, so Cc is 1.2 pF (60.5 degrees). A 96/4 output device left 67.8 dB at the ff, 1.6 V, 100 C crossing, where it has only 0.37 V of VSD and a gm2 ro2 of 35 dB. At 144/6 the same crossing gives 70.1 dB.
+
+
+Curvature
+---------
+
+The curvature step was designed on scratch decks in build/ (not kept in the repository): a semi-analytic solver of the core's equations fed with the kit's pnp and resistor data, and ngspice decks of the core with an ideal op-amp, then the macro's benches on the schematic. The landed design's figures come from ``signoff sim signoff/bandgap.toml BENCH --corner tt,ss,ff`` on the extracted core and pair.
+
+A full correction costs 120 mV, not 54
+  A term c VT ln(T/T0) added to VBG lowers the re-nulled VBG by c VT0 whatever its linear part, because the re-null removes its slope along with it. The uncorrected VBG bows by 4.5 to 5 times the bow of VT ln T over -20 to 100 C (the kit's pnp has an XTI of 5, and its beta moves with temperature), so a full correction lowers the null by about 120 mV, twice the plan's figure. The landed core removes about two thirds of the bow, and its own null sits near 1155 mV. Rs/Rg = 6/88 lifts VBG back to 1233.7 mV at tt.
+
+Correction that stopped growing with a smaller RC
+  With Q3 at about the Q1 current (3.6 uA), RC of 4, 8 and 16 units all left 10 to 11 ppm/C at tt in the ideal-op-amp decks. The injected current is (VBE1 - VE3)/(RC + 2 VT/I3), so once RC falls to a few times Q3's own emitter resistance the term no longer grows, and it also picks up the opposite curvature of VT/I3. Q3 now runs at 6.8 uA from a 4:1 mirror, and Q1 is two units, so VE3 sits above VBE1 and the current flows from Q3 into the branches.
+
+Offset gain of 21 and a Vref sigma of 12.1 mV
+  The first schematic (R1 = R2 = 16, Rs 9, RC 10 units) gave 3.8, 4.6 and 3.2 ppm/C at tt, ss and ff, but vref_sigma read 12.1 mV over 30 samples against a limit of 12. The RC strings load X and Y, and they load Y, which sits above R3, much more than X. By hand, the loop's feedback factor fell from about 0.08 to 0.045, and in the ideal-op-amp deck the offset gain rose from 12.2 to 20.9. R1 and R2 went back to 24 units with Rs at 6 and RC at 16 (offset gain 18.1 in that deck, and 17.4 from the load fault on the macro), and the input pair was doubled to eight fingers a device. pair_offset_sigma is now 0.19 mV over 30 samples (0.25 mV over 200), and vref_sigma is 6.62 mV on the extracted core and pair.
+
+Supply ripple through the Q3 current
+  With MC feeding VE3 directly, PSRR at 1 kHz fell to 63.5 dB at ss on the schematic, against 70.5 dB with the curvature cell on a clean supply. MP sat at the edge of saturation at 1.6 V, -20 C, with a different VSD from MC, so the amplifier held MP's current while MC's moved with VDD. Equal cascodes on MP and MC, gated from a tap at 47% of RZ, give both the same VSD, and MP and MC went from 8/16 to 16/8 for more VSD margin. PSRR at 1 kHz is 74.4, 69.4 and 71.6 dB at tt, ss and ff. At the ff, 1.6 V, 100 C crossing it is 61.5 dB (doc/crossings.rst), because the MP-side cascode enters triode when hot.
+
+RZ on narrow poly
+  RZ first had w = 0.35 um. The kit's ss and ff corners widen poly by 0.011 um, which moves a 0.35 um resistor about 3% against R3's 1.41 um units and tilts the correction. In the solver TC at ss and ff rose to 5.9 and 7.1 ppm/C against 2.1 and 2.8 with RZ of R3's own units. RZ is now w = 0.69 um, 1280 um long, which halves that error without 170 units of the core's size.
+
+Supply current of 40.5 uA
+  RG and the curvature cell added about 12 uA. RG draws about 3 uA from VBG through the output device, so the op-amp's sink went from eight NBIAS units to six. The output device keeps its step-1 current, and the macro draws 38.5 uA at tt.

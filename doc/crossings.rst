@@ -83,7 +83,7 @@ Because ``--corner`` takes the place of each row's own corners, ``signoff sim`` 
 Results
 -------
 
-Every figure below is from the schematic, printed by ``make crossings`` on the commit that cascoded the op-amp's input pair. Figures in parentheses belong to rows that the specification sets at other conditions (supply current at tt, power-down current at ff, 2.0 V, 100 C) and are given for comparison only.
+Every figure below is from the schematic, printed by ``make crossings`` on the landing that added curvature correction. The loop line ran from a scratch copy of crossings/bandgap_crossings.toml whose limits lacked the version 1.2 trim rows, because ``signoff sim`` refuses the loop bench while the locked phase_margin_trim row sets a trim code that the deck does not have yet (signoff/pending). Figures in parentheses belong to rows that the specification sets at other conditions (supply current at tt, power-down current at ff, 2.0 V, 100 C) and are given for comparison only.
 
 .. list-table::
    :header-rows: 1
@@ -96,76 +96,76 @@ Every figure below is from the schematic, printed by ``make crossings`` on the c
      - ff_passives_high
    * - vref_corners (mV)
      - 1185 to 1285
-     - 1230.3
-     - 1228.8
-     - 1229.8
-     - 1228.8
+     - 1233.6
+     - 1232.4
+     - 1232.5
+     - 1233.4
    * - startup, 1 us ramp (us)
      - at most 50
-     - 3.72
-     - 3.38
-     - 3.77
-     - 5.69
+     - 6.82
+     - 4.37
+     - 4.74
+     - 4.74
    * - phase_margin, code 00 (deg)
      - at least 45
-     - 68.8
-     - 61.8
-     - 63.9
+     - 70.9
+     - 64.3
      - 66.1
+     - 68.5
    * - psrr at 1 kHz (dB)
      - at least 50 (stretch 65)
-     - 75.6
-     - 70.1
-     - 76.1
-     - 77.8
+     - 69.3
+     - 61.5
+     - 68.3
+     - 70.5
    * - tc at 1.8 V (ppm/C)
      - at most 40
-     - 15.3
-     - 16.1
-     - 16.3
-     - 16.0
+     - 5.8
+     - 6.3
+     - 5.0
+     - 5.6
    * - wakeup (us)
      - at most 20
-     - 5.53
-     - 3.53
-     - 2.27
-     - 5.61
+     - 4.70
+     - 4.60
+     - 4.03
+     - 2.68
    * - atest_error (mV)
      - at most 1
-     - 0.73
+     - 0.71
      - 0.44
-     - 0.54
-     - 0.61
+     - 0.53
+     - 0.58
    * - atest_vref_shift (mV)
      - at most 0.5
-     - 0.071
-     - 0.042
+     - 0.094
      - 0.052
-     - 0.059
+     - 0.069
+     - 0.074
    * - powerdown_current (nA)
      - at most 1000
-     - (1.58)
-     - (15.9)
-     - (1.46)
-     - 16.3
+     - (2.63)
+     - (25.8)
+     - (2.47)
+     - 26.4
    * - supply_current (uA)
      - at most 50
-     - (22.0)
-     - (39.5)
-     - (31.1)
-     - (29.2)
+     - (31.0)
+     - (49.3)
+     - (43.0)
+     - (36.5)
    * - core_tc (ppm/C)
      - at most 40
-     - 15.0
-     - 16.3
-     - 16.5
-     - 15.3
+     - 5.6
+     - 6.4
+     - 4.9
+     - 5.8
 
-The pair bench carries no mismatch at the crossings, so it prints a zero offset there and judges no row. It shows that the pair balances at every crossing with its tail in saturation: 4.46 uA with the tail node at 0.232 V in both slow crossings, and 4.56 uA at 0.339 V in both fast ones.
+The pair bench carries no mismatch at the crossings, so it prints a zero offset there and judges no row. It shows that the pair balances at every crossing with its tail in saturation: 4.47 uA with the tail node at 0.253 V in both slow crossings, and 4.57 uA at 0.365 V in both fast ones. The node sits 20 to 25 mV higher than with the four-finger pair, because the larger pair needs less VGS.
 
-No block stopped working and no row was missed at any crossing, so nothing was mended and no crossing case needs a row of its own. The PSRR stretch row is met at every crossing too.
+No block stopped working and no binding row was missed at any crossing, so nothing was mended and no crossing case needs a row of its own. The PSRR stretch row is missed at ff_hot_low, 61.5 dB against 65.
 
-The lowest PSRR at 1 kHz is 70.1 dB at ff_hot_low, against 75.6 dB at the locked ss corner. It was 52.7 dB there before the pair was cascoded. At 1.6 V and 100 C the fast output device has only about 0.37 V of VSD at 22 uA, so its gm2 ro2 falls to 38.0 dB, and the op-amp's DC gain to 77.2 dB. The phase margin is lowest at ff_hot_low too, 61.8 degrees, above the 60.5 degrees that ``signoff run signoff/bandgap.toml`` gives at the locked ff corner (code 01).
+The lowest PSRR at 1 kHz is at ff_hot_low, as before, and it fell from 70.1 to 61.5 dB. A scratch copy that fed the curvature cell from its own ideal supply gave 66.6 dB at the same crossing, so about 5 dB of the loss is the Q3 current. When hot, the cascode gate taken from RZ sits too low for the MP-side cascode, which enters triode, and MP and MC no longer see the same VSD. The rest is the curvature strings, which raised the offset gain from 12.2 to about 17.4 and lowered the loop's feedback factor, so the op-amp's own supply error reaches VREF with more gain. The phase margin is lowest at ff_hot_low too, 64.3 degrees.
 
 The design figures that the psrr, loop and testmode benches print beside their rows:
 
@@ -178,50 +178,50 @@ The design figures that the psrr, loop and testmode benches print beside their r
      - ss_passives_low
      - ff_passives_high
    * - lowest PSRR, 10 Hz to 10 MHz (dB)
-     - 37.6
-     - 32.3
-     - 35.0
-     - 40.8
+     - 34.5
+     - 29.6
+     - 32.0
+     - 37.5
    * - frequency of the lowest PSRR (kHz)
-     - 302
-     - 461
-     - 549
-     - 287
+     - 229
+     - 346
+     - 399
+     - 214
    * - loop crossover (kHz)
-     - 367
-     - 484
-     - 573
-     - 336
+     - 260
+     - 353
+     - 409
+     - 241
    * - op-amp unity-gain frequency (MHz)
-     - 11.6
-     - 12.0
-     - 14.4
      - 10.5
+     - 11.5
+     - 13.5
+     - 9.3
    * - op-amp DC gain (dB)
      - 81.9
-     - 77.2
-     - 82.1
-     - 78.0
+     - 76.7
+     - 82.0
+     - 77.4
    * - first-stage gain A1 (dB)
-     - 60.6
-     - 57.7
-     - 61.4
-     - 56.7
+     - 61.0
+     - 57.9
+     - 61.8
+     - 56.9
    * - second stage gm2 ro2 (dB)
-     - 47.6
-     - 38.0
-     - 46.6
+     - 47.4
+     - 37.9
+     - 46.3
      - 52.6
    * - lowest VBG on entering code 01 from ATEST at 0 V (mV)
-     - 1119.3
-     - 1165.0
-     - 1111.6
-     - 1168.0
+     - 1100.3
+     - 1157.3
+     - 1090.2
+     - 1161.7
    * - VBG back within 0.1% after that step (us)
-     - 37.6
-     - 29.1
-     - 28.3
-     - 38.7
+     - 40.2
+     - 30.9
+     - 30.2
+     - 41.1
 
 Not run
 -------

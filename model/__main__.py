@@ -12,7 +12,7 @@ from model.core import ModelError
 
 LOW_BAND, WIDE_BAND = (0.1, 10.0), (10.0, 100e3)
 REFERENCE_TEMPERATURE = 27.0
-STEPS = {"vos": 1e-4, "vbe": 1e-4, "resistor": 1e-3}
+STEPS = {"vos": 1e-4, "vbe": 1e-4, "i3": 1e-9, "resistor": 1e-3}
 
 
 # SETTINGS
@@ -46,48 +46,54 @@ def standalone_setting(folder):
 
 def vref_model(setting):
     design = simulate.read_core(simulate.ROOT / "cells/bandgap_core.spice")
-    units = design["units"]
-    (q1_table, q2_table) = simulate.pnp_tables(setting, design)
-    q1, q2 = core.Pnp(*q1_table), core.Pnp(*q2_table)
-    resistor_temperatures, unit = simulate.resistor_unit(setting, design)
+    q1, q2, q3 = (core.Pnp(*table) for table in simulate.pnp_tables(setting, design))
+    devices = core.Devices(q1, q2, q3, core.Curvature(*simulate.curvature_table(setting)))
+    resistor_temperatures, units = simulate.resistor_units(setting, design)
+
+    def units_at(temperature):
+        return {kind: float(np.interp(temperature, resistor_temperatures, values)) for kind, values in units.items()}
 
     def resistors_at(temperature):
-        value = np.interp(temperature, resistor_temperatures, unit)
-        return core.Resistors(*(units[name] * value for name in ("r0", "r1", "r2", "r3")))
+        unit = units_at(temperature)
+        strings = design["strings"].items()
+        return core.Resistors(**{name: sum(count * unit[kind] for kind, count in string.items()) for name, string in strings})
 
     # Ideal op-amp first, for the operating point at which the op-amp's own offset is taken.
     temperatures = np.arange(-20.0, 100.0 + 1, 5.0)
-    ideal = [core.solve_core(q1, q2, resistors_at(t), 0.0, t) for t in temperatures]
+    ideal = [core.solve_core(devices, resistors_at(t), 0.0, t) for t in temperatures]
     vos = simulate.opamp_offset(setting, temperatures, [point["vbe1"] for point in ideal], [point["vbg"] for point in ideal],
-                                [point["i1"] + point["i2"] for point in ideal])
+                                [point["irs"] for point in ideal])
 
     def vos_at(temperature):
         return float(np.interp(temperature, temperatures, vos))
 
-    vref = core.vref_curve(q1, q2, resistors_at, vos_at, temperatures)
-    return {"design": design, "q1": q1, "q2": q2, "resistors_at": resistors_at, "vos_at": vos_at,
+    vref = core.vref_curve(devices, resistors_at, vos_at, temperatures)
+    return {"design": design, "devices": devices, "units_at": units_at, "resistors_at": resistors_at, "vos_at": vos_at,
             "temperatures": temperatures, "vref": vref}
 
 
 def spread(setting, model):
-    """One-sigma VBG from the offset and ratio sigmas, each through the full gain of the solved core."""
-    q1, q2, t = model["q1"], model["q2"], REFERENCE_TEMPERATURE
+    """One-sigma VBG from the offset, I3, VBE and string sigmas, each through the full gain of the solved core."""
+    devices, design, t = model["devices"], model["design"], REFERENCE_TEMPERATURE
     resistors, vos = model["resistors_at"](t), model["vos_at"](t)
-    operating = core.solve_core(q1, q2, resistors, vos, t)
-    sigmas = simulate.mismatch(setting, model["design"], operating)
+    operating = core.solve_core(devices, resistors, vos, t)
+    sigmas = simulate.mismatch(setting, design, operating)
 
-    def vbg(q1_shift=0.0, q2_shift=0.0, offset=vos, **factors):
-        return core.solve_core(q1.shifted(q1_shift), q2.shifted(q2_shift), resistors.scaled(**factors), offset, t)["vbg"]
+    def vbg(offset=vos, shifts=None, factors=None):
+        return core.solve_core(devices.shifted(**(shifts or {})), resistors.scaled(**(factors or {})), offset, t)["vbg"]
 
     offset_gain = core.sensitivity(lambda value: vbg(offset=value), vos, STEPS["vos"])
     contributions = [(offset_gain, sigmas["offset"]),
-                     (core.sensitivity(lambda value: vbg(q1_shift=value), 0.0, STEPS["vbe"]), sigmas["vbe1"]),
-                     (core.sensitivity(lambda value: vbg(q2_shift=value), 0.0, STEPS["vbe"]), sigmas["vbe2"])]
-    # A string of n units varies as one unit over the root of n, since every unit draws its own mismatch.
-    for name, count in model["design"]["units"].items():
-        gain = core.sensitivity(lambda value: vbg(**{name: math.exp(value)}), 0.0, STEPS["resistor"])
-        contributions.append((gain, sigmas["resistor_unit"] / math.sqrt(count)))
-    return {"sigma": core.linear_sigma(contributions), "offset_gain": offset_gain, "offset_sigma": sigmas["offset"]}
+                     (core.sensitivity(lambda value: vbg(shifts={"i3": value}), 0.0, STEPS["i3"]), sigmas["i3"])]
+    for name in ("q1", "q2", "q3"):
+        contributions.append((core.sensitivity(lambda value: vbg(shifts={name: value}), 0.0, STEPS["vbe"]), sigmas[name]))
+    unit = model["units_at"](t)
+    for name, string in design["strings"].items():
+        gain = core.sensitivity(lambda value: vbg(factors={name: math.exp(value)}), 0.0, STEPS["resistor"])
+        sigma = core.string_sigma([(count, unit[kind], sigmas["resistor_unit"][kind]) for kind, count in string.items()])
+        contributions.append((gain, sigma))
+    return {"sigma": core.linear_sigma(contributions), "offset_gain": offset_gain, "offset_sigma": sigmas["offset"],
+            "i3": operating["i3"], "i3_sigma": sigmas["i3"]}
 
 
 def noise(setting):
@@ -136,7 +142,8 @@ def run(setting, compare):
 
     sigma = spread(setting, model)
     figures.update({"vref_sigma_mv": sigma["sigma"] * 1e3, "offset_sigma_mv": sigma["offset_sigma"] * 1e3,
-                    "offset_gain": sigma["offset_gain"], "vos_27c_uv": model["vos_at"](REFERENCE_TEMPERATURE) * 1e6})
+                    "offset_gain": sigma["offset_gain"], "vos_27c_uv": model["vos_at"](REFERENCE_TEMPERATURE) * 1e6,
+                    "i3_27c_ua": sigma["i3"] * 1e6, "i3_sigma_na": sigma["i3_sigma"] * 1e9})
     if compare:
         figures["macro_offset_gain"] = simulate.macro_offset_gain(setting)
 

@@ -1,6 +1,7 @@
 import re
 import subprocess
 import sys
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -12,29 +13,63 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 SWEEP = "temp -20 100 5"       # the tc bench's points, where the model meets the transistors
-FINE_SWEEP = "temp -20 100 1"  # pnp and resistor tables, fine enough to read at 27 C
-PNP_CURRENTS = (1e-6, 8e-6, 0.05e-6)
-MISMATCH_COPIES = {"opamp": 20, "resistor": 200, "pnp": 100}
+FINE_SWEEP = "temp -20 100 1"  # pnp, resistor and I3 tables, fine enough to read at 27 C
+PNP_CURRENTS = (0.5e-6, 12e-6, 0.05e-6)  # total current of a group
+# Under ngbehavior=hsa, which signoff's runs select, nearly every DC point of the curvature cell ends in gmin stepping,
+# so VB takes a coarse grid, which a cubic spline follows to a few pA.
+CURVATURE_VB = (0.90, 1.15, 0.05)
+CURVATURE_VE3 = (0.5, 0.6, 0.7, 0.8, 0.9)
+MISMATCH_COPIES = {"opamp": 20, "curvature": 20, "resistor": 200, "pnp": 100}
 OPAMP_SEEDS = (1, 2, 3, 4, 5)  # ngspice's subcircuit expansion grows with the square of the op-amp copies, so five short runs
 NETLIST_LEVELS = ("cells/bandgap.spice", "cells/bandgap_opamp.spice")
+
+# Each string runs between two nodes of the core, and each pnp group sits on its own emitter node.
+STRING_ENDS = {"rs": ("VBG", "VB"), "rg": ("VB", "VSS"), "r0": ("VB", "A"), "r1": ("A", "VBE1"), "r2": ("A", "VY"),
+               "r3": ("VY", "VR3"), "rcx": ("VBE1", "VE3"), "rcy": ("VY", "VE3")}
+STRING_NAMES = {"rs": r"XRS\d+", "rg": r"XRG\d+", "r0": r"XR0\d+", "r1": r"XR1\d+", "r2": r"XR2\d+", "r3": r"XR3\d+",
+                "rcx": r"XRCX\d+", "rcy": r"XRCY\d+"}
+PNP_EMITTERS = {"q1": "VBE1", "q2": "VR3", "q3": "VE3"}
+PNP_NAMES = {"q1": r"XQ1(_\d+)?", "q2": r"XQ2(_\d+)?", "q3": r"XQ3(_\d+)?"}
 
 
 # DESIGN
 
 def read_core(schematic):
-    """Unit counts and device lines of the core schematic, so that the model follows the drawn design."""
-    lines = [line.split() for line in Path(schematic).read_text().splitlines() if line.strip() and not line.startswith("*")]
-    devices = [line for line in lines if line[0].upper().startswith("X")]
+    """Each string's unit types and counts and each pnp group's units, read from the core schematic.
 
-    def named(prefix):
-        return [line for line in devices if re.fullmatch(prefix, line[0].upper())]
+    A unit type is a device and its size, so a string may mix types. A string must run between its own two nodes.
+    """
+    lines = [line.split("$")[0].split() for line in Path(schematic).read_text().splitlines()]
+    devices = [line for line in lines if line and line[0].upper().startswith("X")]
 
-    units = {name: len(named(rf"XR{digit}\d\d")) for name, digit in (("r0", 0), ("r1", 1), ("r2", 2), ("r3", 3))}
-    q1, q2 = named(r"XQ1"), named(r"XQ2_\d+")
-    if min(units.values()) == 0 or len(q1) != 1 or not q2:
-        raise ModelError(f"{schematic} does not hold R0 to R3 units, one Q1 and the Q2 units")
-    resistor = named(r"XR0\d\d")[0]
-    return {"units": units, "q2_units": len(q2), "pnp": q1[0][4], "resistor": resistor[4], "resistor_size": " ".join(resistor[5:])}
+    def named(pattern):
+        return [line for line in devices if re.fullmatch(pattern, line[0].upper())]
+
+    strings = {}
+    for name, pattern in STRING_NAMES.items():
+        units = named(pattern)
+        if not units:
+            raise ModelError(f"{schematic} holds no {name.upper()} units")
+        ends = Counter(node.upper() for unit in units for node in unit[1:3])
+        if sorted(node for node, count in ends.items() if count == 1) != sorted(STRING_ENDS[name]):
+            raise ModelError(f"{schematic}: {name.upper()} does not run from {STRING_ENDS[name][0]} to {STRING_ENDS[name][1]}")
+        strings[name] = dict(Counter((unit[4], " ".join(unit[5:])) for unit in units))
+
+    pnp_units = {}
+    for name, pattern in PNP_NAMES.items():
+        units = named(pattern)
+        if not units or any(unit[3].upper() != PNP_EMITTERS[name] for unit in units):
+            raise ModelError(f"{schematic} holds no {name.upper()} units with their emitters on {PNP_EMITTERS[name]}")
+        pnp_units[name] = len(units)
+    pnps = {unit[4] for name, pattern in PNP_NAMES.items() for unit in named(pattern)}
+    if len(pnps) != 1:
+        raise ModelError(f"{schematic} mixes pnp devices ({', '.join(sorted(pnps))}), and the model holds one")
+    return {"strings": strings, "pnp_units": pnp_units, "pnp": pnps.pop()}
+
+
+def resistor_kinds(design):
+    """Every (device, size) unit type of the core's strings, in a fixed order."""
+    return sorted({kind for string in design["strings"].values() for kind in string})
 
 
 # RUNS
@@ -123,30 +158,63 @@ def grid(data, scale_name, inner):
 
 # PNP
 
+def pnp_group(design, name, emitter, suffix=""):
+    return [f"X{name.upper()}{suffix}_{unit} 0 0 {emitter} {design['pnp']}" for unit in range(1, design["pnp_units"][name] + 1)]
+
+
 def pnp_tables(setting, design):
+    """VBE of Q1, the Q2 group and Q3 against the group's total current and temperature, each group on its own."""
     start, stop, step = PNP_CURRENTS
-    q2_units = [f"XQ2_{unit} 0 0 e2 {design['pnp']}" for unit in range(1, design["q2_units"] + 1)]
-    body = ["BTEMP temperature 0 v=temper", "IE1 0 e1 1u", f"XQ1 0 0 e1 {design['pnp']}", "IE2 0 e2 1u", *q2_units,
-            *control(f"dc IE1 {start} {stop} {step} {FINE_SWEEP}", "wrdata pnp_q1.txt v(temperature) v(e1)",
-                     f"dc IE2 {start} {stop} {step} {FINE_SWEEP}", "wrdata pnp_q2.txt v(temperature) v(e2)")]
-    q1_data, q2_data = run_deck(setting, "pnp", body, ["pnp_q1.txt", "pnp_q2.txt"])
+    body = ["BTEMP temperature 0 v=temper"]
+    commands = []
+    for name in PNP_EMITTERS:
+        body += [f"IE_{name} 0 e_{name} 1u", *pnp_group(design, name, f"e_{name}")]
+        commands += [f"dc IE_{name} {start} {stop} {step} {FINE_SWEEP}", f"wrdata pnp_{name}.txt v(temperature) v(e_{name})"]
+    runs = run_deck(setting, "pnp", body + control(*commands), [f"pnp_{name}.txt" for name in PNP_EMITTERS])
     currents = np.arange(round((stop - start) / step) + 1) * step + start
     tables = []
-    for data, node in ((q1_data, "v(e1)"), (q2_data, "v(e2)")):
-        scale = next(iter(data))
-        temperatures, count = grid(data, scale, currents)
-        tables.append((temperatures, currents, column(data, node).reshape(len(temperatures), count)))
+    for name, data in zip(PNP_EMITTERS, runs):
+        temperatures, count = grid(data, next(iter(data)), currents)
+        tables.append((temperatures, currents, column(data, f"v(e_{name})").reshape(len(temperatures), count)))
     return tables
 
 
 # RESISTORS
 
-def resistor_unit(setting, design):
-    """One core resistor unit against temperature, with 1 uA through it."""
-    body = ["BTEMP temperature 0 v=temper", f"XRU unit 0 0 {design['resistor']} {design['resistor_size']}", "IU 0 unit 1u",
-            *control(f"dc {FINE_SWEEP}", "wrdata resistor.txt v(temperature) v(unit)")]
+def resistor_units(setting, design):
+    """One unit of each type in the core's strings against temperature, with 1 uA through it."""
+    kinds = resistor_kinds(design)
+    body = ["BTEMP temperature 0 v=temper"]
+    for index, (device, size) in enumerate(kinds):
+        body += [f"XRU{index} unit{index} 0 0 {device} {size}", f"IU{index} 0 unit{index} 1u"]
+    body += control(f"dc {FINE_SWEEP}", "wrdata resistor.txt v(temperature) " + " ".join(f"v(unit{index})" for index in range(len(kinds))))
     (data,) = run_deck(setting, "resistor", body, ["resistor.txt"])
-    return column(data, "v(temperature)"), column(data, "v(unit)") / 1e-6
+    return column(data, "v(temperature)"), {kind: column(data, f"v(unit{index})") / 1e-6 for index, kind in enumerate(kinds)}
+
+
+# CURVATURE CELL
+
+def curvature_fixture(suffix, ve3):
+    """One curvature cell with VE3 held by a source, whose current is I3."""
+    return [f"XCURV{suffix} vb ve3{suffix} nbias en enb vdd 0 bandgap_curvature", f"VE3{suffix} ve3{suffix} 0 {ve3}"]
+
+
+def curvature_table(setting):
+    """I3 against VB and temperature, with one copy of the cell for each level at which VE3 is held.
+
+    The bias runs as in the macro. Its VBG input only releases the start-up kick, so any working level serves.
+    """
+    start, stop, step = CURVATURE_VB
+    body = ["BTEMP temperature 0 v=temper", *opamp_bias(), "VTARGET target 0 1.23", f"VB vb 0 {start}"]
+    for level, ve3 in enumerate(CURVATURE_VE3):
+        body += curvature_fixture(f"_{level}", ve3)
+    currents = " ".join(f"i(ve3_{level})" for level in range(len(CURVATURE_VE3)))
+    body += control(f"dc VB {start} {stop} {step} {FINE_SWEEP}", f"wrdata curvature.txt v(temperature) {currents}")
+    (data,) = run_deck(setting, "curvature", body, ["curvature.txt"])
+    vb = np.arange(round((stop - start) / step) + 1) * step + start
+    temperatures, count = grid(data, next(iter(data)), vb)
+    table = np.stack([column(data, f"i(ve3_{level})").reshape(len(temperatures), count) for level in range(len(CURVATURE_VE3))], axis=-1)
+    return temperatures, vb, np.array(CURVATURE_VE3), table
 
 
 # OP-AMP OFFSET IN PLACE
@@ -183,43 +251,60 @@ def opamp_offset(setting, temperatures, vbe1, vbg, current):
 # MISMATCH
 
 def mismatch(setting, design, operating):
-    """Sigmas of the op-amp offset, of VBE1 and VBE2 at their currents, and of one resistor unit, at 27 C.
+    """Sigmas at 27 C of the op-amp offset, of I3, of each pnp group's VBE at its current and of one unit of each resistor type.
 
-    Every copy of a subcircuit draws its own mismatch, so one run holds many samples.
+    Every copy of a subcircuit draws its own mismatch, so one run holds many samples. The op-amp and curvature copies
+    run apart, because a deck that holds both takes longer than the two alone.
     """
     copies = MISMATCH_COPIES
-    offsets = []
+    offsets, currents = [], []
     for seed in OPAMP_SEEDS:
+        header = setting.mismatch_header(seed)
         body = ["BTEMP temperature 0 v=temper", *opamp_bias(), f"VCM vbe1 0 {operating['vbe1']:.9e}", f"VTARGET target 0 {operating['vbg']:.9e}"]
         for copy in range(copies["opamp"]):
-            body += opamp_fixture(f"_{copy}", f"{operating['i1'] + operating['i2']:.9e}")
+            body += opamp_fixture(f"_{copy}", f"{operating['irs']:.9e}")
         body += control("dc temp 27 27 1", "wrdata mismatch_opamp.txt " + " ".join(f"v(vy_{copy})" for copy in range(copies["opamp"])))
-        (opamp,) = run_deck(setting, f"mismatch_opamp_{seed}", body, ["mismatch_opamp.txt"], header=setting.mismatch_header(seed), levels=True)
+        (opamp,) = run_deck(setting, f"mismatch_opamp_{seed}", body, ["mismatch_opamp.txt"], header=header, levels=True)
         offsets += [column(opamp, f"v(vy_{copy})")[0] - operating["vbe1"] for copy in range(copies["opamp"])]
-    offsets = np.array(offsets)
 
+        body = ["BTEMP temperature 0 v=temper", *opamp_bias(), f"VTARGET target 0 {operating['vbg']:.9e}", f"VB vb 0 {operating['vb']:.9e}"]
+        for copy in range(copies["curvature"]):
+            body += curvature_fixture(f"_{copy}", f"{operating['ve3']:.9e}")
+        names = " ".join(f"i(ve3_{copy})" for copy in range(copies["curvature"]))
+        body += control("dc temp 27 27 1", f"wrdata mismatch_curvature.txt {names}")
+        (curvature,) = run_deck(setting, f"mismatch_curvature_{seed}", body, ["mismatch_curvature.txt"], header=header)
+        currents += [column(curvature, f"i(ve3_{copy})")[0] for copy in range(copies["curvature"])]
+
+    kinds = resistor_kinds(design)
     body = ["BTEMP temperature 0 v=temper"]
-    for copy in range(copies["resistor"]):
-        body += [f"XRU{copy} unit{copy} 0 0 {design['resistor']} {design['resistor_size']}", f"IU{copy} 0 unit{copy} 1u"]
-    for copy in range(copies["pnp"]):
-        body += [f"IE1_{copy} 0 e1_{copy} {operating['i1']:.9e}", f"XQ1_{copy} 0 0 e1_{copy} {design['pnp']}",
-                 f"IE2_{copy} 0 e2_{copy} {operating['i2']:.9e}"]
-        body += [f"XQ2_{copy}_{unit} 0 0 e2_{copy} {design['pnp']}" for unit in range(design["q2_units"])]
-    nodes = [f"v(unit{copy})" for copy in range(copies["resistor"])]
-    nodes += [f"v(e1_{copy})" for copy in range(copies["pnp"])] + [f"v(e2_{copy})" for copy in range(copies["pnp"])]
+    nodes = []
+    for index, (device, size) in enumerate(kinds):
+        for copy in range(copies["resistor"]):
+            body += [f"XRU{index}_{copy} unit{index}_{copy} 0 0 {device} {size}", f"IU{index}_{copy} 0 unit{index}_{copy} 1u"]
+            nodes.append(f"v(unit{index}_{copy})")
+    for name in PNP_EMITTERS:
+        for copy in range(copies["pnp"]):
+            body += [f"IE_{name}_{copy} 0 e_{name}_{copy} {operating[f'i{name}']:.9e}",
+                     *pnp_group(design, name, f"e_{name}_{copy}", f"_{copy}")]
+            nodes.append(f"v(e_{name}_{copy})")
     body += control("dc temp 27 27 1", "wrdata mismatch_core.txt " + " ".join(nodes))
     (core,) = run_deck(setting, "mismatch_core", body, ["mismatch_core.txt"], header=setting.mismatch_header(1))
 
     def sample(prefix, count):
-        return np.array([column(core, f"v({prefix}{copy})")[0] for copy in range(count)])
+        return np.array([column(core, f"v({prefix}_{copy})")[0] for copy in range(count)])
 
-    resistors = sample("unit", copies["resistor"])
-    vbe1, vbe2 = sample("e1_", copies["pnp"]), sample("e2_", copies["pnp"])
-    for name, values in (("op-amp offset", offsets), ("resistor unit", resistors), ("VBE1", vbe1), ("VBE2", vbe2)):
+    vbe = {name: sample(f"e_{name}", copies["pnp"]) for name in PNP_EMITTERS}
+    units = {kind: sample(f"unit{index}", copies["resistor"]) for index, kind in enumerate(kinds)}
+    for name, values in [("op-amp offset", offsets), ("I3", currents), *((f"{name.upper()} VBE", values) for name, values in vbe.items())]:
         if np.std(values) == 0:
             raise ModelError(f"the {name} copies show no mismatch, so the kit's mismatch did not switch on")
-    return {"offset": np.std(offsets, ddof=1), "vbe1": np.std(vbe1, ddof=1), "vbe2": np.std(vbe2, ddof=1),
-            "resistor_unit": np.std(resistors, ddof=1) / np.mean(resistors)}
+    # A type that the kit gives no mismatch term would count as perfect, so it stops the model until a cited figure stands in.
+    for (device, size), values in units.items():
+        if np.std(values) == 0:
+            raise ModelError(f"the kit gives {device} {size} no mismatch, so its strings need a cited matching figure")
+    return {"offset": np.std(offsets, ddof=1), "i3": np.std(currents, ddof=1),
+            **{name: np.std(values, ddof=1) for name, values in vbe.items()},
+            "resistor_unit": {kind: np.std(values, ddof=1) / np.mean(values) for kind, values in units.items()}}
 
 
 # MACRO
@@ -257,7 +342,8 @@ def macro_offset_gain(setting, step=1e-3):
     return (vref[-1] - vref[0]) / (vos[-1] - vos[0])
 
 
-NOISE_GROUPS = {"opamp": r"\.xamp\.", "resistors": r"^onoise_r\..*\.xcore\.", "pnp": r"^onoise_q\..*\.xcore\.", "filter": r"\.xfilt\."}
+NOISE_GROUPS = {"opamp": r"\.xamp\.", "curvature": r"\.xcurv\.", "resistors": r"^onoise_r\..*\.xcore\.", "pnp": r"^onoise_q\..*\.xcore\.",
+                "filter": r"\.xfilt\."}
 
 
 def macro_noise(setting):

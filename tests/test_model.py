@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.special import lambertw
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -13,8 +14,9 @@ from model.__main__ import main  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 UNIT = 3.7e3
+RZ = 600e3
 TEMPERATURES = np.arange(-20.0, 101.0, 1.0)
-CURRENTS = np.arange(0.5e-6, 10e-6 + 1e-12, 0.05e-6)
+CURRENTS = np.arange(0.5e-6, 12e-6 + 1e-12, 0.05e-6)
 ELECTRON_CHARGE = 1.602176634e-19
 
 
@@ -22,26 +24,45 @@ def thermal_voltage(temperature):
     return core.BOLTZMANN * (temperature + core.KELVIN) / ELECTRON_CHARGE
 
 
-def line_pnp(saturation_ratio=1.0, vbe_at_zero=0.70, slope=-1.8e-3):
-    """A pnp whose VBE at 1 uA falls linearly with temperature and follows VT ln(I) at each temperature."""
-    vbe = vbe_at_zero + slope * TEMPERATURES[:, None] + thermal_voltage(TEMPERATURES)[:, None] * np.log(CURRENTS[None, :] / 1e-6 / saturation_ratio)
-    return core.Pnp(TEMPERATURES, CURRENTS, vbe)
+def line_vbe(current, temperature, units=1.0):
+    """VBE of a group of units that falls linearly with temperature at 1 uA a unit and follows VT ln(I) at each temperature."""
+    return 0.70 - 1.8e-3 * temperature + thermal_voltage(temperature) * np.log(current / 1e-6 / units)
 
 
-def design_resistors():
-    return core.Resistors(7 * UNIT, 24 * UNIT, 24 * UNIT, 4 * UNIT)
+def line_pnp(units=1.0):
+    return core.Pnp(TEMPERATURES, CURRENTS, line_vbe(CURRENTS[None, :], TEMPERATURES[:, None], units))
 
 
-# CORE WITH A KNOWN VBE LINE
+def ideal_curvature(gain=4 / RZ, pull=0.0):
+    """A curvature cell that feeds gain VB into VE3, less pull VE3."""
+    vb, ve3 = np.arange(0.5, 1.5 + 1e-9, 0.05), np.array([0.3, 0.75, 1.2])
+    current = gain * vb[None, :, None] - pull * ve3[None, None, :] + 0 * TEMPERATURES[:, None, None]
+    return core.Curvature(TEMPERATURES, vb, ve3, current)
+
+
+def devices(curvature=None):
+    """Q1 of two units, Q2 of sixteen and Q3 of one, as in the core."""
+    return core.Devices(line_pnp(2.0), line_pnp(16.0), line_pnp(1.0), curvature or ideal_curvature())
+
+
+def old_core_resistors():
+    """No Rs and no curvature strings to speak of, which leaves the core of version 1."""
+    return core.Resistors(rs=0.0, rg=1e12, r0=7 * UNIT, r1=24 * UNIT, r2=24 * UNIT, r3=4 * UNIT, rcx=1e15, rcy=1e15)
+
+
+def design_resistors(rcx=16 * UNIT, rcy=16 * UNIT):
+    return core.Resistors(rs=6 * UNIT, rg=88 * UNIT, r0=2 * UNIT, r1=24 * UNIT, r2=24 * UNIT, r3=4 * UNIT, rcx=rcx, rcy=rcy)
+
+
+# CORE OF VERSION 1 AS A LIMIT
 
 def test_known_vbe_line_gives_closed_form_vref():
     # With R1 = R2 and no offset both branches carry VT ln 8 / R3, and VBG = VBE1 + (R1 + 2 R0) I.
-    q1, q2, resistors = line_pnp(), line_pnp(8.0), design_resistors()
+    resistors = old_core_resistors()
     for temperature in (-20.0, 27.0, 100.0):
         current = thermal_voltage(temperature) * math.log(8) / resistors.r3
-        vbe1 = 0.70 - 1.8e-3 * temperature + thermal_voltage(temperature) * math.log(current / 1e-6)
-        expected = vbe1 + (resistors.r1 + 2 * resistors.r0) * current
-        solved = core.solve_core(q1, q2, resistors, 0.0, temperature)
+        expected = line_vbe(current, temperature, 2.0) + (resistors.r1 + 2 * resistors.r0) * current
+        solved = core.solve_core(devices(), resistors, 0.0, temperature)
         assert solved["i1"] == pytest.approx(current, rel=1e-6)
         assert solved["i2"] == pytest.approx(current, rel=1e-6)
         assert solved["vbg"] == pytest.approx(expected, abs=2e-6)
@@ -49,21 +70,84 @@ def test_known_vbe_line_gives_closed_form_vref():
 
 def test_offset_gain_matches_linearised_core():
     # Small-signal: G = (re + R + 2 R0)(1 + re / R) / R3 + (re + R + R0) / R, with re = VT / I.
-    q1, q2, resistors = line_pnp(), line_pnp(8.0), design_resistors()
-    temperature = 27.0
+    resistors, temperature = old_core_resistors(), 27.0
     current = thermal_voltage(temperature) * math.log(8) / resistors.r3
     re, r, r0, r3 = thermal_voltage(temperature) / current, resistors.r1, resistors.r0, resistors.r3
     expected = (re + r + 2 * r0) * (1 + re / r) / r3 + (re + r + r0) / r
-    gain = core.sensitivity(lambda vos: core.solve_core(q1, q2, resistors, vos, temperature)["vbg"], 0.0, 1e-5)
+    gain = core.sensitivity(lambda vos: core.solve_core(devices(), resistors, vos, temperature)["vbg"], 0.0, 1e-5)
     assert gain == pytest.approx(expected, rel=2e-3)
     assert gain > 0
 
 
 def test_positive_offset_raises_vbg():
-    q1, q2, resistors = line_pnp(), line_pnp(8.0), design_resistors()
-    low = core.solve_core(q1, q2, resistors, -1e-3, 27.0)["vbg"]
-    high = core.solve_core(q1, q2, resistors, 1e-3, 27.0)["vbg"]
+    resistors = old_core_resistors()
+    low = core.solve_core(devices(), resistors, -1e-3, 27.0)["vbg"]
+    high = core.solve_core(devices(), resistors, 1e-3, 27.0)["vbg"]
     assert high - low == pytest.approx(2e-3 * 12.15, rel=0.02)
+
+
+# OUTPUT SCALING AND CURVATURE
+
+def test_rs_rg_scale_the_old_core():
+    # With RCX and RCY open, VB is the old core's VBG and VBG = VB (1 + Rs/Rg) + 2 I Rs.
+    resistors = design_resistors(rcx=1e15, rcy=1e15)
+    for temperature in (-20.0, 27.0, 100.0):
+        current = thermal_voltage(temperature) * math.log(8) / resistors.r3
+        vb = line_vbe(current, temperature, 2.0) + (resistors.r1 + 2 * resistors.r0) * current
+        solved = core.solve_core(devices(), resistors, 0.0, temperature)
+        assert solved["vb"] == pytest.approx(vb, abs=2e-6)
+        assert solved["vbg"] == pytest.approx(vb * (1 + resistors.rs / resistors.rg) + 2 * current * resistors.rs, abs=2e-6)
+
+
+def test_offset_gain_with_output_scaling():
+    # G = (1 + Rs/Rg) G1 + Rs d(I1 + I2)/dVos, with G1 the old core's gain and d(I1 + I2)/dVos = 2 (1 + re/R) / R3 + 1/R.
+    resistors, temperature = design_resistors(rcx=1e15, rcy=1e15), 27.0
+    current = thermal_voltage(temperature) * math.log(8) / resistors.r3
+    re, r, r0, r3, rs, rg = thermal_voltage(temperature) / current, resistors.r1, resistors.r0, resistors.r3, resistors.rs, resistors.rg
+    old_gain = (re + r + 2 * r0) * (1 + re / r) / r3 + (re + r + r0) / r
+    expected = (1 + rs / rg) * old_gain + rs * (2 * (1 + re / r) / r3 + 1 / r)
+    gain = core.sensitivity(lambda vos: core.solve_core(devices(), resistors, vos, temperature)["vbg"], 0.0, 1e-5)
+    assert gain == pytest.approx(expected, rel=2e-3)
+
+
+def test_curvature_branch_matches_closed_form():
+    # With R1 = R2, RCX = RCY = RC and no offset, VX = VY and both strings carry the same IC, so both pnp currents
+    # are I = VT ln 8 / R3. With I3 = k VB, Q3 carries P + (VX - VE3)/Req, where P = k (VX + I Rsum), Rsum = R1 + 2 R0
+    # and 1/Req = (k Rsum + 2)/RC. Equal to Q3's exponential, that gives VE3 = c - VT W(Req IS3 exp(c/VT) / VT),
+    # with c = VX + P Req and W the Lambert function.
+    resistors, gain = design_resistors(), 4 / RZ
+    rc, rsum = resistors.rcx, resistors.r1 + 2 * resistors.r0
+    for temperature in (-20.0, 27.0, 100.0):
+        vt = thermal_voltage(temperature)
+        current = vt * math.log(8) / resistors.r3
+        vx = line_vbe(current, temperature, 2.0)
+        p, req = gain * (vx + current * rsum), rc / (gain * rsum + 2)
+        c = vx + p * req
+        saturation = 1e-6 * math.exp(-line_vbe(1e-6, temperature) / vt)
+        ve3 = c - vt * lambertw(req * saturation * math.exp(c / vt) / vt).real
+        ic = (vx - ve3) / rc
+        vb = vx + (current + ic) * rsum
+        vbg = vb * (1 + resistors.rs / resistors.rg) + 2 * (current + ic) * resistors.rs
+        solved = core.solve_core(devices(ideal_curvature(gain)), resistors, 0.0, temperature)
+        assert solved["iq1"] == pytest.approx(current, rel=1e-6)
+        assert solved["iq2"] == pytest.approx(current, rel=1e-6)
+        assert solved["ve3"] == pytest.approx(ve3, abs=1e-9)
+        assert solved["i3"] == pytest.approx(gain * vb, rel=1e-6)
+        assert solved["vbg"] == pytest.approx(vbg, abs=1e-8)
+        assert ic < 0  # VE3 sits above VBE1, so the strings feed the branches
+
+
+def test_solution_meets_every_node():
+    resistors, temperature = design_resistors(rcx=14 * UNIT, rcy=19 * UNIT), 60.0
+    solved = core.solve_core(devices(ideal_curvature(pull=2e-9)), resistors, 0.4e-3, temperature)
+    assert solved["vy"] - solved["vbe1"] == pytest.approx(0.4e-3, abs=1e-12)
+    assert solved["vbe1"] == pytest.approx(line_vbe(solved["iq1"], temperature, 2.0), abs=1e-9)
+    assert solved["vr3"] == pytest.approx(line_vbe(solved["iq2"], temperature, 16.0), abs=1e-9)
+    assert solved["ve3"] == pytest.approx(line_vbe(solved["iq3"], temperature), abs=1e-9)
+    assert solved["iq3"] == pytest.approx(solved["i3"] + solved["icx"] + solved["icy"], rel=1e-12)
+    assert solved["vbe1"] + solved["i1"] * resistors.r1 == pytest.approx(solved["vy"] + solved["i2"] * resistors.r2, abs=1e-9)
+    irs = solved["i1"] + solved["i2"] + solved["vb"] / resistors.rg
+    assert solved["vbg"] - solved["vb"] == pytest.approx(resistors.rs * irs, rel=1e-9)
 
 
 def test_current_outside_table_fails():
@@ -71,9 +155,34 @@ def test_current_outside_table_fails():
         line_pnp().vbe(20e-6, 27.0)
 
 
+def test_pnp_current_inverts_vbe():
+    pnp = line_pnp(16.0)
+    for temperature in (-20.0, 27.0, 64.5):
+        assert pnp.current(pnp.vbe(3.3e-6, temperature), temperature) == pytest.approx(3.3e-6, rel=1e-12)
+
+
+def test_curvature_table_is_read_between_its_points():
+    curvature = ideal_curvature(gain=6e-6, pull=3e-9)
+    assert curvature.current(1.0234, 0.6543, 27.0) == pytest.approx(6e-6 * 1.0234 - 3e-9 * 0.6543, rel=1e-12)
+    with pytest.raises(core.ModelError, match="outside the I3 table"):
+        curvature.current(1.6, 0.7, 27.0)
+
+
 def test_box_tc_of_a_line():
     vref = 1.2 * (1 + 20e-6 * (TEMPERATURES - 27))
     assert core.box_tc_ppm(TEMPERATURES, vref) == pytest.approx(20.0 * 1.2 / np.mean(vref), rel=1e-9)
+
+
+# STRING SPREAD
+
+def test_string_of_like_units_varies_as_one_over_root_n():
+    assert core.string_sigma([(16, UNIT, 0.01)]) == pytest.approx(0.01 / 4, rel=1e-12)
+
+
+def test_string_of_two_types_weights_each_by_its_share():
+    # One unit of each type: sqrt((3.7k 1%)^2 + (1.2k 4%)^2) / 4.9k.
+    expected = math.hypot(3.7e3 * 0.01, 1.2e3 * 0.04) / 4.9e3
+    assert core.string_sigma([(1, 3.7e3, 0.01), (1, 1.2e3, 0.04)]) == pytest.approx(expected, rel=1e-12)
 
 
 # WORST-ERROR PICK
@@ -169,6 +278,25 @@ def test_bench_outside_signoff_exits_non_zero(monkeypatch, capsys):
 
 def test_core_schematic_is_read():
     design = simulate.read_core(ROOT / "cells/bandgap_core.spice")
-    assert design["units"] == {"r0": 7, "r1": 24, "r2": 24, "r3": 4}
-    assert design["q2_units"] == 8
+    counts = {name: sum(string.values()) for name, string in design["strings"].items()}
+    assert counts == {"rs": 6, "rg": 88, "r0": 2, "r1": 24, "r2": 24, "r3": 4, "rcx": 16, "rcy": 16}
+    assert design["pnp_units"] == {"q1": 2, "q2": 16, "q3": 1}
     assert design["pnp"] == "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+
+
+def test_core_with_two_resistor_types_is_read():
+    design = simulate.read_core(CASES / "model_core.spice")
+    high, diffusion = ("sky130_fd_pr__res_high_po", "w=1.41 l=15"), ("sky130_fd_pr__res_generic_nd", "w=1 l=10")
+    assert design["strings"]["r0"] == {high: 1, diffusion: 1}
+    assert design["strings"]["rs"] == {high: 2}
+    assert design["strings"]["rg"] == {high: 3}
+    assert design["strings"]["rcx"] == design["strings"]["rcy"] == {high: 2}
+    assert design["pnp_units"] == {"q1": 2, "q2": 4, "q3": 1}
+    assert simulate.resistor_kinds(design) == [diffusion, high]
+
+
+def test_string_on_the_wrong_node_fails(tmp_path):
+    schematic = tmp_path / "core.spice"
+    schematic.write_text((CASES / "model_core.spice").read_text().replace("XR301 VY    VR3", "XR301 VY    VBE1"))
+    with pytest.raises(core.ModelError, match="R3 does not run from VY to VR3"):
+        simulate.read_core(schematic)

@@ -165,7 +165,7 @@ The pair bench carries no mismatch at the crossings, so it prints a zero offset 
 
 No block stopped working and no binding row was missed at any crossing, so nothing was mended and no crossing case needs a row of its own. The PSRR stretch row is missed at ff_hot_low, 61.5 dB against 65.
 
-The lowest PSRR at 1 kHz is at ff_hot_low, as before, and it fell from 70.1 to 61.5 dB. A scratch copy that fed the curvature cell from its own ideal supply gave 66.6 dB at the same crossing, so about 5 dB of the loss is the Q3 current. When hot, the cascode gate taken from RZ sits too low for the MP-side cascode, which enters triode, and MP and MC no longer see the same VSD. The rest is the curvature strings, which raised the offset gain from 12.2 to about 17.4 and lowered the loop's feedback factor, so the op-amp's own supply error reaches VREF with more gain. The phase margin is lowest at ff_hot_low too, 64.3 degrees.
+The lowest PSRR at 1 kHz is at ff_hot_low, as before, and it fell from 70.1 to 61.5 dB. A scratch copy that fed the curvature cell from its own ideal supply gave 66.6 dB at the same crossing, so about 5 dB of the loss is the Q3 current. When hot, the cascode gate taken from RZ sits too low for the MP-side cascode, which enters triode, and MP and MC no longer see the same VSD. The rest is the curvature strings, which raised the offset gain from 12.2 to 18.2 and lowered the loop's feedback factor, so the op-amp's own supply error reaches VREF with more gain. The phase margin is lowest at ff_hot_low too, 64.3 degrees.
 
 The design figures that the psrr, loop and testmode benches print beside their rows:
 

@@ -87,7 +87,7 @@ Correction that stopped growing with a smaller RC
   With Q3 at about the Q1 current (3.6 uA), RC of 4, 8 and 16 units all left 10 to 11 ppm/C at tt in the ideal-op-amp decks. The injected current is (VBE1 - VE3)/(RC + 2 VT/I3), so once RC falls to a few times Q3's own emitter resistance the term no longer grows, and it also picks up the opposite curvature of VT/I3. Q3 now runs at 6.8 uA from a 4:1 mirror, and Q1 is two units, so VE3 sits above VBE1 and the current flows from Q3 into the branches.
 
 Offset gain of 21 and a Vref sigma of 12.1 mV
-  The first schematic (R1 = R2 = 16, Rs 9, RC 10 units) gave 3.8, 4.6 and 3.2 ppm/C at tt, ss and ff, but vref_sigma read 12.1 mV over 30 samples against a limit of 12. The RC strings load X and Y, and they load Y, which sits above R3, much more than X. By hand, the loop's feedback factor fell from about 0.08 to 0.045, and in the ideal-op-amp deck the offset gain rose from 12.2 to 20.9. R1 and R2 went back to 24 units with Rs at 6 and RC at 16 (offset gain 18.1 in that deck, and 17.4 from the load fault on the macro), and the input pair was doubled to eight fingers a device. pair_offset_sigma is now 0.19 mV over 30 samples (0.25 mV over 200), and vref_sigma is 6.62 mV on the extracted core and pair.
+  The first schematic (R1 = R2 = 16, Rs 9, RC 10 units) gave 3.8, 4.6 and 3.2 ppm/C at tt, ss and ff, but vref_sigma read 12.1 mV over 30 samples against a limit of 12. The RC strings load X and Y, and they load Y, which sits above R3, much more than X. By hand, the loop's feedback factor fell from about 0.08 to 0.045, and in the ideal-op-amp deck the offset gain rose from 12.2 to 20.9. R1 and R2 went back to 24 units with Rs at 6 and RC at 16 (offset gain 18.1 in that deck, and 18.2 for the macro in the model bench), and the input pair was doubled to eight fingers a device. pair_offset_sigma is now 0.19 mV over 30 samples (0.25 mV over 200), and vref_sigma is 6.62 mV on the extracted core and pair.
 
 Supply ripple through the Q3 current
   With MC feeding VE3 directly, PSRR at 1 kHz fell to 63.5 dB at ss on the schematic, against 70.5 dB with the curvature cell on a clean supply. MP sat at the edge of saturation at 1.6 V, -20 C, with a different VSD from MC, so the amplifier held MP's current while MC's moved with VDD. Equal cascodes on MP and MC, gated from a tap at 47% of RZ, give both the same VSD, and MP and MC went from 8/16 to 16/8 for more VSD margin. PSRR at 1 kHz is 74.4, 69.4 and 71.6 dB at tt, ss and ff. At the ff, 1.6 V, 100 C crossing it is 61.5 dB (doc/crossings.rst), because the MP-side cascode enters triode when hot.

@@ -1,35 +1,17 @@
-import importlib.util
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "layout" / "bandgap_layout.py"
+from layout_script import ROOT, load_script, patched_script
+
 SCHEMATIC = ROOT / "cells" / "bandgap_core.spice"
-CASES = Path(__file__).parent / "cases"
 TOLERANCE_UM = 1e-6
-
-
-def load_script(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def patched_placement(tmp_path, patch_name):
     """The core placement of a copy of the script with one deliberate bug patched in."""
-    copy = tmp_path / "layout" / "bandgap_layout.py"
-    copy.parent.mkdir()
-    shutil.copy(SCRIPT, copy)
-    with open(CASES / patch_name) as patch:
-        subprocess.run(["patch", "-p1", "--quiet"], stdin=patch, cwd=tmp_path, check=True)
-    return load_script(copy, "bandgap_layout_" + patch_name.replace(".", "_")).core_placement()
+    return patched_script(tmp_path, patch_name).core_placement()
 
 
-PLACEMENT = load_script(SCRIPT, "bandgap_layout").core_placement()
+PLACEMENT = load_script().core_placement()
 PNPS = PLACEMENT["pnp"]
 RESISTORS = PLACEMENT["resistors"]
 

@@ -1,22 +1,9 @@
-import importlib.util
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "layout" / "bandgap_layout.py"
+from layout_script import ROOT, load_script, patched_script
+
 SCHEMATIC = ROOT / "cells" / "bandgap_pair.spice"
-AABB_PATCH = Path(__file__).parent / "cases" / "pair_aabb.patch"
 TOLERANCE_UM = 1e-6
-
-
-def load_script(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def placement_faults(placement):
@@ -54,17 +41,17 @@ def placement_faults(placement):
 
 
 def test_pair_is_common_centroid_with_end_dummies():
-    layout = load_script(SCRIPT, "bandgap_layout")
+    layout = load_script()
     assert placement_faults(layout.pair_placement()) == []
 
 
 def test_fingers_are_equal():
-    fingers = load_script(SCRIPT, "bandgap_layout").pair_placement()["fingers"]
+    fingers = load_script().pair_placement()["fingers"]
     assert len({round(finger["x1"] - finger["x0"], 6) for finger in fingers}) == 1
 
 
 def test_eight_fingers_a_device():
-    fingers = load_script(SCRIPT, "bandgap_layout").pair_placement()["fingers"]
+    fingers = load_script().pair_placement()["fingers"]
     assert [sum(finger["device"] == device for finger in fingers) for device in "AB"] == [8, 8]
 
 
@@ -80,7 +67,7 @@ def schematic_devices():
 
 
 def test_schematic_follows_the_drawing():
-    layout = load_script(SCRIPT, "bandgap_layout")
+    layout = load_script()
     placement = layout.pair_placement()
     devices = schematic_devices()
     for letter, drain, source in (("A", "D1", "TAIL"), ("B", "D2", "TAIL"), ("X", "VSS", "VSS")):
@@ -103,12 +90,6 @@ def test_schematic_follows_the_drawing():
 
 
 def test_aabb_copy_is_caught(tmp_path):
-    copy = tmp_path / "layout" / "bandgap_layout.py"
-    copy.parent.mkdir()
-    shutil.copy(SCRIPT, copy)
-    with open(AABB_PATCH) as patch:
-        subprocess.run(["patch", "-p1", "--quiet"], stdin=patch, cwd=tmp_path, check=True)
-
-    faults = placement_faults(load_script(copy, "bandgap_layout_aabb").pair_placement())
+    faults = placement_faults(patched_script(tmp_path, "pair_aabb.patch").pair_placement())
     assert any("device A centroid x" in fault for fault in faults)
     assert any("device B centroid x" in fault for fault in faults)

@@ -42,7 +42,7 @@ XMS6 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 * COMPENSATION
 * Cascode compensation: Cc returns to the low-impedance source of the N1-side cascode, not to N1. N1 must follow VDD
 * for the second stage to reject it, and a capacitor from N1 to VBG drew a current from N1 that grew with frequency.
-XCC S2 OUT sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF, 60 degrees at ff
+XCC S2 OUT sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF, 63 degrees at ff
 
 * START-UP
 XMK N1 KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

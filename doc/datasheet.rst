@@ -385,10 +385,10 @@ Mismatch tilts each part's TC as well as moving its VREF, and the R0 trim of ver
      - 34.7 ppm/C
    * - Version 1.1, step 1 (first-order core)
      - 200
-     - OLD_MIN ppm/C
-     - OLD_MEAN ppm/C
-     - OLD_SIGMA ppm/C
-     - OLD_MAX ppm/C
+     - 13.7 ppm/C
+     - 19.5 ppm/C
+     - 3.4 ppm/C
+     - 33.5 ppm/C
 
 The second line is the same target run on the landing of version 1.1, step 1. Curvature correction lowers the nominal TC from 15.2 to 5.2 ppm/C and the mean by about 9 ppm/C, but the spread grows. The correction adds mismatch terms of its own (Q3 against Q1, and I3 against the branch current), and the offset gain that carries the op-amp's offset drift rose from 12.2 to 18.2. Every sample stays under the 40 ppm/C limit, and most of the spread is a tilt, which the trim removes.
 

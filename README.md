@@ -59,7 +59,7 @@ The lock also holds the rows of the production trim (version 1.2): tc_trimmed, t
 
 The model row compares the Python model's Vref(T) with the whole macro's at each corner's own supply. The model builds Vref(T) from the core's equations with simulated pnp, resistor, op-amp and curvature-cell data, and it also gives the spread and the output noise. It is described, with every figure of the macro, in the datasheet (doc/datasheet.rst).
 
-Against the first-order core of step 1 the TC fell from 15.2, 15.3 and 16.1 ppm/C to 5.2, 5.8 and 6.3 ppm/C. Over 200 mismatch samples at tt (`make tc-spread`) it runs from 3.2 to 34.7 ppm/C, mean 10.8 and sigma 5.4, against a mean of 19.5 and a sigma of 3.4 before. The costs were these:
+Against the first-order core of step 1 the TC fell from 15.2, 15.3 and 16.1 ppm/C to 5.2, 5.8 and 6.3 ppm/C. Over 200 mismatch samples at tt (`make tc-spread`) it runs from 3.2 to 34.7 ppm/C, mean 10.8 and sigma 5.4, against 13.7 to 33.5 ppm/C, mean 19.5 and sigma 3.4, from the same target on the landing of step 1. The costs were these:
 
 - The RC strings load the op-amp's inputs and raise the offset gain from 12.2 to 18.2, so the input pair was doubled to eight fingers a device. VREF sigma is 6.62 mV over 30 samples and 7.03 mV over 200 (`make spread`).
 - PSRR at 1 kHz fell from 79.6, 75.6 and 79.1 dB to 74.4, 69.4 and 71.6 dB, through the same gain and through the Q3 current.

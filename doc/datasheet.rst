@@ -198,7 +198,7 @@ The temperature coefficient is taken at 1.8 V at every corner, as the specificat
 Curvature correction
 --------------------
 
-VBE of the kit's pnp bows concave by about 2.3 mV from -20 to 100 C when its current is PTAT, and a first-order core keeps that bow, 15.2 ppm/C at tt. Q3 runs at I3, four times VB over RZ, which falls with temperature while the branch currents rise. VBE1 - VE3 therefore holds a VT ln T term, and RCX and RCY turn it into equal currents drawn through both branches, so the pnp currents stay PTAT and equal while R1, R0 and Rs carry the extra current to VBG. Any such term lowers the voltage at which the first-order null falls, and the core's own null sits near 1155 mV. Rs/Rg = 6/88 lifts it back by 6.8%, with every ratio of like res_high_po units, so the kit's resistor corners move each ratio very little. The other way, part of R0 in n-diffusion, was not built: the locked windows cap its share near 50 mV of the R0 term, about 13 ppm/C at tt by the review's hand figures, and the two resistor types move apart in silicon in a way that no kit corner shows.
+VBE of the kit's pnp bows concave by about 2.3 mV from -20 to 100 C when its current is PTAT, and a first-order core keeps that bow, 15.2 ppm/C at tt. Q3 runs at I3, four times VB over RZ, which falls with temperature while the branch currents rise. VBE1 - VE3 therefore holds a VT ln T term, and RCX and RCY turn it into equal currents in both branches (from Q3 into X and Y at the operating point), so the pnp currents stay PTAT and equal while R1, R0 and Rs carry the changed branch current to VBG. Any such term lowers the voltage at which the first-order null falls, and the core's own null sits near 1155 mV. Rs/Rg = 6/88 lifts it back by 6.8%, with every ratio of like res_high_po units, so the kit's resistor corners move each ratio very little. The other way, part of R0 in n-diffusion, was not built: the locked windows cap its share near 50 mV of the R0 term, about 13 ppm/C at tt by the review's hand figures, and the two resistor types move apart in silicon in a way that no kit corner shows.
 
 .. list-table::
    :header-rows: 1

@@ -163,7 +163,7 @@ XR303 r2    r3    VSS sky130_fd_pr__res_high_po w=1.41 l=15
 XR304 r3    VR3   VSS sky130_fd_pr__res_high_po w=1.41 l=15
 
 * RC, CURVATURE INJECTION
-* Equal strings from X and Y to the emitter of Q3 draw the same current from both branches, so the pnp currents
+* Equal strings from X and Y to the emitter of Q3 carry the same current in both branches, so the pnp currents
 * stay PTAT and equal, and VBE1 - VE3, a VT ln T term, adds to the branch current that R1, R0 and Rs carry.
 XRCX01 VBE1  cx1   VSS sky130_fd_pr__res_high_po w=1.41 l=15 $ 16 units: each string loads X and Y, and lowers the loop's feedback factor
 XRCX02 cx1   cx2   VSS sky130_fd_pr__res_high_po w=1.41 l=15

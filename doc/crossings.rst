@@ -97,15 +97,15 @@ Every figure below is from the schematic, printed by ``make crossings`` on the l
    * - vref_corners (mV)
      - 1185 to 1285
      - 1233.6
-     - 1232.4
+     - 1232.5
      - 1232.5
      - 1233.4
    * - startup, 1 us ramp (us)
      - at most 50
-     - 6.82
-     - 4.37
+     - 6.80
+     - 4.38
      - 4.74
-     - 4.74
+     - 4.70
    * - phase_margin, code 00 (deg)
      - at least 45
      - 70.9
@@ -114,22 +114,22 @@ Every figure below is from the schematic, printed by ``make crossings`` on the l
      - 68.5
    * - psrr at 1 kHz (dB)
      - at least 50 (stretch 65)
-     - 69.3
-     - 61.5
-     - 68.3
-     - 70.5
+     - 70.4
+     - 62.8
+     - 70.4
+     - 73.6
    * - tc at 1.8 V (ppm/C)
      - at most 40
-     - 5.8
-     - 6.3
-     - 5.0
-     - 5.6
+     - 5.7
+     - 6.4
+     - 4.9
+     - 5.7
    * - wakeup (us)
      - at most 20
-     - 4.70
-     - 4.60
+     - 4.75
+     - 4.61
      - 4.03
-     - 2.68
+     - 2.56
    * - atest_error (mV)
      - at most 1
      - 0.71
@@ -144,16 +144,16 @@ Every figure below is from the schematic, printed by ``make crossings`` on the l
      - 0.074
    * - powerdown_current (nA)
      - at most 1000
-     - (2.63)
-     - (25.8)
-     - (2.47)
-     - 26.4
+     - (2.61)
+     - (24.8)
+     - (2.45)
+     - 25.3
    * - supply_current (uA)
      - at most 50
-     - (31.0)
-     - (49.3)
-     - (43.0)
-     - (36.5)
+     - (31.4)
+     - (49.9)
+     - (43.5)
+     - (37.0)
    * - core_tc (ppm/C)
      - at most 40
      - 5.6
@@ -163,9 +163,9 @@ Every figure below is from the schematic, printed by ``make crossings`` on the l
 
 The pair bench carries no mismatch at the crossings, so it prints a zero offset there and judges no row. It shows that the pair balances at every crossing with its tail in saturation: 4.47 uA with the tail node at 0.253 V in both slow crossings, and 4.57 uA at 0.365 V in both fast ones. The node sits 20 to 25 mV higher than with the four-finger pair, because the larger pair needs less VGS.
 
-No block stopped working and no binding row was missed at any crossing, so nothing was mended and no crossing case needs a row of its own. The PSRR stretch row is missed at ff_hot_low, 61.5 dB against 65.
+No block stopped working and no binding row was missed at any crossing, so nothing was mended and no crossing case needs a row of its own. The PSRR stretch row is missed at ff_hot_low, 62.8 dB against 65.
 
-The lowest PSRR at 1 kHz is at ff_hot_low, as before, and it fell from 70.1 to 61.5 dB. A scratch copy that fed the curvature cell from its own ideal supply gave 66.6 dB at the same crossing, so about 5 dB of the loss is the Q3 current. When hot, the cascode gate taken from RZ sits too low for the MP-side cascode, which enters triode, and MP and MC no longer see the same VSD. The rest is the curvature strings, which raised the offset gain from 12.2 to 18.2 and lowered the loop's feedback factor, so the op-amp's own supply error reaches VREF with more gain. The phase margin is lowest at ff_hot_low too, 64.3 degrees.
+The lowest PSRR at 1 kHz is at ff_hot_low, as before, and it fell from 70.1 to 62.8 dB. A scratch copy that fed the curvature cell from its own ideal supply gave 66.6 dB at the same crossing, so about 4 dB of the loss comes through the Q3 current. The rest is the curvature strings, which raised the offset gain from 12.2 to 18.2 and lowered the loop's feedback factor, so the op-amp's own supply error reaches VREF with more gain. The phase margin is lowest at ff_hot_low too, 64.2 degrees.
 
 The design figures that the psrr, loop and testmode benches print beside their rows:
 
@@ -178,15 +178,15 @@ The design figures that the psrr, loop and testmode benches print beside their r
      - ss_passives_low
      - ff_passives_high
    * - lowest PSRR, 10 Hz to 10 MHz (dB)
-     - 34.5
-     - 29.6
-     - 32.0
-     - 37.5
+     - 34.8
+     - 29.9
+     - 32.2
+     - 38.1
    * - frequency of the lowest PSRR (kHz)
-     - 229
-     - 346
-     - 399
-     - 214
+     - 231
+     - 350
+     - 404
+     - 217
    * - loop crossover (kHz)
      - 260
      - 353

@@ -55,21 +55,21 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
    * - VREF, settled after a supply ramp
      - every corner
      - 1232.6
-     - 1233.7
-     - 1233.7
+     - 1233.6
+     - 1233.6
      - mV
      - extracted
    * - VREF sigma, mismatch
      - tt, 27 C, 30 samples (row vref_sigma)
      - 
-     - 6.62
+     - 6.63
      - 
      - mV
      - extracted
    * - VREF sigma, mismatch
      - tt, 27 C, 200 samples (``make spread``)
      - 
-     - 7.03
+     - 7.06
      - 
      - mV
      - extracted
@@ -77,28 +77,28 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
      - -20 to 100 C, 1.8 V
      - 5.2
      - 5.2
-     - 6.3
+     - 6.4
      - ppm/C
      - extracted
    * - PSRR at 1 kHz
      - every corner
-     - 69.4
-     - 74.4
-     - 74.4
+     - 70.4
+     - 75.2
+     - 75.2
      - dB
      - extracted
    * - PSRR, lowest from 10 Hz to 10 MHz
      - every corner, near the loop crossover
-     - 34.5
-     - 35.7
-     - 35.7
+     - 34.8
+     - 36.2
+     - 36.2
      - dB
      - extracted
    * - Line regulation, 1.6 to 2.0 V
      - 27 C, each corner's process and passives (``make linereg``)
-     - 0.151
-     - 0.165
-     - 0.220
+     - 0.146
+     - 0.146
+     - 0.155
      - mV/V
      - extracted
    * - Start-up time to 0.5% of the settled VREF
@@ -118,7 +118,7 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
    * - Supply current
      - tt, 1.8 V, 27 C
      - 
-     - 38.5
+     - 39.0
      - 
      - uA
      - extracted
@@ -126,7 +126,7 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
      - ff, 2.0 V, 100 C
      - 
      - 
-     - 26.3
+     - 25.2
      - nA
      - extracted
    * - ATEST error against the selected node
@@ -211,8 +211,8 @@ VBE of the kit's pnp bows concave by about 2.3 mV from -20 to 100 C when its cur
      - Source
    * - TC, macro, 1.8 V (tc row)
      - 5.2
-     - 5.8
-     - 6.3
+     - 5.7
+     - 6.4
      - ppm/C
      - extracted
    * - TC of the core alone (core_tc row)
@@ -228,19 +228,19 @@ VBE of the kit's pnp bows concave by about 2.3 mV from -20 to 100 C when its cur
      - ppm/C
      - extracted
    * - VREF, settled
-     - 1233.7
+     - 1233.6
      - 1233.6
      - 1232.6
      - mV
      - extracted
    * - I3 at 27 C
      - 6.78
-     - 6.05
-     - 7.82
+     - 6.06
+     - 7.83
      - uA
      - model
 
-The macro figures come from ``signoff run signoff/bandgap.toml`` and the core's from ``signoff run signoff/bandgap_core.toml``, whose bench feeds Q3 from a plain source of four times VB over a kit resistor of RZ's size. The figures before the curvature step come from the tc bench of the landing of version 1.1, step 1. At the four crossings of the specification's ranges TC lies between 5.0 and 6.3 ppm/C (doc/crossings.rst). RZ is a single res_high_po resistor at w = 0.69 um in the curvature cell, so RZ against R3 is the one ratio of unlike widths. In scratch runs of the tc bench on the schematic, RZ 2.3% longer or shorter raised TC at tt from 5.2 to 6.9 and 7.1 ppm/C. Such a tilt is what the R0 trim of version 1.2 takes out.
+The macro figures come from ``signoff run signoff/bandgap.toml`` and the core's from ``signoff run signoff/bandgap_core.toml``, whose bench feeds Q3 from a plain source of four times VB over a kit resistor of RZ's size. The figures before the curvature step come from the tc bench of the landing of version 1.1, step 1. At the four crossings of the specification's ranges TC lies between 4.9 and 6.4 ppm/C (doc/crossings.rst). RZ is a single res_high_po resistor at w = 0.69 um in the curvature cell, so RZ against R3 is the one ratio of unlike widths. In scratch runs of the tc bench on the schematic, RZ 2.3% longer or shorter raised TC at tt from 5.2 to 6.9 and 7.1 ppm/C. Such a tilt is what the R0 trim of version 1.2 takes out.
 
 Model
 -----
@@ -272,13 +272,13 @@ The model runs as the command bench ``model`` in signoff/bandgap.toml. It compar
      - 0.0001
      - mV
    * - Vref at 27 C
-     - 1233.7
-     - 1234.3
-     - 1233.1
+     - 1233.6
+     - 1234.2
+     - 1233.0
      - mV
    * - Temperature coefficient, box method
      - 5.2
-     - 5.9
+     - 5.8
      - 6.4
      - ppm/C
    * - Op-amp offset in place, 27 C
@@ -293,13 +293,13 @@ The model runs as the command bench ``model`` in signoff/bandgap.toml. It compar
      - mV
    * - I3, the curvature cell's current at 27 C
      - 6.78
-     - 6.05
-     - 7.82
+     - 6.06
+     - 7.83
      - uA
    * - I3 sigma
-     - 60
-     - 59
-     - 62
+     - 54
+     - 54
+     - 56
      - nA
    * - Gain from the op-amp input to VBG
      - 18.19
@@ -334,7 +334,7 @@ The model runs as the command bench ``model`` in signoff/bandgap.toml. It compar
 
 These figures come from the model bench in the same ``signoff run``, on the extracted core and pair. The model runs at each corner's own supply, so its Vref is not the 1.8 V figure of the tc bench at ss and ff. The model matches the transistors to a few tenths of a microvolt because its equations are exact for this core and every input is a simulation of the same devices. The gap left is the solver's tolerance and the interpolation of the I3 table. The macro's own offset gain is 0.1% below the model's, because the op-amp's finite gain (about 82 dB) sits in the model's offset in place rather than in its gain.
 
-The model's Vref sigma, 7.71 mV at tt, lies above the 7.03 mV of 200 transistor samples (``make spread``). Most of it is the op-amp's offset sigma times 18.2, and that sigma is itself an estimate from 100 copies, which spreads by about 7% either way. The model takes every resistor string as res_high_po. It stops with an error on a resistor type that the kit gives no mismatch term, because no cited matching figure is in the project, and no string of the core uses such a type.
+The model's Vref sigma, 7.71 mV at tt, lies above the 7.06 mV of 200 transistor samples (``make spread``). Most of it is the op-amp's offset sigma times 18.2, and that sigma is itself an estimate from 100 copies, which spreads by about 7% either way. The model takes every resistor string as res_high_po. It stops with an error on a resistor type that the kit gives no mismatch term, because no cited matching figure is in the project, and no string of the core uses such a type.
 
 ``make model-typical`` runs the model alone at typical, on the kit's library and the schematics, with no signoff run around it (about 3.5 minutes). It fails when the model's Vref at 27 C leaves the nominal window of 1205 to 1265 mV. On a clean copy it gives 1233.66 mV. With the op-amp load fault planted it gives 1165.8 mV, because the offset in place becomes -3.67 mV.
 
@@ -354,10 +354,10 @@ Spread
      - Outside 1185 to 1285 mV
      - Model sigma
    * - 200
-     - 1233.09 mV
-     - 7.03 mV
-     - 1213.42 mV
-     - 1252.10 mV
+     - 1233.01 mV
+     - 7.06 mV
+     - 1213.63 mV
+     - 1252.03 mV
      - 0
      - 7.71 mV
 
@@ -380,9 +380,9 @@ Mismatch tilts each part's TC as well as moving its VREF, and the R0 trim of ver
    * - With curvature correction
      - 200
      - 3.2 ppm/C
-     - 10.8 ppm/C
+     - 10.7 ppm/C
      - 5.4 ppm/C
-     - 34.7 ppm/C
+     - 35.3 ppm/C
    * - Version 1.1, step 1 (first-order core)
      - 200
      - 13.7 ppm/C
@@ -397,7 +397,7 @@ Supply rejection
 
 The op-amp's input pair is cascoded by two nfet_01v8_lvt devices whose gates sit one standard-threshold VGS above the tail, so the pair keeps about 0.3 V of drain-source voltage at every corner. The 1.2 pF compensation capacitor runs from VBG to the source of the N1-side cascode, which follows the tail rather than VDD. The second stage's gate N1 must follow VDD for the PMOS output device to reject it, and a capacitor from N1 to VBG would draw a current from N1 that grows with frequency. With the cascodes the op-amp's DC gain is 82 dB at tt.
 
-Two paths of the curvature step reach VREF. The RC strings load the op-amp's inputs, so the op-amp's own supply error reaches VBG with the offset gain of 18.2 instead of 12.2. The Q3 current comes from VDD through MC. The curvature cell's amplifier holds MP's current, and equal cascodes on MP and MC, gated from a tap on RZ, give MC the same VSD, so that MC follows MP when VDD moves.
+Two paths of the curvature step reach VREF. The RC strings load the op-amp's inputs, so the op-amp's own supply error reaches VBG with the offset gain of 18.2 instead of 12.2. The Q3 current comes from VDD through MC. The curvature cell's amplifier holds MP's current, and equal cascodes on MP and MC, gated from a wide-swing bias below VDD, give MC the same VSD, so that MC follows MP when VDD moves. With the cell fed from an ideal supply, PSRR at 1 kHz would be 75.7, 70.5 and 75.8 dB (scratch runs on the schematic), so the Q3 path now costs under 1 dB at tt and ss.
 
 .. list-table::
    :header-rows: 1
@@ -408,24 +408,24 @@ Two paths of the curvature step reach VREF. The RC strings load the op-amp's inp
      - ff
      - Unit
    * - PSRR at 1 kHz
-     - 74.4
-     - 69.4
-     - 71.6
+     - 75.2
+     - 70.4
+     - 74.8
      - dB
    * - PSRR, lowest from 10 Hz to 10 MHz
-     - 35.7
-     - 34.5
-     - 35.6
+     - 36.2
+     - 34.8
+     - 36.1
      - dB
    * - Frequency of the lowest PSRR
-     - 294
-     - 232
-     - 365
+     - 299
+     - 234
+     - 374
      - kHz
    * - Line regulation, 1.6 to 2.0 V at 27 C
-     - 0.165
-     - 0.151
-     - 0.220
+     - 0.146
+     - 0.148
+     - 0.155
      - mV/V
    * - Op-amp DC gain, in place
      - 82.2
@@ -438,14 +438,14 @@ Two paths of the curvature step reach VREF. The RC strings load the op-amp's inp
      - 57.9
      - dB
 
-PSRR comes from the psrr bench and the op-amp gains from the loop bench of ``signoff run signoff/bandgap.toml``, and line regulation from ``make linereg``, all on the extracted core and pair. Line regulation is taken at 27 C with each corner's process and passives, as the VREF change from 1.6 to 2.0 V over 0.4 V, which is 123 to 178 ppm/V. The rejection is lowest near the loop crossover, where the loop gain has fallen and the Rd0/C1 filter has not yet cut, and it rises again above a few megahertz. Among the crossings of the specification's ranges, PSRR at 1 kHz is lowest at ff, 1.6 V, 100 C, 61.5 dB on the schematic (doc/crossings.rst). There the MP-side cascode of the curvature cell enters triode, and the stretch figure of 65 dB is missed.
+PSRR comes from the psrr bench and the op-amp gains from the loop bench of ``signoff run signoff/bandgap.toml``, and line regulation from ``make linereg``, all on the extracted core and pair. Line regulation is taken at 27 C with each corner's process and passives, as the VREF change from 1.6 to 2.0 V over 0.4 V, which is 118 to 126 ppm/V. The rejection is lowest near the loop crossover, where the loop gain has fallen and the Rd0/C1 filter has not yet cut, and it rises again above a few megahertz. Among the crossings of the specification's ranges, PSRR at 1 kHz is lowest at ff, 1.6 V, 100 C, on the schematic (doc/crossings.rst). There the stretch figure of 65 dB is missed, 62.8 dB, of which about 4 dB comes through the Q3 current.
 
 Before the curvature step (version 1.1, step 1) the figures were 79.6, 75.6 and 79.1 dB at 1 kHz, 37.6 to 38.9 dB at the worst frequency, and 0.079 to 0.082 mV/V of line regulation. Before the cascodes (version 1) they were 56.7, 53.7 and 58.7 dB at 1 kHz, about 14 dB at the worst frequency, and 0.80 mV/V of line regulation at tt. Each set comes from the psrr and linereg benches of its own landing, extracted core and pair.
 
 Power-down and wake-up
 ----------------------
 
-With PD high the driver turns the beta multiplier off and grounds NBIAS, opens the start-up branch, cuts the op-amp's output stage from VDD and pulls its output to VSS, turns the curvature cell's current source off, and leaves ATEST floating. VBG falls to 0 and VREF follows through Rd0 within a few microseconds. The supply current is then 26.3 nA at the worst corner (ff, 2.0 V, 100 C).
+With PD high the driver turns the beta multiplier off and grounds NBIAS, opens the start-up branch, cuts the op-amp's output stage from VDD and pulls its output to VSS, turns the curvature cell's current source off, and leaves ATEST floating. VBG falls to 0 and VREF follows through Rd0 within a few microseconds. The supply current is then 25.2 nA at the worst corner (ff, 2.0 V, 100 C).
 
 On PD release the bias restarts through its start-up branch, KICK is released once both the bias and VBG are up, the curvature cell follows node B, and VREF settles to 0.5% within 5.0 us at the slowest corner. The DAC can start a burst 10 us after PD falls.
 
@@ -539,7 +539,7 @@ The bias, the op-amp's other devices, the curvature cell, the filter, the PD dri
 Not in this version
 -------------------
 
-- The R0 trim and its tester procedure. The untrimmed sigma is 7.0 mV and the untrimmed TC 3.2 to 34.7 ppm/C (200 samples each).
+- The R0 trim and its tester procedure. The untrimmed sigma is 7.1 mV and the untrimmed TC 3.2 to 35.3 ppm/C (200 samples each).
 - Layout of the blocks other than the core and the input pair.
 
 Figures

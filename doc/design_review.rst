@@ -64,7 +64,7 @@ Unless a row says otherwise, the figures of the first eleven rows come from the 
    * - The pair's limit had been derived from the PTAT gain, 9.5, instead of the offset gain, 12.2.
      - serious
      - Locked pair_offset_sigma limit of 0.98 mV.
-     - pair_offset_sigma row in signoff/bandgap_pair.toml: 0.481 mV over 30 samples at tt, extracted. In version 1.1 the pair bench holds both drains at 0.61 V, where the cascodes hold them, and gives 0.481 mV. The curvature strings raised the offset gain to 18.2 (the macro's own figure in the model bench), so the locked 0.98 mV no longer follows from 12 mV over the gain (that would be 0.66 mV). The pair was doubled to eight fingers a device and reads 0.190 mV over 30 samples (0.248 mV over 200 samples in a design run), and vref_sigma reads 6.62 mV.
+     - pair_offset_sigma row in signoff/bandgap_pair.toml: 0.481 mV over 30 samples at tt, extracted. In version 1.1 the pair bench holds both drains at 0.61 V, where the cascodes hold them, and gives 0.481 mV. The curvature strings raised the offset gain to 18.2 (the macro's own figure in the model bench), so the locked 0.98 mV no longer follows from 12 mV over the gain (that would be 0.66 mV). The pair was doubled to eight fingers a device and reads 0.190 mV over 30 samples (0.248 mV over 200 samples in a design run), and vref_sigma reads 6.63 mV.
    * - A load fault of one finger in twenty stays inside the nominal window (about 1212 mV).
      - serious
      - The fault widens the output-side load by 10% (w = 44 for 40). XML2 is one w = 40 device in the schematic, so the patch widens that device rather than adding a finger.
@@ -88,7 +88,7 @@ Unless a row says otherwise, the figures of the first eleven rows come from the 
    * - The planted load fault no longer applies to a split-length load, and widening one half moves the composite by only about 5%.
      - serious
      - The landed op-amp keeps one 40/10 load device a side, because the split-length load was tried and set aside (doc/failures.rst), so the patch still widens XML2 by 10%. The prediction comes from the new nominal: 1231.5 mV less 12.2 times the 3.9 mV offset that a 10% mirror imbalance needs at the pair, about 1184 mV.
-     - Fault opamp_load_wide on spec:vref_typical, caught. VREF fell to 1183.9 mV at tt (``signoff sim signoff/bandgap.toml startup --corner tt --at ramp_us=1 --samples 0 --schematic`` on a patched copy). Fault opamp_load_wide_model: ``make model-typical`` on the patched copy gave 1183.9 mV, with an offset in place of -3.87 mV. With curvature correction the offset gain is 18.2, and the same runs give 1165.7 mV for the macro and 1165.8 mV for the model, against 1233.7 mV clean.
+     - Fault opamp_load_wide on spec:vref_typical, caught. VREF fell to 1183.9 mV at tt (``signoff sim signoff/bandgap.toml startup --corner tt --at ramp_us=1 --samples 0 --schematic`` on a patched copy). Fault opamp_load_wide_model: ``make model-typical`` on the patched copy gave 1183.9 mV, with an offset in place of -3.87 mV. With curvature correction the offset gain is 18.2, and the same runs give 1165.7 mV for the macro and 1165.8 mV for the model, against 1233.6 mV clean.
    * - The tc measurement accepted any VREF above 1.0 V, so the start-up fault (VREF near 1.79 V) met the tc row and even the stretch row (14.1 ppm/C at tt).
      - serious
      - tc gives no figure unless every temperature point lies in 1185 to 1285 mV and VY is within 5 mV of VBE1. The bench now saves VBE1 and VY.
@@ -104,16 +104,16 @@ Unless a row says otherwise, the figures of the first eleven rows come from the 
    * - Finding 18: any curvature correction lowers the voltage at which the first-order null falls, and the locked windows do not move.
      - serious
      - Scaled correction with like resistors: Rs from VBG to node B and Rg from B to VSS, 6 and 88 res_high_po units, so that VBG = VB (1 + Rs/Rg) + Rs (I1 + I2), re-nulled with R0 of 2 units. The core's own null sits near 1155 mV, and the ratio lifts it by 6.8%.
-     - vref_typical and vref_corners: 1233.7, 1233.6 and 1232.6 mV at tt, ss and ff (``signoff run signoff/bandgap.toml``, extracted core and pair), at least 31 mV inside both windows. The core bench finds the null at every temperature inside its 1.1 to 1.4 V sweep.
+     - vref_typical and vref_corners: 1233.6, 1233.6 and 1232.6 mV at tt, ss and ff (``signoff run signoff/bandgap.toml``, extracted core and pair), at least 31 mV inside both windows. The core bench finds the null at every temperature inside its 1.1 to 1.4 V sweep.
    * - Finding 19: the plan's curvature numbers were about twice too optimistic.
      - serious
      - The correction was sized on the kit's own devices (doc/failures.rst, curvature). A T ln T term lowers the re-nulled VBG by its coefficient times VT0 whatever its linear part, and the uncorrected core bows by 4.5 to 5 times the bow of VT ln T, so a full correction costs about 120 mV. The landed core removes about two thirds of the bow.
-     - tc row: 5.18, 5.78 and 6.28 ppm/C at tt, ss and ff, and tc_typical_stretch met (``signoff run signoff/bandgap.toml``, extracted). core_tc: 5.20, 5.59 and 6.40 ppm/C. Over 200 mismatch samples at tt (``make tc-spread``, extracted) the TC runs from 3.2 to 34.7 ppm/C, mean 10.8, sigma 5.4.
+     - tc row: 5.19, 5.75 and 6.39 ppm/C at tt, ss and ff, and tc_typical_stretch met (``signoff run signoff/bandgap.toml``, extracted). core_tc: 5.20, 5.59 and 6.40 ppm/C. Over 200 mismatch samples at tt (``make tc-spread``, extracted) the TC runs from 3.2 to 35.3 ppm/C, mean 10.7, sigma 5.4.
    * - Finding 20: the model took the first R0 unit as the only resistor and scaled every string by it, so it could follow neither new strings nor a second resistor type.
      - serious
      - The model reads each string's own devices and sizes, simulates one unit of each type over temperature, takes mismatch per string and per type, simulates Q1, the Q2 group and Q3 over current and temperature, and takes I3 from the curvature cell simulated in place. It stops with a clear error on a type that the kit gives no mismatch term, because no cited matching figure is in the project, and no core string uses such a type.
-     - model_agreement: 0.26, 0.41 and 0.14 uV at tt, ss and ff (model bench of ``signoff run signoff/bandgap.toml``, extracted core and pair). tests/test_model.py reads a core with two resistor types in R0 and the new strings, and checks the curvature branch against a closed form with ideal exponential pnps.
+     - model_agreement: 0.26, 0.40 and 0.13 uV at tt, ss and ff (model bench of ``signoff run signoff/bandgap.toml``, extracted core and pair). tests/test_model.py reads a core with two resistor types in R0 and the new strings, and checks the curvature branch against a closed form with ideal exponential pnps.
    * - Finding 21: unlike resistors tilt the TC at the resistor corners, in ways no kit corner shows.
      - serious
      - No n-diffusion is used. Every string of the core is res_high_po of one unit size. RZ in the curvature cell is res_high_po at w = 0.69 um, because a 0.35 um RZ moved 3% against R3's units at the ss and ff corners.
-     - tc row at ss and ff (5.78 and 6.28 ppm/C) and ``make crossings`` (doc/crossings.rst): 5.0 to 6.3 ppm/C at the four crossings, schematic.
+     - tc row at ss and ff (5.75 and 6.39 ppm/C) and ``make crossings`` (doc/crossings.rst): 4.9 to 6.4 ppm/C at the four crossings, schematic.

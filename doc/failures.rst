@@ -81,19 +81,19 @@ Curvature
 The curvature step was designed on scratch decks in build/ (not kept in the repository): a semi-analytic solver of the core's equations fed with the kit's pnp and resistor data, and ngspice decks of the core with an ideal op-amp, then the macro's benches on the schematic. The landed design's figures come from ``signoff sim signoff/bandgap.toml BENCH --corner tt,ss,ff`` on the extracted core and pair.
 
 A full correction costs 120 mV, not 54
-  A term c VT ln(T/T0) added to VBG lowers the re-nulled VBG by c VT0 whatever its linear part, because the re-null removes its slope along with it. The uncorrected VBG bows by 4.5 to 5 times the bow of VT ln T over -20 to 100 C (the kit's pnp has an XTI of 5, and its beta moves with temperature), so a full correction lowers the null by about 120 mV, twice the plan's figure. The landed core removes about two thirds of the bow, and its own null sits near 1155 mV. Rs/Rg = 6/88 lifts VBG back to 1233.7 mV at tt.
+  A term c VT ln(T/T0) added to VBG lowers the re-nulled VBG by c VT0 whatever its linear part, because the re-null removes its slope along with it. The uncorrected VBG bows by 4.5 to 5 times the bow of VT ln T over -20 to 100 C (the kit's pnp has an XTI of 5, and its beta moves with temperature), so a full correction lowers the null by about 120 mV, twice the plan's figure. The landed core removes about two thirds of the bow, and its own null sits near 1155 mV. Rs/Rg = 6/88 lifts VBG back to 1233.6 mV at tt.
 
 Correction that stopped growing with a smaller RC
   With Q3 at about the Q1 current (3.6 uA), RC of 4, 8 and 16 units all left 10 to 11 ppm/C at tt in the ideal-op-amp decks. The injected current is (VBE1 - VE3)/(RC + 2 VT/I3), so once RC falls to a few times Q3's own emitter resistance the term no longer grows, and it also picks up the opposite curvature of VT/I3. Q3 now runs at 6.8 uA from a 4:1 mirror, and Q1 is two units, so VE3 sits above VBE1 and the current flows from Q3 into the branches.
 
 Offset gain of 21 and a Vref sigma of 12.1 mV
-  The first schematic (R1 = R2 = 16, Rs 9, RC 10 units) gave 3.8, 4.6 and 3.2 ppm/C at tt, ss and ff, but vref_sigma read 12.1 mV over 30 samples against a limit of 12. The RC strings load X and Y, and they load Y, which sits above R3, much more than X. By hand, the loop's feedback factor fell from about 0.08 to 0.045, and in the ideal-op-amp deck the offset gain rose from 12.2 to 20.9. R1 and R2 went back to 24 units with Rs at 6 and RC at 16 (offset gain 18.1 in that deck, and 18.2 for the macro in the model bench), and the input pair was doubled to eight fingers a device. pair_offset_sigma is now 0.19 mV over 30 samples (0.25 mV over 200), and vref_sigma is 6.62 mV on the extracted core and pair.
+  The first schematic (R1 = R2 = 16, Rs 9, RC 10 units) gave 3.8, 4.6 and 3.2 ppm/C at tt, ss and ff, but vref_sigma read 12.1 mV over 30 samples against a limit of 12. The RC strings load X and Y, and they load Y, which sits above R3, much more than X. By hand, the loop's feedback factor fell from about 0.08 to 0.045, and in the ideal-op-amp deck the offset gain rose from 12.2 to 20.9. R1 and R2 went back to 24 units with Rs at 6 and RC at 16 (offset gain 18.1 in that deck, and 18.2 for the macro in the model bench), and the input pair was doubled to eight fingers a device. pair_offset_sigma is now 0.19 mV over 30 samples (0.25 mV over 200), and vref_sigma is 6.63 mV on the extracted core and pair.
 
 Supply ripple through the Q3 current
-  With MC feeding VE3 directly, PSRR at 1 kHz fell to 63.5 dB at ss on the schematic, against 70.5 dB with the curvature cell on a clean supply. MP sat at the edge of saturation at 1.6 V, -20 C, with a different VSD from MC, so the amplifier held MP's current while MC's moved with VDD. Equal cascodes on MP and MC, gated from a tap at 47% of RZ, give both the same VSD, and MP and MC went from 8/16 to 16/8 for more VSD margin. PSRR at 1 kHz is 74.4, 69.4 and 71.6 dB at tt, ss and ff. At the ff, 1.6 V, 100 C crossing it is 61.5 dB (doc/crossings.rst), because the MP-side cascode enters triode when hot.
+  With MC feeding VE3 directly, PSRR at 1 kHz fell to 63.5 dB at ss on the schematic, against 70.5 dB with the curvature cell on a clean supply. MP sat at the edge of saturation at 1.6 V, -20 C, with a different VSD from MC, so the amplifier held MP's current while MC's moved with VDD. Equal cascodes on MP and MC, gated from a tap at 47% of RZ, gave both the same VSD at ss, and MP and MC went from 8/16 to 16/8 for more VSD margin: 74.4, 69.4 and 71.6 dB at tt, ss and ff, extracted. The tap falls with VB while the cascodes' VSG falls faster with temperature, so the MP-side cascode entered triode when hot (its VDS - VDSAT was -174 mV at ff in ``make headroom``). The cascode gate now comes from a wide-swing bias, a narrow diode-connected PMOS below VDD fed from NBIAS, so MP keeps 130 mV of margin at ss and more elsewhere. PSRR at 1 kHz is 75.2, 70.4 and 74.8 dB, within 1 dB of the clean-supply figures at tt and ss.
 
 RZ on narrow poly
   RZ first had w = 0.35 um. The kit's ss and ff corners widen poly by 0.011 um, which moves a 0.35 um resistor about 3% against R3's 1.41 um units and tilts the correction. In the solver TC at ss and ff rose to 5.9 and 7.1 ppm/C against 2.1 and 2.8 with RZ of R3's own units. RZ is now w = 0.69 um, 1280 um long, which halves that error without 170 units of the core's size.
 
 Supply current of 40.5 uA
-  RG and the curvature cell added about 12 uA. RG draws about 3 uA from VBG through the output device, so the op-amp's sink went from eight NBIAS units to six. The output device keeps its step-1 current, and the macro draws 38.5 uA at tt.
+  RG and the curvature cell added about 12 uA. RG draws about 3 uA from VBG through the output device, so the op-amp's sink went from eight NBIAS units to six. The output device keeps its step-1 current, and the macro draws 39.0 uA at tt with the cascode bias of the curvature cell.

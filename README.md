@@ -39,17 +39,17 @@ The core and the op-amp input pair are drawn (layout/bandgap_layout.py). Every r
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| VREF after a supply ramp, tt | 1205 to 1265 mV | 1233.7 | | | extracted core and pair |
-| VREF after a supply ramp, every corner | 1185 to 1285 mV | 1233.7 | 1233.6 | 1232.6 | extracted core and pair |
+| VREF after a supply ramp, tt | 1205 to 1265 mV | 1233.6 | | | extracted core and pair |
+| VREF after a supply ramp, every corner | 1185 to 1285 mV | 1233.6 | 1233.6 | 1232.6 | extracted core and pair |
 | start-up time, ramps of 1 and 100 us | at most 50 us | 4.6 | 6.9 | 2.8 | extracted core and pair |
-| TC, box method, 1.8 V | at most 40 ppm/C | 5.2 | 5.8 | 6.3 | extracted core and pair |
+| TC, box method, 1.8 V | at most 40 ppm/C | 5.2 | 5.7 | 6.4 | extracted core and pair |
 | TC at tt (stretch) | at most 15 ppm/C | 5.2 | | | extracted core and pair |
-| VREF sigma, 30 mismatch samples, 27 C | at most 12 mV | 6.62 | | | extracted core and pair |
-| PSRR at 1 kHz | at least 50 dB | 74.4 | 69.4 | 71.6 | extracted core and pair |
-| PSRR at 1 kHz (stretch) | at least 65 dB | 74.4 | 69.4 | 71.6 | extracted core and pair |
+| VREF sigma, 30 mismatch samples, 27 C | at most 12 mV | 6.63 | | | extracted core and pair |
+| PSRR at 1 kHz | at least 50 dB | 75.2 | 70.4 | 74.8 | extracted core and pair |
+| PSRR at 1 kHz (stretch) | at least 65 dB | 75.2 | 70.4 | 74.8 | extracted core and pair |
 | wake-up from PD release to 0.5% | at most 20 us | 4.1 | 5.0 | 3.6 | extracted core and pair |
-| supply current, 1.8 V, 27 C | at most 50 uA | 38.5 | | | extracted core and pair |
-| power-down current, 2.0 V, 100 C | at most 1000 nA | | | 26.3 | extracted core and pair |
+| supply current, 1.8 V, 27 C | at most 50 uA | 39.0 | | | extracted core and pair |
+| power-down current, 2.0 V, 100 C | at most 1000 nA | | | 25.2 | extracted core and pair |
 | ATEST error, codes 01, 10, 11 | at most 1 mV | 0.57 | 0.71 | 0.44 | extracted core and pair |
 | VREF shift for any TM code | at most 0.5 mV | 0.074 | 0.094 | 0.052 | extracted core and pair |
 | loop phase margin, worst TM code | at least 45 deg | 66.5 | 70.2 | 62.6 | extracted core and pair |
@@ -59,15 +59,15 @@ The lock also holds the rows of the production trim (version 1.2): tc_trimmed, t
 
 The model row compares the Python model's Vref(T) with the whole macro's at each corner's own supply. The model builds Vref(T) from the core's equations with simulated pnp, resistor, op-amp and curvature-cell data, and it also gives the spread and the output noise. It is described, with every figure of the macro, in the datasheet (doc/datasheet.rst).
 
-Against the first-order core of step 1 the TC fell from 15.2, 15.3 and 16.1 ppm/C to 5.2, 5.8 and 6.3 ppm/C. Over 200 mismatch samples at tt (`make tc-spread`) it runs from 3.2 to 34.7 ppm/C, mean 10.8 and sigma 5.4, against 13.7 to 33.5 ppm/C, mean 19.5 and sigma 3.4, from the same target on the landing of step 1. The costs were these:
+Against the first-order core of step 1 the TC fell from 15.2, 15.3 and 16.1 ppm/C to 5.2, 5.7 and 6.4 ppm/C. Over 200 mismatch samples at tt (`make tc-spread`) it runs from 3.2 to 35.3 ppm/C, mean 10.7 and sigma 5.4, against 13.7 to 33.5 ppm/C, mean 19.5 and sigma 3.4, from the same target on the landing of step 1. The costs were these:
 
-- The RC strings load the op-amp's inputs and raise the offset gain from 12.2 to 18.2, so the input pair was doubled to eight fingers a device. VREF sigma is 6.62 mV over 30 samples and 7.03 mV over 200 (`make spread`).
-- PSRR at 1 kHz fell from 79.6, 75.6 and 79.1 dB to 74.4, 69.4 and 71.6 dB, through the same gain and through the Q3 current.
-- Supply current rose from 29.1 to 38.5 uA, and output noise from 0.1 to 10 Hz from 74 to 86 uV rms at tt.
+- The RC strings load the op-amp's inputs and raise the offset gain from 12.2 to 18.2, so the input pair was doubled to eight fingers a device. VREF sigma is 6.63 mV over 30 samples and 7.06 mV over 200 (`make spread`).
+- PSRR at 1 kHz fell from 79.6, 75.6 and 79.1 dB to 75.2, 70.4 and 74.8 dB. Most of that is the same gain, which carries the op-amp's own supply error further, and the rest the Q3 current.
+- Supply current rose from 29.1 to 39.0 uA, and output noise from 0.1 to 10 Hz from 74 to 86 uV rms at tt.
 
 The failures met on the way are in doc/failures.rst.
 
-The psrr bench also prints the lowest rejection between 10 Hz and 10 MHz, 35.7, 34.5 and 35.6 dB at tt, ss and ff near the loop's crossover (294, 232 and 365 kHz). `make linereg` sweeps the supply from 1.6 to 2.0 V at 27 C and prints the line regulation at each corner's process and passives (datasheet).
+The psrr bench also prints the lowest rejection between 10 Hz and 10 MHz, 36.2, 34.8 and 36.1 dB at tt, ss and ff near the loop's crossover (299, 234 and 374 kHz). `make linereg` sweeps the supply from 1.6 to 2.0 V at 27 C and prints the line regulation at each corner's process and passives (datasheet).
 
 ### Drawn cells
 
@@ -82,7 +82,7 @@ Both figures are from the extracted layout. The core bench feeds the emitter of 
 
 ### Corner crossings
 
-`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges (slow and cold; fast and hot at 1.6 V; slow transistors against low passives; fast transistors against high passives), on the schematic and outside CI. No block stopped working and no binding row was missed there. The PSRR stretch row is missed at ff, 1.6 V, 100 C, at 61.5 dB. The table and the worst cases are in doc/crossings.rst.
+`make crossings` runs the shortest bench of each block once at the crossings of the specification's ranges (slow and cold; fast and hot at 1.6 V; slow transistors against low passives; fast transistors against high passives), on the schematic and outside CI. No block stopped working and no binding row was missed there. The PSRR stretch row is missed at ff, 1.6 V, 100 C, at 62.8 dB. The table and the worst cases are in doc/crossings.rst.
 
 ### Planted faults
 

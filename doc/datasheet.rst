@@ -336,7 +336,7 @@ These figures come from the model bench in the same ``signoff run``, on the extr
 
 The model's Vref sigma, 7.71 mV at tt, lies above the 7.06 mV of 200 transistor samples (``make spread``). Most of it is the op-amp's offset sigma times 18.2, and that sigma is itself an estimate from 100 copies, which spreads by about 7% either way. The model takes every resistor string as res_high_po. It stops with an error on a resistor type that the kit gives no mismatch term, because no cited matching figure is in the project, and no string of the core uses such a type.
 
-``make model-typical`` runs the model alone at typical, on the kit's library and the schematics, with no signoff run around it (about 3.5 minutes). It fails when the model's Vref at 27 C leaves the nominal window of 1205 to 1265 mV. On a clean copy it gives 1233.66 mV. With the op-amp load fault planted it gives 1165.8 mV, because the offset in place becomes -3.67 mV.
+``make model-typical`` runs the model alone at typical, on the kit's library and the schematics, with no signoff run around it (about 3.5 minutes). It fails when the model's Vref at 27 C leaves the nominal window of 1205 to 1265 mV. On a clean copy it gives 1233.59 mV. With the op-amp load fault planted it gives 1165.69 mV, because the offset in place becomes -3.67 mV.
 
 Spread
 ------

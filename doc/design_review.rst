@@ -88,7 +88,7 @@ Unless a row says otherwise, the figures of the first eleven rows come from the 
    * - The planted load fault no longer applies to a split-length load, and widening one half moves the composite by only about 5%.
      - serious
      - The landed op-amp keeps one 40/10 load device a side, because the split-length load was tried and set aside (doc/failures.rst), so the patch still widens XML2 by 10%. The prediction comes from the new nominal: 1231.5 mV less 12.2 times the 3.9 mV offset that a 10% mirror imbalance needs at the pair, about 1184 mV.
-     - Fault opamp_load_wide on spec:vref_typical, caught. VREF fell to 1183.9 mV at tt (``signoff sim signoff/bandgap.toml startup --corner tt --at ramp_us=1 --samples 0 --schematic`` on a patched copy). Fault opamp_load_wide_model: ``make model-typical`` on the patched copy gave 1183.9 mV, with an offset in place of -3.87 mV. With curvature correction the offset gain is 18.2, and the same runs give 1165.7 mV for the macro and 1165.8 mV for the model, against 1233.6 mV clean.
+     - Fault opamp_load_wide on spec:vref_typical, caught. VREF fell to 1183.9 mV at tt (``signoff sim signoff/bandgap.toml startup --corner tt --at ramp_us=1 --samples 0 --schematic`` on a patched copy). Fault opamp_load_wide_model: ``make model-typical`` on the patched copy gave 1183.9 mV, with an offset in place of -3.87 mV. With curvature correction the offset gain is 18.2, and the same runs give 1165.7 mV for the macro and the model alike, against 1233.6 mV clean.
    * - The tc measurement accepted any VREF above 1.0 V, so the start-up fault (VREF near 1.79 V) met the tc row and even the stretch row (14.1 ppm/C at tt).
      - serious
      - tc gives no figure unless every temperature point lies in 1185 to 1285 mV and VY is within 5 mV of VBE1. The bench now saves VBE1 and VY.

@@ -94,7 +94,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each is
 | start-up pull-down on the multiplier's NMOS gate (VREF settles near 1.79 V) | bandgap | startup |
 | the same start-up fault over temperature (most points of the sweep sit far above the working window) | bandgap | tc |
 | decoder select lines of codes 01 and 10 swapped | bandgap | atest_error |
-| the same op-amp load fault, run through the model alone at typical (its Vref at 27 C falls to 1165.8 mV) | bandgap | `make model-typical` |
+| the same op-amp load fault, run through the model alone at typical (its Vref at 27 C falls to 1165.7 mV) | bandgap | `make model-typical` |
 | a Q2 unit of the pnp array wired to the Q1 emitter, in the layout script | bandgap_core | lvs |
 
 Pytest cases apply patches that draw the pair as AABB, put Q3 off the centre, pair the RC units or leave them unmirrored, and bunch the Rs units at one end, and check that the placement test catches each, because nothing in sign-off sees placement.

@@ -146,22 +146,13 @@ def test_schematic_names_every_drawn_unit():
 
 # DELIBERATE BUGS
 
-def test_q3_off_the_centroid_is_caught(tmp_path):
-    faults = q3_faults(patched_placement(tmp_path, "core_q3_off_centre.patch")["pnp"])
-    assert any(fault.startswith("Q3 at") for fault in faults)
-
-
-def test_unmirrored_curvature_rows_are_caught(tmp_path):
-    faults = curvature_faults(patched_placement(tmp_path, "core_rc_unmirrored.patch")["resistors"])
-    assert any(fault.startswith("RCX centroid") for fault in faults)
-    assert any(fault.startswith("RCY centroid") for fault in faults)
-
-
-def test_paired_curvature_units_are_caught(tmp_path):
-    faults = curvature_faults(patched_placement(tmp_path, "core_rc_paired.patch")["resistors"])
-    assert any(fault.startswith("RCX and RCY do not alternate") for fault in faults)
-
-
-def test_lopsided_rs_is_caught(tmp_path):
-    faults = scaling_faults(patched_placement(tmp_path, "core_rs_lopsided.patch")["resistors"])
-    assert any(fault.startswith("Rs centroid") for fault in faults)
+@pytest.mark.parametrize("patch_name, group, check, expected", [
+    ("core_q3_off_centre.patch", "pnp", q3_faults, ["Q3 at"]),
+    ("core_rc_unmirrored.patch", "resistors", curvature_faults, ["RCX centroid", "RCY centroid"]),
+    ("core_rc_paired.patch", "resistors", curvature_faults, ["RCX and RCY do not alternate"]),
+    ("core_rs_lopsided.patch", "resistors", scaling_faults, ["Rs centroid"]),
+])
+def test_broken_copy_is_caught(tmp_path, patch_name, group, check, expected):
+    faults = check(patched_placement(tmp_path, patch_name)[group])
+    for prefix in expected:
+        assert any(fault.startswith(prefix) for fault in faults)

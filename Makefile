@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: sim test pytest signoff layout model model-typical headroom opamp-ac mux-gate supply-open crossings noise spread tc-spread figures linereg
+.PHONY: sim test pytest signoff layout model model-typical headroom opamp-ac mux-gate supply-open crossings noise spread tc-spread figures linereg trim-taps trim-spread model-trim
 
 # Start-up bench at typical: prints the settled VREF
 sim: layout
@@ -54,6 +54,11 @@ supply-open: layout
 linereg: layout
 	signoff sim $(CONFIG) linereg --corner tt,ss,ff --samples 0 -j 3 --at temp=27 --out build/linereg
 
+# The tapped string at each corner: step at 27 C, range, straightness against the end codes, the filter's time
+# constant at codes -32, 0 and +31, and the procedure's slope constants.
+trim-taps: layout
+	signoff sim $(CONFIG) trim_taps --corner tt,ss,ff --samples 0 -j 3 --out build/trim_taps
+
 # CORNER CROSSINGS, OUTSIDE CI
 # Every bench runs even when one before it fails, so that each crossing gets its figures.
 CROSSINGS := crossings/bandgap_crossings.toml
@@ -61,7 +66,7 @@ CROSSING_CORNERS := ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high
 
 crossings: layout
 	@status=0; \
-	for run in "startup --at ramp_us=1" "loop --at tm=0" psrr tc wakeup testmode supply; do \
+	for run in "startup --at ramp_us=1" "loop --at tm=0" psrr tc wakeup testmode supply trim; do \
 		bench=$${run%% *}; \
 		signoff sim $(CROSSINGS) $$run --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings/$$bench || status=1; \
 	done; \
@@ -86,3 +91,8 @@ tc-spread: layout
 # Needs matplotlib and the runs of make signoff, make noise, make spread and make tc-spread
 figures:
 	$(PYTHON) doc/make_figures.py
+
+# The trim bench over the same 200 mismatch samples at tt: codes chosen, untrimmed and trimmed TC, samples near either end.
+trim-spread: layout
+	signoff sim $(CONFIG) trim --corner tt --samples $(SPREAD_SAMPLES) -j $(SPREAD_JOBS) --out build/trim_spread
+	$(PYTHON) benches/spread.py build/trim_spread $(SPREAD_SAMPLES) trim

@@ -1,4 +1,4 @@
-bandgap core alone, VBG of the null over temperature
+bandgap core alone, the code-0 tap at the null over temperature
 
 * OPTIONS
 .param rout=3k
@@ -20,8 +20,14 @@ VZ z zr 0
 XRZ zr 0 0 sky130_fd_pr__res_high_po w=0.69 l=1280
 FQ3 0 ve3 VZ 4
 
+* TRIM STRING
+* The string across RT as two kit resistors of its length below and above the middle tap, where code 0 takes VREF.
+* VBG itself sits 32 steps above that tap, so the row judges the tap.
+XSTRL rtl tap 0 sky130_fd_pr__res_high_po w=1.41 l=144.4
+XSTRH tap vbg 0 sky130_fd_pr__res_high_po w=1.41 l=121.6
+
 * DUT
-XDUT vbg vb vbe1 vy vr3 ve3 0 bandgap_core
+XDUT vbg rtl vb vbe1 vy vr3 ve3 0 bandgap_core
 
 * ANALYSIS
 * VBG in 0.5 mV steps over a window that holds the null at every corner, then temperature in 5 C steps.
@@ -29,14 +35,14 @@ XDUT vbg vb vbe1 vy vr3 ve3 0 bandgap_core
 .dc VDRIVE 1.1 1.4 0.5m temp -20 100 5
 
 * MEASURES
-* measure.py core interpolates the null at each temperature from core.txt and prints tc_ppm by the box method.
+* measure.py core interpolates the tap's null at each temperature from core.txt and prints tc_ppm by the box method.
 * A temperature with no crossing in the window gives no figure.
-.save v(temperature) v(vbg) v(vbe1) v(vy)
+.save v(temperature) v(vbg) v(tap) v(vbe1) v(vy)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata core.txt v(temperature) v(vbg) v(vbe1) v(vy)
+wrdata core.txt v(temperature) v(vbg) v(tap) v(vbe1) v(vy)
 .endc
 .end

@@ -21,7 +21,7 @@ set nmos = msky130_fd_pr__nfet_01v8
 set nlvt = msky130_fd_pr__nfet_01v8_lvt
 set pmos = msky130_fd_pr__pfet_01v8
 set plvt = msky130_fd_pr__pfet_01v8_lvt
-foreach dev xamp.xpair.xm1a.$nlvt xamp.xpair.xm2a.$nlvt xamp.xmc1.$nlvt xamp.xmc2.$nlvt xamp.xmt1.$nmos xamp.xmb3.$plvt xamp.xmb4.$nmos xamp.xml1.$plvt xamp.xml2.$plvt xamp.xmo.$plvt xamp.xms1.$nmos xbias.xm5.$nmos xbias.xm6a.$nmos xbias.xm7.$plvt xbias.xm8.$plvt xbias.xm9.$plvt xbias.xmn1.$nmos xcurv.xmt.$nmos xcurv.xm1.$nmos xcurv.xm2.$nmos xcurv.xm3.$plvt xcurv.xm4.$plvt xcurv.xmp.$plvt xcurv.xmkp.$plvt xcurv.xmc1.$plvt xcurv.xmk1.$plvt
+foreach dev xamp.xpair.xm1l1.$nlvt xamp.xpair.xm2l1.$nlvt xamp.xmc1.$nlvt xamp.xmc2.$nlvt xamp.xmt1.$nmos xamp.xmb3.$plvt xamp.xmb4.$nmos xamp.xml1.$plvt xamp.xml2.$plvt xamp.xmo.$plvt xamp.xms1.$nmos xbias.xm5.$nmos xbias.xm6a.$nmos xbias.xm7.$plvt xbias.xm8.$plvt xbias.xm9.$plvt xbias.xmn1.$nmos xcurv.xmt.$nmos xcurv.xm1.$nmos xcurv.xm2.$nmos xcurv.xm3.$plvt xcurv.xm4.$plvt xcurv.xmp.$plvt xcurv.xmkp.$plvt xcurv.xmc1.$plvt xcurv.xmk1.$plvt
   let margin = (abs(@m.xdut.xbody.{$dev}[vds]) - abs(@m.xdut.xbody.{$dev}[vdsat])) * 1000
   let id = abs(@m.xdut.xbody.{$dev}[id]) * 1e6
   let gm = @m.xdut.xbody.{$dev}[gm] * 1e6

@@ -15,7 +15,7 @@ VTM0 tm0_drive 0 {vdd*(tm - 2*floor(tm/2))}
 * The body with its op-amp output apart from VBG, so that the probe sits between them.
 .include ../cells/bandgap.spice
 .include ../cells/bandgap_opamp.spice
-XDUT vdd_pin 0 pd tm1 tm0 vref atest drive load bandgap_body
+XDUT vdd_pin 0 pd tm1 tm0 trim5 trim4 trim3 trim2 trim1 trim0 vref atest drive load bandgap_body
 VPROBE drive load dc 0 ac 1
 IPROBE 0 load dc 0 ac 0
 

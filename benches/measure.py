@@ -44,6 +44,33 @@ def read_table(path):
     return table
 
 
+def read_printed(path):
+    """The (name, value) pairs of a file that ngspice's echo and print wrote as "name = value" lines, in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    pairs = []
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            pairs.append((name.strip(), float(value)))
+        except ValueError:
+            raise BenchError(f"{path} has a line that is not 'name = number': {line.strip()}") from None
+        if not equals or not math.isfinite(pairs[-1][1]):
+            raise BenchError(f"{path} has a line that is not 'name = number': {line.strip()}")
+    return pairs
+
+
+def by_code(path, name):
+    """{code: value} from alternating "code = N" and "NAME = value" lines."""
+    pairs = read_printed(path)
+    if len(pairs) % 2 or any(pairs[i][0] != "code" or pairs[i + 1][0] != name for i in range(0, len(pairs), 2)):
+        raise BenchError(f"{path} does not alternate code and {name} lines")
+    return {int(pairs[i][1]): pairs[i + 1][1] for i in range(0, len(pairs), 2)}
+
+
 def column(table, name):
     if name not in table:
         raise BenchError(f"no column {name} (there are {', '.join(table)})")
@@ -226,18 +253,20 @@ def tc(folder):
 
 def core(folder):
     data = read_table(folder / "core.txt")
-    temperature, vbg = np.round(column(data, "v(temperature)"), 6), column(data, "v(vbg)")
+    temperature, vbg, tap = np.round(column(data, "v(temperature)"), 6), column(data, "v(vbg)"), column(data, "v(tap)")
     difference = column(data, "v(vbe1)") - column(data, "v(vy)")
     temperatures = np.unique(temperature)
-    nulls = []
+    nulls, vbg_nulls = [], []
     for value in temperatures:
         point = temperature == value
-        found = crossings(vbg[point], difference[point], 0.0)
+        found = crossings(tap[point], difference[point], 0.0)
         if len(found) != 1:
             raise NotWorking(f"VY crosses VBE1 {len(found)} times at {value:g} C, not once, within the VBG sweep")
         nulls.append(found[0])
-    nulls = np.array(nulls)
-    return {"tc_ppm": box_tc_ppm(temperatures, nulls), "null_spread_mv": (np.max(nulls) - np.min(nulls)) * 1e3}
+        vbg_nulls.append(crossings(vbg[point], difference[point], 0.0)[0])
+    nulls, vbg_nulls = np.array(nulls), np.array(vbg_nulls)
+    return {"tc_ppm": box_tc_ppm(temperatures, nulls), "null_spread_mv": (np.max(nulls) - np.min(nulls)) * 1e3,
+            "vbg_tc_ppm": box_tc_ppm(temperatures, vbg_nulls)}
 
 
 def operating_vref(folder, name):
@@ -347,8 +376,49 @@ def loop(folder):
             "opamp_a0_db": 20 * math.log10(abs(opamp[0])), "a1_db": 20 * math.log10(abs(first_stage[0]))}
 
 
+# Codes of the trim, and the insertion temperatures whose chord the tester's procedure compares.
+TRIM_LOW, TRIM_HIGH = -32, 31
+INSERTIONS_C = (27.0, 90.0)
+
+
+def trim_taps(folder):
+    """Step, range and straightness of the taps, the filter's time constant, and the procedure's slope constants."""
+    vref = by_code(folder / "trim_taps_codes.txt", "vref_code")
+    codes = np.arange(TRIM_LOW, TRIM_HIGH + 1)
+    if sorted(vref) != list(codes):
+        raise BenchError(f"trim_taps_codes.txt holds {len(vref)} codes, not every code from {TRIM_LOW} to {TRIM_HIGH}")
+    vref = np.array([vref[code] for code in codes])
+    check_working_sweep(codes, vref, "(code)")
+    line = vref[0] + (codes - TRIM_LOW) * (vref[-1] - vref[0]) / (TRIM_HIGH - TRIM_LOW)
+    tau = by_code(folder / "trim_taps_tau.txt", "tau")
+
+    # VREF(T, code) = VREF(T, 0) + code S(T), S the step, which is exact to the taps' straightness.
+    sweeps = {}
+    for code in (TRIM_LOW, 0, TRIM_HIGH):
+        data = read_table(folder / f"trim_taps_sweep_{code}.txt")
+        temperature, sweeps[code] = column(data, "temp-sweep"), column(data, "v(vref)")
+        check_working_sweep(temperature, sweeps[code], "C")
+    step = (sweeps[TRIM_HIGH] - sweeps[TRIM_LOW]) / (TRIM_HIGH - TRIM_LOW)
+    trials = np.linspace(-8.0, 8.0, 1601)
+    best = trials[np.argmin([box_tc_ppm(temperature, sweeps[0] + code * step) for code in trials])]
+    nominal = sweeps[0] + best * step
+    cold, hot = (int(np.argmin(np.abs(temperature - value))) for value in INSERTIONS_C)
+    span = temperature[hot] - temperature[cold]
+
+    return {"step_27c_mv": float(np.interp(27.0, temperature, step)) * 1e3,
+            "range_mv": (vref[-1] - vref[0]) * 1e3,
+            "line_error_mv": float(np.max(np.abs(vref - line))) * 1e3,
+            "line_error_steps": float(np.max(np.abs(vref - line)) / ((vref[-1] - vref[0]) / (TRIM_HIGH - TRIM_LOW))),
+            "tau_m32_us": tau[TRIM_LOW] * 1e6, "tau_0_us": tau[0] * 1e6, "tau_p31_us": tau[TRIM_HIGH] * 1e6,
+            "tc_code0_ppm": box_tc_ppm(temperature, sweeps[0]), "best_code": best,
+            "tc_best_ppm": box_tc_ppm(temperature, nominal),
+            "slope_per_step_uv": (step[hot] - step[cold]) / span * 1e6,
+            "target_slope_uv": (nominal[hot] - nominal[cold]) / span * 1e6,
+            "target_curvature_uv": float(np.polyfit(temperature, nominal, 2)[0]) * 1e6}
+
+
 BENCHES = {"startup": startup, "tc": tc, "psrr": psrr, "linereg": linereg, "noise": noise, "wakeup": wakeup, "supply": supply,
-           "testmode": testmode, "loop": loop, "core": core}
+           "testmode": testmode, "loop": loop, "core": core, "trim_taps": trim_taps}
 
 
 def main(argv):

@@ -1,14 +1,16 @@
-.subckt bandgap_core VBG VB VBE1 VY VR3 VE3 VSS
+.subckt bandgap_core VBG RTL VB VBE1 VY VR3 VE3 VSS
 
 * RS AND RG, OUTPUT SCALING
 * VBG = VB (1 + Rs/Rg) + Rs (I1 + I2). The curvature term lowers the core's own null, and the ratio of like units
-* lifts it back to 1.23 V.
-XRS01 VBG   s1    VSS sky130_fd_pr__res_high_po w=1.41 l=15 $ 6/88 sets the lift, and Rs carries the summed current beside R0
-XRS02 s1    s2    VSS sky130_fd_pr__res_high_po w=1.41 l=15
-XRS03 s2    s3    VSS sky130_fd_pr__res_high_po w=1.41 l=15
+* lifts it back to 1.23 V. RT, the two units at VBG, carries the trim string, and the middle tap sits one unit
+* below VBG, so the tap sees the six units of the untrimmed design.
+XRS01 VBG   s1    VSS sky130_fd_pr__res_high_po w=1.41 l=15 $ 7 units: one more than the null needs, for the tap's half of RT
+XRS02 s1    RTL   VSS sky130_fd_pr__res_high_po w=1.41 l=15
+XRS03 RTL   s3    VSS sky130_fd_pr__res_high_po w=1.41 l=15
 XRS04 s3    s4    VSS sky130_fd_pr__res_high_po w=1.41 l=15
 XRS05 s4    s5    VSS sky130_fd_pr__res_high_po w=1.41 l=15
-XRS06 s5    VB    VSS sky130_fd_pr__res_high_po w=1.41 l=15
+XRS06 s5    s6    VSS sky130_fd_pr__res_high_po w=1.41 l=15
+XRS07 s6    VB    VSS sky130_fd_pr__res_high_po w=1.41 l=15
 
 XRG01 VB    g1    VSS sky130_fd_pr__res_high_po w=1.41 l=15 $ about 3 uA at 27 C
 XRG02 g1    g2    VSS sky130_fd_pr__res_high_po w=1.41 l=15

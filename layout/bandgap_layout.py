@@ -48,13 +48,13 @@ PNP_GROUPS = {"1": "Q1", "2": "Q2", "3": "Q3", "D": "dummy"}
 # R1 and R2 alternate unit by unit, and so do RCX and RCY. Each of those rows has its mirror image as far below
 # the middle row as it is above, so both centroids of each pair fall on the array centre. R0 and R3 are symmetric
 # about the centre of the middle row. Rs spreads three units through each scaling row, symmetric about its centre
-# unit, so Rs and Rg share a centroid.
+# unit, and its seventh unit sits at the centre of the middle row, so Rs and Rg share a centroid.
 SCALING_ROW = "D" + "G" * 7 + "S" + "G" * 15 + "S" + "G" * 15 + "S" + "G" * 7 + "D"
 RESISTOR_ROWS = [
     SCALING_ROW,
     "D" + "XY" * 8 + "D",
     "D" + "12" * 12 + "D",
-    "D330033D",
+    "D330S033D",
     "D" + "21" * 12 + "D",
     "D" + "YX" * 8 + "D",
     SCALING_ROW,
@@ -64,7 +64,7 @@ RESISTOR_GROUPS = {"0": "R0", "1": "R1", "2": "R2", "3": "R3", "S": "RS", "G": "
 
 # Series order of each resistor: its runs, each a row, a direction and the end where current enters the run.
 CHAINS = {
-    "RS": [(0, +1, "top"), (6, -1, "top")],
+    "RS": [(0, +1, "top"), (3, +1, "top"), (6, -1, "top")],
     "RG": [(6, +1, "bottom"), (0, -1, "bottom")],
     "R0": [(3, +1, "top")],
     "R1": [(2, -1, "bottom"), (4, +1, "top")],
@@ -74,40 +74,45 @@ CHAINS = {
     "RCY": [(5, -1, "top"), (1, -1, "bottom")],
 }
 
-# Hops of these resistors go on met1 beyond the heads and all others on met2 across the heads, so the two
-# resistors of an interleaved row never cross on one layer.
-FAR_HOPS = {"R0", "R1", "RG", "RCX"}
+# Hops of these resistors go on met1 beyond the heads, the given number of FAR_STEP further out, and all others on
+# met2 across the heads, so the two resistors of an interleaved row never cross on one layer. In the middle row R0
+# and R3 both pass the Rs unit at the centre, whose heads drop on met2, so both go on met1 and R3's wider hop nests
+# outside R0's.
+FAR_HOPS = {"R0": 0, "R1": 0, "RG": 0, "RCX": 0, "R3": 1}
 
-# Pins of every net: the current's entry ("in") or exit ("out") of a run, or the emitters of a pnp group.
+# Pins of every net: the current's entry ("in") or exit ("out") of a run, its exit from one numbered unit ("tap"),
+# or the emitters of a pnp group.
 NETS = {
     "VBG": [("RS", 0, "in")],
-    "VB": [("RS", 1, "out"), ("RG", 0, "in"), ("R0", 0, "in")],
+    "RTL": [("RS", 2, "tap")],
+    "VB": [("RS", 2, "out"), ("RG", 0, "in"), ("R0", 0, "in")],
     "A": [("R0", 0, "out"), ("R1", 0, "in"), ("R2", 0, "in")],
     "VBE1": [("R1", 1, "out"), ("RCX", 0, "in"), ("Q1",)],
     "VY": [("R2", 1, "out"), ("R3", 0, "in"), ("RCY", 0, "in")],
     "VR3": [("R3", 0, "out"), ("Q2",)],
     "VE3": [("RCX", 1, "out"), ("RCY", 1, "out"), ("Q3",)],
-    "RS_LINK": [("RS", 0, "out"), ("RS", 1, "in")],
+    "RS_UPPER_LINK": [("RS", 0, "out"), ("RS", 1, "in")],
+    "RS_LOWER_LINK": [("RS", 1, "out"), ("RS", 2, "in")],
     "RG_LINK": [("RG", 0, "out"), ("RG", 1, "in")],
     "R1_LINK": [("R1", 0, "out"), ("R1", 1, "in")],
     "R2_LINK": [("R2", 0, "out"), ("R2", 1, "in")],
     "RCX_LINK": [("RCX", 0, "out"), ("RCX", 1, "in")],
     "RCY_LINK": [("RCY", 0, "out"), ("RCY", 1, "in")],
 }
-PORTS = ("VBG", "VB", "VBE1", "VY", "VR3", "VE3")
+PORTS = ("VBG", "RTL", "VB", "VBE1", "VY", "VR3", "VE3")
 
 # Horizontal met3 tracks of each gap, top to bottom. Gap n lies below resistor row n, and gap -1 above row 0.
 # A head drops to its net's track in the gap it faces, or further on where that gap holds none: R1 and R2 run
 # straight down past the short middle row. Where a link drops from row 2 and a net rises from row 4 in one
 # column, the link's track lies above.
 TRACKS = {
-    -1: ["VBG"],
-    0: ["RS_LINK", "RG_LINK"],
+    -1: ["VBG", "RTL"],
+    0: ["RS_UPPER_LINK", "RG_LINK"],
     1: ["RCX_LINK", "RCY_LINK", "VE3"],
-    2: ["VB", "A"],
-    3: ["R1_LINK", "R2_LINK", "VY", "VBE1", "VR3"],
+    2: ["VB", "A", "RS_UPPER_LINK"],
+    3: ["RS_LOWER_LINK", "R1_LINK", "R2_LINK", "VY", "VBE1", "VR3"],
     4: ["VBE1", "VY", "RCX_LINK", "RCY_LINK"],
-    5: ["RS_LINK"],
+    5: ["RS_LOWER_LINK"],
     6: ["VB", "RG_LINK"],
 }
 
@@ -122,6 +127,7 @@ ROW_PITCH = 30.0
 ARRAY_GAP = 6.1                 # from the pnp array to the first resistor slot
 HEAD_Y = UNIT_L / 2 + 1.0       # centre of a head's contacts, from the unit centre
 FAR_TRACK = UNIT_L / 2 + 2.85   # centre of the met1 hops beyond the heads
+FAR_STEP = 1.0                  # between nested met1 hops
 TRACK_PITCH = 1.5
 EDGE_TRACK = UNIT_L / 2 + 4.0   # first track beyond the outer rows, from the row centre
 RING_WIDTH = 1.0
@@ -212,7 +218,7 @@ UNIT_GAP = 0.6                  # between diffusion islands, so the end gates of
 POLY_TOP = FINGER_W + 0.3
 POLY_BOTTOM = -1.1
 GATE_CUT_Y = -0.95              # poly licons, 0.78 from the diffusion
-RING_WIDTH = 0.6
+TAP_RING_WIDTH = 0.6
 RING_SIDE_GAP = 1.0             # from the dummy diffusion to the ring
 RING_BOTTOM = -1.5              # inner edges, tight to the row so no diffusion is 15 um from a tap (LU.2)
 RING_TOP = FINGER_W + 1.0
@@ -355,7 +361,7 @@ def hop(cell, layer, first, second, end):
     """Joins the heads of two units of one resistor at one end, on met1 beyond the heads or on met2 across them."""
     side = 1 if end == "top" else -1
     if first["group"] in FAR_HOPS:
-        y = first["y"] + side * FAR_TRACK
+        y = first["y"] + side * (FAR_TRACK + FAR_HOPS[first["group"]] * FAR_STEP)
         for unit in (first, second):
             rect(cell, layer["met1"], unit["x"] - 0.655, unit["y"] + side * HEAD_Y, unit["x"] + 0.655, y + side * 0.3)
         rect(cell, layer["met1"], first["x"] - 0.655, y - 0.3, second["x"] + 0.655, y + 0.3)
@@ -383,11 +389,16 @@ def track_heights(slots):
     return heights
 
 
-def run_end(chains, group, run, end):
-    """The head where current enters ("in") or leaves ("out") one run of a resistor, and the gap it faces."""
-    units = [unit for unit in chains[group] if unit["run"] == run]
-    unit = units[0] if end == "in" else units[-1]
-    side = unit["entry"] if end == "in" else unit["exit"]
+def pin_end(chains, group, index, end):
+    """The head where current enters ("in") or leaves ("out") run index of a resistor, or leaves its unit number
+    index ("tap"), and the gap it faces."""
+    if end == "tap":
+        unit = chains[group][index - 1]
+        side = unit["exit"]
+    else:
+        units = [unit for unit in chains[group] if unit["run"] == index]
+        unit = units[0] if end == "in" else units[-1]
+        side = unit["entry"] if end == "in" else unit["exit"]
     gap = unit["row"] - 1 if side == "top" else unit["row"]
     return head(unit, side), gap, -1 if side == "top" else +1
 
@@ -521,7 +532,7 @@ def draw_core(path):
                     via2_pad(top, layer, unit["x"], y)
                     reach.setdefault(gap, []).append(unit["x"])
                 continue
-            (x, y_head), gap, step = run_end(chains, *pin)
+            (x, y_head), gap, step = pin_end(chains, *pin)
             facing = range(gap, len(RESISTOR_ROWS)) if step > 0 else range(gap, -2, -1)
             gap = next(candidate for candidate in facing if (candidate, net) in heights)
             y = heights[gap, net]
@@ -553,10 +564,10 @@ def draw_pair(path):
 
     left = units[0]["x0"]
     right = units[-1]["x1"]
-    ring_x0 = left - RING_SIDE_GAP - RING_WIDTH
-    ring_x1 = right + RING_SIDE_GAP + RING_WIDTH
-    ring_y0 = RING_BOTTOM - RING_WIDTH
-    ring_y1 = RING_TOP + RING_WIDTH
+    ring_x0 = left - RING_SIDE_GAP - TAP_RING_WIDTH
+    ring_x1 = right + RING_SIDE_GAP + TAP_RING_WIDTH
+    ring_y0 = RING_BOTTOM - TAP_RING_WIDTH
+    ring_y1 = RING_TOP + TAP_RING_WIDTH
 
     # DIFFUSION AND IMPLANTS
     for unit in units:
@@ -614,8 +625,8 @@ def draw_pair(path):
         (ring_x0, RING_TOP, ring_x1, ring_y1),
     ]
     metal_sides = [
-        (ring_x0, ring_y0, ring_x0 + RING_WIDTH, ring_y1),
-        (ring_x1 - RING_WIDTH, ring_y0, ring_x1, ring_y1),
+        (ring_x0, ring_y0, ring_x0 + TAP_RING_WIDTH, ring_y1),
+        (ring_x1 - TAP_RING_WIDTH, ring_y0, ring_x1, ring_y1),
     ]
     for x0, y0, x1, y1 in crossed_sides:
         rect(top, layer["tap"], x0, y0, x1, y1)
@@ -625,14 +636,14 @@ def draw_pair(path):
         rect(top, layer["tap"], x0, y0, x1, y1)
         rect(top, layer["li1"], x0, y0, x1, y1)
         rect(top, layer["met1"], x0, y0, x1, y1)
-        inner = (x0, y0 + RING_WIDTH + 0.1, x1, y1 - RING_WIDTH - 0.1)  # corners belong to the crossed sides
+        inner = (x0, y0 + TAP_RING_WIDTH + 0.1, x1, y1 - TAP_RING_WIDTH - 0.1)  # corners belong to the crossed sides
         contacts(top, layer["licon"], inner, 0.17, 0.17, 0.2, 0.2)
         contacts(top, layer["mcon"], (x0, y0 + 0.1, x1, y1 - 0.1), 0.17, 0.19, 0.2, 0.2)
     rect(top, layer["psdm"], ring_x0 - 0.125, ring_y0 - 0.125, ring_x1 + 0.125, RING_BOTTOM + 0.125)
     rect(top, layer["psdm"], ring_x0 - 0.125, RING_TOP - 0.125, ring_x1 + 0.125, ring_y1 + 0.125)
-    rect(top, layer["psdm"], ring_x0 - 0.125, ring_y0 - 0.125, ring_x0 + RING_WIDTH + 0.125, ring_y1 + 0.125)
-    rect(top, layer["psdm"], ring_x1 - RING_WIDTH - 0.125, ring_y0 - 0.125, ring_x1 + 0.125, ring_y1 + 0.125)
-    label(top, layer["met1_label"], "VSS", ring_x0 + RING_WIDTH / 2, (ring_y0 + ring_y1) / 2)
+    rect(top, layer["psdm"], ring_x0 - 0.125, ring_y0 - 0.125, ring_x0 + TAP_RING_WIDTH + 0.125, ring_y1 + 0.125)
+    rect(top, layer["psdm"], ring_x1 - TAP_RING_WIDTH - 0.125, ring_y0 - 0.125, ring_x1 + 0.125, ring_y1 + 0.125)
+    label(top, layer["met1_label"], "VSS", ring_x0 + TAP_RING_WIDTH / 2, (ring_y0 + ring_y1) / 2)
 
     finish(layout, top, layer, path)
 

@@ -104,7 +104,7 @@ def test_dummies_form_the_outer_ring():
 # RESISTOR ARRAY
 
 @pytest.mark.parametrize("name, count", [
-    ("R0", 2), ("R1", 24), ("R2", 24), ("R3", 4), ("RS", 6), ("RG", 88), ("RCX", 16), ("RCY", 16),
+    ("R0", 2), ("R1", 24), ("R2", 24), ("R3", 4), ("RS", 7), ("RG", 88), ("RCX", 16), ("RCY", 16),
 ])
 def test_unit_counts(name, count):
     assert len(group(RESISTORS, name)) == count

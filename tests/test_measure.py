@@ -203,13 +203,19 @@ def test_a_missing_file_exits_non_zero(tmp_path, monkeypatch):
 
 
 def synthetic_core(null):
-    """The core bench's nested sweep: VBG in 2 mV steps at each temperature, VBE1 - VY falling linearly through
-    zero at null(T), and VY itself moving with VBG so that only the difference carries the crossing."""
+    """The core bench's nested sweep: VBG in 2 mV steps at each temperature, the code-0 tap a temperature-dependent
+    step below VBG, VBE1 - VY falling linearly through zero where the tap is null(T), and VY itself moving with VBG so
+    that only the difference carries the crossing."""
     temperature = np.repeat(np.arange(-20, 101, 5.0), 151)
     vbg = np.tile(np.linspace(1.1, 1.4, 151), 25)
+    tap = vbg - tap_drop(temperature)
     vy = 0.7 - 2e-3 * (temperature - 27) + 0.05 * (vbg - 1.2)
-    vbe1 = vy + 0.08 * (null(temperature) - vbg)
-    return {"v-sweep": vbg + 0.03, "v(temperature)": temperature, "v(vbg)": vbg, "v(vbe1)": vbe1, "v(vy)": vy}
+    vbe1 = vy + 0.08 * (null(temperature) - tap)
+    return {"v-sweep": vbg + 0.03, "v(temperature)": temperature, "v(vbg)": vbg, "v(tap)": tap, "v(vbe1)": vbe1, "v(vy)": vy}
+
+
+def tap_drop(temperature):
+    return 0.028 + 1e-4 * (temperature - 27)
 
 
 def test_core_tc_from_the_null_of_each_temperature(tmp_path):
@@ -218,9 +224,12 @@ def test_core_tc_from_the_null_of_each_temperature(tmp_path):
 
     write_table(tmp_path / "core.txt", synthetic_core(null))
     figures = measure.core(tmp_path)
-    nulls = null(np.arange(-20, 101, 5.0))
+    temperatures = np.arange(-20, 101, 5.0)
+    nulls = null(temperatures)
     assert figures["tc_ppm"] == pytest.approx((nulls.max() - nulls.min()) / (nulls.mean() * 120) * 1e6, rel=1e-6)
     assert figures["null_spread_mv"] == pytest.approx(1.3e-7 * 60**2 * 1e3, rel=1e-6)
+    vbg_nulls = nulls + tap_drop(temperatures)
+    assert figures["vbg_tc_ppm"] == pytest.approx((vbg_nulls.max() - vbg_nulls.min()) / (vbg_nulls.mean() * 120) * 1e6, rel=1e-6)
 
 
 def test_core_prints_no_figure_when_a_temperature_has_no_null(tmp_path, monkeypatch, capsys):

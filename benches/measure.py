@@ -414,7 +414,23 @@ def trim_taps(folder):
             "tc_best_ppm": box_tc_ppm(temperature, nominal),
             "slope_per_step_uv": (step[hot] - step[cold]) / span * 1e6,
             "target_slope_uv": (nominal[hot] - nominal[cold]) / span * 1e6,
-            "target_curvature_uv": float(np.polyfit(temperature, nominal, 2)[0]) * 1e6}
+            "target_curvature_uv": float(np.polyfit(temperature, nominal, 2)[0]) * 1e6,
+            **thermometer(folder)}
+
+
+def thermometer(folder):
+    """VBE1 - VBE2 on ATEST as a line in absolute temperature, which the tester's procedure inverts."""
+    vbe1, vbe2 = (read_table(folder / f"trim_taps_{name}.txt") for name in ("vbe1", "vbe2"))
+    temperature = column(vbe1, "temp-sweep")
+    if not np.array_equal(temperature, column(vbe2, "temp-sweep")):
+        raise BenchError("the VBE1 and VBE2 sweeps do not share their temperatures")
+    delta_vbe = column(vbe1, "v(atest)") - column(vbe2, "v(atest)")
+    kelvin = temperature + 273.15
+    gain, offset = np.polyfit(kelvin, delta_vbe, 1)
+    ideal = 1.380649e-23 / 1.602176634e-19 * math.log(8)
+    return {"thermometer_gain_uv": gain * 1e6, "thermometer_offset_mv": offset * 1e3,
+            "thermometer_error_k": float(np.max(np.abs(delta_vbe - (gain * kelvin + offset)))) / gain,
+            "ideal_error_27c_k": float(np.interp(27.0, temperature, delta_vbe)) / ideal - 273.15 - 27.0}
 
 
 BENCHES = {"startup": startup, "tc": tc, "psrr": psrr, "linereg": linereg, "noise": noise, "wakeup": wakeup, "supply": supply,

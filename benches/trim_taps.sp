@@ -3,10 +3,13 @@ bandgap trim taps, step, range, straightness and the filter time constant
 * SUPPLY
 VSUP vsup 0 {vdd}
 
+* OPTIONS
+.param tm=0
+
 * INPUTS
 VPD pd_drive 0 0
-VTM1 tm1_drive 0 0
-VTM0 tm0_drive 0 0
+VTM1 tm1_drive 0 {vdd*floor(tm/2)}
+VTM0 tm0_drive 0 {vdd*(tm - 2*floor(tm/2))}
 
 .include dut.spice
 
@@ -17,8 +20,9 @@ IPROBE 0 vref dc 0 ac 1
 
 * ANALYSIS
 * Every code at the corner's own temperature, then codes -32, 0 and +31 over -20 to 100 C in 1 C steps for the
-* step at 27 C and the procedure's slope constants. alterparam needs a reset, which keeps the corner's models.
-.save v(vref)
+* step at 27 C and the procedure's slope constants, then the thermometer. alterparam needs a reset, which keeps the
+* corner's models.
+.save v(vref) v(atest)
 .control
 set num_threads=1
 set wr_singlescale
@@ -45,5 +49,16 @@ foreach code -32 0 31
   dc temp -20 100 1
   wrdata trim_taps_sweep_{$code}.txt v(vref)
 end
+
+* ATEST at codes 01 and 10 over the insertions' range, for the tester's thermometer VBE1 - VBE2, at trim code 0
+alterparam trim=0
+alterparam tm=1
+reset
+dc temp 20 100 10
+wrdata trim_taps_vbe1.txt v(atest)
+alterparam tm=2
+reset
+dc temp 20 100 10
+wrdata trim_taps_vbe2.txt v(atest)
 .endc
 .end

@@ -97,3 +97,20 @@ RZ on narrow poly
 
 Supply current of 40.5 uA
   RG and the curvature cell added about 12 uA. RG draws about 3 uA from VBG through the output device, so the op-amp's sink went from eight NBIAS units to six. The output device keeps its step-1 current, and the macro draws 39.0 uA at tt with the cascode bias of the curvature cell.
+
+Trim
+----
+
+The trim was designed on scratch decks of the macro's schematic in build/ (not kept in the repository), then on the trim_taps design deck (``make trim-taps``) and the trim bench.
+
+Step of 1.1 mV across two bare Rs units
+  The plan sized the step for R0 units that carry 7.2 uA. Rs carries the branches' current and Rg's together, about 10 uA, so a unit of Rs drops 35 mV at 27 C. Sixty-four taps across two bare units would have stepped by 1.1 mV at 27 C, over the 1 mV rule. The string is now about 12 times RT, so it loads RT to 0.92 of its value, and its six units next to RTL carry no tap. The middle tap then sits one Rs unit above RTL, where the untrimmed design took VREF, and the step is 0.917 mV at 27 C (``make trim-taps`` on the schematic). Code 0 gives 1233.3 mV and 5.3 ppm/C at tt, against 1233.6 mV and 5.2 ppm/C before the trim.
+
+Core row that judged VBG
+  The core's bench found the VBG of the null, and with the seventh Rs unit VBG sits 32 steps above the code-0 tap. Its box TC read 54.2, 52.4 and 56.6 ppm/C on the schematic against a limit of 40. The core has no tap of its own, so the core bench now hangs a kit-resistor stand-in for the string across RT and judges the code-0 tap at the null: 5.9, 6.8 and 5.3 ppm/C on the schematic. It still prints the VBG figure as vbg_tc_ppm.
+
+Headroom bench on stale device names
+  ``make headroom`` stopped at every corner, because the pair was redrawn with eight fingers a device and the bench still named the old devices. It names the first finger of each side now. At ss the output device keeps 221 mV of VDS - VDSAT with VBG 29 mV higher, against 247 mV before the trim.
+
+Core ring drawn narrower than written
+  The pair's ring width constant shared its name with the core's, and being defined later it drew the core's VSS ring 0.6 um wide instead of 1.0 um. DRC passed either way. The constants now have their own names, and the core's ring is 1.0 um.

@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -61,3 +62,33 @@ def test_known_tc_samples_give_their_spread(tmp_path, capsys):
 def test_an_unknown_bench_is_refused(capsys):
     assert spread.main(["spread.py", str(CASES / "tc_spread_known"), "4", "loop"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+def test_known_trim_samples_give_their_codes_and_spreads(tmp_path, capsys):
+    run = tmp_path / "trim_spread"
+    shutil.copytree(CASES / "trim_spread_known", run)
+    assert spread.main(["spread.py", str(run), "5", "trim"]) == 0
+    printed = capsys.readouterr().out
+
+    # Codes 0, -30, +29, +28 and -29: the nominal run's code +5 is not a sample. Samples 2 and 3 chose codes within
+    # two steps of an end, and sample 4 chose +28 but took +29 from one start and pattern, so three count.
+    # Untrimmed 8, 30, 20, 12 and 10 ppm/C: squared deviations from 16 add to 328.
+    # Trimmed 5, 12, 7, 4 and 2 ppm/C: squared deviations from 6 add to 58.
+    assert "samples read           5" in printed
+    assert [line.split() for line in printed.splitlines() if re.fullmatch(r" *-?\d+  \d+", line)] == \
+        [["-30", "1"], ["-29", "1"], ["0", "1"], ["28", "1"], ["29", "1"]]
+    assert f"untrimmed TC, ppm/C       8.00   16.00 {math.sqrt(328 / 4):7.2f}   30.00" in printed
+    assert f"trimmed TC, ppm/C         2.00    6.00 {math.sqrt(58 / 4):7.2f}   12.00" in printed
+    assert "code -30 or below, or +29 or above  3" in printed
+    table = np.genfromtxt(run / "trim_spread.csv", delimiter=",", names=True)
+    assert list(table["code_chosen"]) == [0, -30, 29, 28, -29]
+    assert list(table["tc_trimmed_ppm"]) == [5, 12, 7, 4, 2]
+
+
+def test_a_trim_sample_without_its_code_fails(tmp_path, capsys):
+    run = tmp_path / "trim_spread"
+    shutil.copytree(CASES / "trim_spread_known", run)
+    log = run / "spec/trim/tt_vdd_1.8_sample_3/command.log"
+    log.write_text(log.read_text().replace("code_chosen = 29\n", ""))
+    assert spread.main(["spread.py", str(run), "5", "trim"]) == 1
+    assert "tt_vdd_1.8_sample_3 printed 0 code_chosen figures" in capsys.readouterr().err

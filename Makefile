@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: sim test pytest signoff layout model model-typical headroom opamp-ac mux-gate supply-open crossings noise spread tc-spread figures linereg trim-taps trim-spread model-trim
+.PHONY: sim test pytest signoff layout model model-typical headroom opamp-ac mux-gate supply-open crossings noise spread tc-spread figures linereg trim-taps trim-spread model-trim model-trim-spread
 
 # Start-up bench at typical: prints the settled VREF
 sim: layout
@@ -96,3 +96,13 @@ figures:
 trim-spread: layout
 	signoff sim $(CONFIG) trim --corner tt --samples $(SPREAD_SAMPLES) -j $(SPREAD_JOBS) --out build/trim_spread
 	$(PYTHON) benches/spread.py build/trim_spread $(SPREAD_SAMPLES) trim
+
+# The model's own 1000 mismatch draws at typical, on the kit and the schematics, each trimmed as the trim bench does.
+model-trim:
+	$(PYTHON) -m model --standalone build/model/trim --trim-samples 1000
+
+# The model bench over the trim bench's 200 seeds: each sample's code predicted from its own device values in the
+# macro, then set against the codes of make trim-spread.
+model-trim-spread: layout
+	signoff sim $(CONFIG) model --corner tt --samples $(SPREAD_SAMPLES) -j $(SPREAD_JOBS) --out build/model_trim_spread
+	$(PYTHON) -m model.compare build/model_trim_spread build/trim_spread

@@ -75,7 +75,8 @@ XRT69 n68   n69   VSS sky130_fd_pr__res_high_po w=1.41 l=3.8
 XRT70 n69   VBG   VSS sky130_fd_pr__res_high_po w=1.41 l=3.8
 
 * SELECT BUFFERS
-* Standard threshold, because they sit on the supply whenever the macro is powered, PD or not.
+* Standard threshold and L = 0.5 um, because they sit on the supply in power-down too. At L = 0.15 um the twelve
+* leaked 390 nA at ff, 2.0 V, 100 C.
 XIB0 TRIM0B TRIM0 VDD VSS bandgap_trim_inverter
 XIT0 TRIM0T TRIM0B VDD VSS bandgap_trim_inverter
 XIB1 TRIM1B TRIM1 VDD VSS bandgap_trim_inverter
@@ -180,6 +181,6 @@ XN1 IN1 S  OUT VSS sky130_fd_pr__nfet_01v8_lvt w={w} l=0.15 ad={0.29*w} as={0.29
 
 * SELECT BUFFER
 .subckt bandgap_trim_inverter OUT IN VDD VSS
-XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends bandgap_trim_inverter

@@ -114,3 +114,6 @@ Headroom bench on stale device names
 
 Core ring drawn narrower than written
   The pair's ring width constant shared its name with the core's, and being defined later it drew the core's VSS ring 0.6 um wide instead of 1.0 um. DRC passed either way. The constants now have their own names, and the core's ring is 1.0 um.
+
+Power-down current of 418 nA
+  ``make crossings`` read 418 nA of power-down current at ff, 2.0 V, 100 C with high passives, against 25 nA before the trim. The trim cell drew 393 nA of it, all in its twelve select buffers: standard-threshold inverters at L = 0.15 um leak about 33 nA each there, and they stay on the supply in power-down. At L = 0.5 um the same inverters leak under 10 pA each, and the trim cell draws 0.7 nA in power-down at ff (scratch deck on the schematic, ff, 2.0 V, 100 C).

@@ -124,17 +124,35 @@ class Devices:
 
 # CORE
 
-STRINGS = ("rs", "rg", "r0", "r1", "r2", "r3", "rcx", "rcy")
+STRINGS = ("rs", "rg", "r0", "r1", "r2", "r3", "rcx", "rcy", "trim")
 
 
 class Resistors:
-    """The core's resistor strings at one temperature, in ohms."""
+    """The core's resistor strings and the trim string at one temperature, in ohms.
 
-    def __init__(self, rs, rg, r0, r1, r2, r3, rcx, rcy):
+    RT, the top rt_share of Rs from VBG to RTL, carries the trim string across it, and the rest of Rs runs on to VB.
+    With no trim string the core is that of version 1.1.
+    """
+
+    def __init__(self, rs, rg, r0, r1, r2, r3, rcx, rcy, trim=math.inf, rt_share=0.0):
         self.rs, self.rg, self.r0, self.r1, self.r2, self.r3, self.rcx, self.rcy = rs, rg, r0, r1, r2, r3, rcx, rcy
+        self.trim, self.rt_share = trim, rt_share
+
+    @property
+    def rt(self):
+        return self.rs * self.rt_share
+
+    @property
+    def rt_loaded(self):
+        """RT', RT in parallel with the trim string."""
+        if math.isinf(self.trim):
+            return self.rt
+        return self.rt * self.trim / (self.rt + self.trim)
 
     def scaled(self, **factors):
-        return Resistors(**{name: getattr(self, name) * factors.get(name, 1.0) for name in STRINGS})
+        """Each string times its factor. RT scales with Rs, as it is part of it."""
+        values = {name: getattr(self, name) * factors.get(name, 1.0) for name in STRINGS}
+        return Resistors(**values, rt_share=self.rt_share)
 
 
 def string_sigma(units):
@@ -169,8 +187,9 @@ def core_point(devices, resistors, vos, temperature, iq2, ve3, held=False):
     iq3 = i3 + icx + icy
     vbe3 = q3.vbe(np.clip(iq3, *q3.current_range()) if held else iq3, t)
     irs = i1 + i2 + vb / r.rg
+    vrtl = vb + (r.rs - r.rt) * irs
     return {"iq1": iq1, "iq2": iq2, "iq3": iq3, "i1": i1, "i2": i2, "i3": i3, "icx": icx, "icy": icy, "irs": irs,
-            "vbe1": vx, "vy": vy, "vr3": vr3, "ve3": ve3, "va": va, "vb": vb, "vbg": vb + r.rs * irs,
+            "vbe1": vx, "vy": vy, "vr3": vr3, "ve3": ve3, "va": va, "vb": vb, "vrtl": vrtl, "vbg": vrtl + r.rt_loaded * irs,
             "node_e3": ve3 - vbe3, "node_a": va - (vy + i2 * r.r2)}
 
 
@@ -207,13 +226,25 @@ def solve_core(devices, resistors, vos, temperature, scan=24):
     return core_point(devices, resistors, vos, t, iq2, ve3_of(iq2))
 
 
-def vref_curve(devices, resistors_at, vos_at, temperatures):
-    """VBG at each temperature. resistors_at and vos_at give the resistors and the offset at a temperature."""
-    return np.array([solve_core(devices, resistors_at(t), vos_at(t), t)["vbg"] for t in temperatures])
+def core_curve(devices, resistors_at, vos_at, temperatures):
+    """The solved core at each temperature. resistors_at and vos_at give the resistors and the offset at a temperature."""
+    return [solve_core(devices, resistors_at(t), vos_at(t), t) for t in temperatures]
 
 
-def at_temperature(temperatures, values, temperature):
-    return float(CubicSpline(temperatures, values)(temperature))
+# TRIM
+
+def tap_fractions(units, first_tap, last_tap):
+    """Share of the trim string below each tap, from its units' values in order from RTL.
+
+    Tap k is string node k, with k units below it, so the taps from first_tap to last_tap are a contiguous run of nodes.
+    """
+    below = np.cumsum(units)
+    return below[first_tap - 1:last_tap] / below[-1]
+
+
+def tap_vref(point, fraction):
+    """VREF at a tap that sits a fraction of the trim string above RTL. The tap carries no DC current."""
+    return point["vrtl"] + fraction * (point["vbg"] - point["vrtl"])
 
 
 def box_tc_ppm(temperatures, vref):
@@ -240,6 +271,16 @@ def sensitivity(vbg_of, nominal, step):
     return (vbg_of(nominal + step) - vbg_of(nominal - step)) / (2 * step)
 
 
+def tap_sigma(below, above):
+    """Sigma of the share of a string below a tap, from (count, unit value, relative unit sigma) of the units on each side.
+
+    The share is B / (B + A), so it moves by share (1 - share) times the relative move of B against A.
+    """
+    low, high = (sum(count * value for count, value, _ in part) for part in (below, above))
+    share = low / (low + high)
+    return share * (1 - share) * math.hypot(string_sigma(below), string_sigma(above))
+
+
 def linear_sigma(contributions):
     """Root-sum-square of independent (gain, sigma) pairs."""
     return math.sqrt(sum((gain * sigma) ** 2 for gain, sigma in contributions))
@@ -251,8 +292,11 @@ def filter_response(frequency, rd0, capacitance):
     return 1 / (1 + 2j * math.pi * np.asarray(frequency) * rd0 * capacitance)
 
 
-def vref_density(frequency, vbg_density, rd0, capacitance, temperature):
-    """Output density at VREF: VBG's noise through the Rd0/C low-pass, plus Rd0's own thermal noise through it."""
-    gain = np.abs(filter_response(frequency, rd0, capacitance)) ** 2
+def vref_density(frequency, tap_density, rd0, capacitance, temperature, source=0.0):
+    """Output density at VREF: the tap's noise through the Rd0/C low-pass, plus Rd0's own thermal noise through it.
+
+    The tap's own source resistance adds to Rd0 in the pole, and its noise is already in the tap's.
+    """
+    gain = np.abs(filter_response(frequency, rd0 + source, capacitance)) ** 2
     rd0_density = 4 * BOLTZMANN * (temperature + KELVIN) * rd0
-    return np.sqrt(gain * (np.asarray(vbg_density) ** 2 + rd0_density))
+    return np.sqrt(gain * (np.asarray(tap_density) ** 2 + rd0_density))

@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -10,9 +11,12 @@ from model.core import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 import measure  # noqa: E402
+from tester import procedure  # noqa: E402
 
 SWEEP = "temp -20 100 5"       # the tc bench's points, where the model meets the transistors
+INSERTION_SWEEP = "temp 27 27 1"  # the first insertion of the trim, which the tc bench's points miss
 FINE_SWEEP = "temp -20 100 1"  # pnp, resistor and I3 tables, fine enough to read at 27 C
 PNP_CURRENTS = (0.5e-6, 12e-6, 0.05e-6)  # total current of a group
 # Under ngbehavior=hsa, which signoff's runs select, nearly every DC point of the curvature cell ends in gmin stepping,
@@ -30,14 +34,58 @@ STRING_NAMES = {"rs": r"XRS\d+", "rg": r"XRG\d+", "r0": r"XR0\d+", "r1": r"XR1\d
                 "rcx": r"XRCX\d+", "rcy": r"XRCY\d+"}
 PNP_EMITTERS = {"q1": "VBE1", "q2": "VR3", "q3": "VE3"}
 PNP_NAMES = {"q1": r"XQ1(_\d+)?", "q2": r"XQ2(_\d+)?", "q3": r"XQ3(_\d+)?"}
+TRIM_NODE = "RTL"  # where RT, the top of Rs, meets the bottom of the trim string
+CODES = procedure.CODE_MAX - procedure.CODE_MIN + 1
 
 
 # DESIGN
+
+def subckt_lines(path, name):
+    """The device lines of one subcircuit, split into words, from a netlist and the files that it includes."""
+    found, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".include" and not inside:
+            included = Path(words[1].strip("\"'"))
+            found += subckt_lines(included if included.is_absolute() else Path(path).parent / included, name)
+        elif keyword == ".subckt" and words[1].lower() == name.lower():
+            inside = True
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside and not keyword.startswith("*"):
+            found.append(words)
+    return found
+
+
+def walk(units, start, stop):
+    """The units of a series string in order from node START to node STOP, each a device line."""
+    ordered, node, left = [], start.upper(), list(units)
+    for _ in range(len(units)):
+        if node == stop.upper():
+            break
+        following = [unit for unit in left if node in (unit[1].upper(), unit[2].upper())]
+        if len(following) != 1:
+            break
+        left.remove(following[0])
+        ordered.append(following[0])
+        node = following[0][2].upper() if following[0][1].upper() == node else following[0][1].upper()
+    if node != stop.upper():
+        raise ModelError(f"no single string of units runs from {start} to {stop}")
+    return ordered
+
+
+def unit_kind(unit):
+    return unit[4], " ".join(unit[5:])
+
 
 def read_core(schematic):
     """Each string's unit types and counts and each pnp group's units, read from the core schematic.
 
     A unit type is a device and its size, so a string may mix types. A string must run between its own two nodes.
+    RT, the units of Rs from VBG down to RTL, is kept as well, because the trim string hangs across it.
     """
     lines = [line.split("$")[0].split() for line in Path(schematic).read_text().splitlines()]
     devices = [line for line in lines if line and line[0].upper().startswith("X")]
@@ -53,7 +101,11 @@ def read_core(schematic):
         ends = Counter(node.upper() for unit in units for node in unit[1:3])
         if sorted(node for node, count in ends.items() if count == 1) != sorted(STRING_ENDS[name]):
             raise ModelError(f"{schematic}: {name.upper()} does not run from {STRING_ENDS[name][0]} to {STRING_ENDS[name][1]}")
-        strings[name] = dict(Counter((unit[4], " ".join(unit[5:])) for unit in units))
+        strings[name] = dict(Counter(unit_kind(unit) for unit in units))
+    try:
+        rt = dict(Counter(unit_kind(unit) for unit in walk(named(STRING_NAMES["rs"]), STRING_ENDS["rs"][0], TRIM_NODE)))
+    except ModelError:
+        raise ModelError(f"{schematic}: RS passes no node {TRIM_NODE} for the trim string") from None
 
     pnp_units = {}
     for name, pattern in PNP_NAMES.items():
@@ -64,12 +116,39 @@ def read_core(schematic):
     pnps = {unit[4] for name, pattern in PNP_NAMES.items() for unit in named(pattern)}
     if len(pnps) != 1:
         raise ModelError(f"{schematic} mixes pnp devices ({', '.join(sorted(pnps))}), and the model holds one")
-    return {"strings": strings, "pnp_units": pnp_units, "pnp": pnps.pop()}
+    return {"strings": strings, "rt": rt, "pnp_units": pnp_units, "pnp": pnps.pop()}
+
+
+def is_resistor(line):
+    return len(line) > 4 and "__res_" in line[4].lower()
+
+
+def read_trim(netlist, codes=CODES):
+    """The trim string's units in order from RTL, its nodes, and the run of nodes that the tree taps.
+
+    The string is every resistor of the cell, so a drawn cell reads as well as the schematic. A tap is a string node
+    that a device other than the string touches, and there must be one for each code.
+    """
+    lines = subckt_lines(netlist, "bandgap_trim")
+    if not lines:
+        raise ModelError(f"{netlist} holds no subcircuit bandgap_trim")
+    units = [line for line in lines if is_resistor(line)]
+    ordered = walk(units, TRIM_NODE, "VBG")
+    if len(ordered) != len(units):
+        raise ModelError(f"{netlist}: {len(units) - len(ordered)} resistors of bandgap_trim lie off the string from {TRIM_NODE} to VBG")
+    nodes = [TRIM_NODE]
+    for unit in ordered:
+        nodes.append(unit[2] if unit[1].upper() == nodes[-1].upper() else unit[1])
+    touched = {word.upper() for line in lines if not is_resistor(line) for word in line[1:]}
+    taps = [k for k in range(1, len(nodes) - 1) if nodes[k].upper() in touched]
+    if not taps or taps != list(range(taps[0], taps[-1] + 1)) or len(taps) != codes:
+        raise ModelError(f"{netlist}: the tree taps {len(taps)} string nodes, not a run of {codes}, one for each code")
+    return {"units": [unit_kind(unit) for unit in ordered], "lines": ordered, "nodes": nodes, "taps": (taps[0], taps[-1])}
 
 
 def resistor_kinds(design):
-    """Every (device, size) unit type of the core's strings, in a fixed order."""
-    return sorted({kind for string in design["strings"].values() for kind in string})
+    """Every (device, size) unit type of the core's strings and the trim string, in a fixed order."""
+    return sorted({kind for string in design["strings"].values() for kind in string} | set(design["trim"]["units"]))
 
 
 # RUNS
@@ -77,11 +156,13 @@ def resistor_kinds(design):
 class Setting:
     """Where and how the model's decks run: the corner's model header, the cells' netlist, the run folder."""
 
-    def __init__(self, folder, header, netlist, vdd, temperature, corner, mismatch=None):
+    def __init__(self, folder, header, netlist, vdd, temperature, corner, mismatch=None, sample=None, init=None):
         self.folder, self.header, self.netlist = (Path(path).resolve() for path in (folder, header, netlist))
         self.vdd, self.temperature, self.corner = vdd, temperature, corner
         self.mismatch = mismatch
-        for path in (self.header, self.netlist):
+        self.sample = sample and Path(sample).resolve()  # a mismatch sample's own header, for the macro alone
+        self.init = init and Path(init).resolve()  # a folder whose .spiceinit every run reads
+        for path in (self.header, self.netlist, *[self.sample] * bool(self.sample)):
             if not path.is_file():
                 raise ModelError(f"{path} is missing")
 
@@ -110,8 +191,9 @@ def run_deck(setting, name, body, outputs, header=None, levels=False):
     for output in outputs:
         (setting.folder / output).unlink(missing_ok=True)
     log = setting.folder / f"{name}.log"
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(setting.init)} if setting.init else None
     with open(log, "w") as stream:
-        finished = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, stdout=stream, stderr=subprocess.STDOUT)
+        finished = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, stdout=stream, stderr=subprocess.STDOUT, env=environment)
     errors = [line for line in log.read_text().splitlines() if re.search(r"\berror\b|aborted|singular matrix|timestep too small", line, re.I)]
     if finished.returncode != 0 or errors:
         raise ModelError(f"ngspice failed on {deck}: " + (errors[0].strip() if errors else f"exit {finished.returncode}"))
@@ -147,6 +229,11 @@ def pwl_of_temperature(temperatures, values):
     return "pwl(temper, " + ", ".join(f"{t:g}, {value:.9e}" for t, value in zip(temperatures, values)) + ")"
 
 
+def of_temperature(temperatures, values):
+    """A source's expression: the value itself at one temperature, or a piecewise-linear function of temper."""
+    return f"{values[0]:.9e}" if len(temperatures) == 1 else pwl_of_temperature(temperatures, values)
+
+
 def grid(data, scale_name, inner):
     """Reshape a nested DC sweep (temperature outer, INNER inner) into a temperature by inner table."""
     temperature, scale = column(data, "v(temperature)"), column(data, scale_name)
@@ -154,6 +241,31 @@ def grid(data, scale_name, inner):
     if len(temperature) % count or not np.allclose(scale[:count], inner, rtol=0, atol=1e-12):
         raise ModelError(f"the sweep of {scale_name} does not repeat the expected {count} points")
     return np.round(temperature[::count], 6), count
+
+
+def run_temperatures(setting, name, body, vectors, sweep=True, header=None, levels=False):
+    """Run NAME at 27 C and, with sweep, over the tc bench's temperatures, and join the tables, 27 C first.
+
+    Every analysis in one deck keeps one mismatch draw.
+    """
+    runs = [("insertion", f"dc {INSERTION_SWEEP}")] + [("sweep", f"dc {SWEEP}")] * sweep
+    commands = [command for stem, analysis in runs for command in (analysis, f"wrdata {name}_{stem}.txt v(temperature) {vectors}")]
+    tables = run_deck(setting, name, body + control(*commands), [f"{name}_{stem}.txt" for stem, _ in runs], header=header, levels=levels)
+    return {key: np.concatenate([data[key] for data in tables]) for key in tables[0]}
+
+
+def sweep_temperatures():
+    start, stop, step = (float(word) for word in SWEEP.split()[1:])
+    return np.arange(start, stop + step / 2, step)
+
+
+def run_points(temperatures):
+    """Whether the temperatures are those of run_temperatures at 27 C alone (False) or with the sweep (True)."""
+    if len(temperatures) == 1 and round(temperatures[0], 6) == 27.0:
+        return False
+    if sorted(np.round(temperatures, 6)) == sorted(np.round([27.0, *sweep_temperatures()], 6)):
+        return True
+    raise ModelError("the runs take 27 C alone, or 27 C and the tc bench's temperatures")
 
 
 # PNP
@@ -248,32 +360,68 @@ def opamp_offset(setting, temperatures, vbe1, vbg, current):
     return column(data, "v(vy)") - column(data, "v(vbe1)")
 
 
+# TEST MUX
+
+ATEST_CODES = {"vbe1": (0, 1), "vr3": (1, 0)}  # TM1, TM0 of the tester's VBE1 and VBE2 readings
+
+
+def atest_errors(setting, temperatures, vbe1, vr3):
+    """ATEST less the node that it shows, at codes 01 (VBE1) and 10 (VR3), against temperature.
+
+    The nodes are held at the core's values and each code has its own mux with the tester's 10 pF and 1 Gohm,
+    so the errors are the path's alone. The tester reads both through ATEST, and its thermometer is a line fitted to them.
+    """
+    sweep = run_points(temperatures)
+    order = np.argsort(temperatures)
+    at = np.asarray(temperatures)[order]
+    body = ["BTEMP temperature 0 v=temper", *opamp_bias(), "VTARGET target 0 1.23",
+            f"BV1 vbe1 0 V = {of_temperature(at, np.asarray(vbe1)[order])}", f"BV3 vr3 0 V = {of_temperature(at, np.asarray(vr3)[order])}"]
+    for name, (tm1, tm0) in ATEST_CODES.items():
+        body += [f"VTM1_{name} tm1_{name} 0 {{{tm1}*vdd}}", f"VTM0_{name} tm0_{name} 0 {{{tm0}*vdd}}",
+                 f"XMUX_{name} tm1_{name} tm0_{name} en vbe1 vr3 nbias atest_{name} vdd 0 bandgap_test_mux",
+                 f"CATEST_{name} atest_{name} 0 10p", f"RATEST_{name} atest_{name} 0 1G"]
+    data = run_temperatures(setting, "atest", body, "v(vbe1) v(vr3) " + " ".join(f"v(atest_{name})" for name in ATEST_CODES), sweep)
+    return {"temperature": np.round(column(data, "v(temperature)"), 6),
+            **{name: column(data, f"v(atest_{name})") - column(data, f"v({name})") for name in ATEST_CODES}}
+
+
 # MISMATCH
 
-def mismatch(setting, design, operating):
-    """Sigmas at 27 C of the op-amp offset, of I3, of each pnp group's VBE at its current and of one unit of each resistor type.
+def mismatch_runs(setting, design, temperatures, operating):
+    """Each copy's op-amp offset in place, I3 and pnp group VBE at the nominal operating point of each temperature, and
+    each copy's resistor unit at 27 C.
 
+    operating holds the nominal core's points at the temperatures, which are 27 C alone or 27 C and the tc bench's.
     Every copy of a subcircuit draws its own mismatch, so one run holds many samples. The op-amp and curvature copies
     run apart, because a deck that holds both takes longer than the two alone.
     """
     copies = MISMATCH_COPIES
+    order = np.argsort(temperatures)
+    at = np.asarray(temperatures)[order]
+
+    def source(name):
+        return of_temperature(at, [operating[index][name] for index in order])
+
+    sweep = run_points(temperatures)
+
+    def run(name, body, vectors, header):
+        return run_temperatures(setting, name, body, vectors, sweep, header, levels=name.startswith("mismatch_opamp"))
+
     offsets, currents = [], []
     for seed in OPAMP_SEEDS:
         header = setting.mismatch_header(seed)
-        body = ["BTEMP temperature 0 v=temper", *opamp_bias(), f"VCM vbe1 0 {operating['vbe1']:.9e}", f"VTARGET target 0 {operating['vbg']:.9e}"]
+        body = ["BTEMP temperature 0 v=temper", *opamp_bias(), f"BCM vbe1 0 V = {source('vbe1')}", f"BTARGET target 0 V = {source('vbg')}"]
         for copy in range(copies["opamp"]):
-            body += opamp_fixture(f"_{copy}", f"{operating['irs']:.9e}")
-        body += control("dc temp 27 27 1", "wrdata mismatch_opamp.txt " + " ".join(f"v(vy_{copy})" for copy in range(copies["opamp"])))
-        (opamp,) = run_deck(setting, f"mismatch_opamp_{seed}", body, ["mismatch_opamp.txt"], header=header, levels=True)
-        offsets += [column(opamp, f"v(vy_{copy})")[0] - operating["vbe1"] for copy in range(copies["opamp"])]
+            body += opamp_fixture(f"_{copy}", source("irs"))
+        opamp = run(f"mismatch_opamp_{seed}", body, " ".join(f"v(vy_{copy})" for copy in range(copies["opamp"])) + " v(vbe1)", header)
+        offsets += [column(opamp, f"v(vy_{copy})") - column(opamp, "v(vbe1)") for copy in range(copies["opamp"])]
 
-        body = ["BTEMP temperature 0 v=temper", *opamp_bias(), f"VTARGET target 0 {operating['vbg']:.9e}", f"VB vb 0 {operating['vb']:.9e}"]
+        body = ["BTEMP temperature 0 v=temper", *opamp_bias(), f"BTARGET target 0 V = {source('vbg')}", f"BB vb 0 V = {source('vb')}"]
         for copy in range(copies["curvature"]):
-            body += curvature_fixture(f"_{copy}", f"{operating['ve3']:.9e}")
-        names = " ".join(f"i(ve3_{copy})" for copy in range(copies["curvature"]))
-        body += control("dc temp 27 27 1", f"wrdata mismatch_curvature.txt {names}")
-        (curvature,) = run_deck(setting, f"mismatch_curvature_{seed}", body, ["mismatch_curvature.txt"], header=header)
-        currents += [column(curvature, f"i(ve3_{copy})")[0] for copy in range(copies["curvature"])]
+            body += [f"XCURV_{copy} vb ve3_{copy} nbias en enb vdd 0 bandgap_curvature", f"BE3_{copy} ve3_{copy} 0 V = {source('ve3')}"]
+        curvature = run(f"mismatch_curvature_{seed}", body, " ".join(f"i(be3_{copy})" for copy in range(copies["curvature"])), header)
+        currents += [column(curvature, f"i(be3_{copy})") for copy in range(copies["curvature"])]
+        found = np.round(column(curvature, "v(temperature)"), 6)
 
     kinds = resistor_kinds(design)
     body = ["BTEMP temperature 0 v=temper"]
@@ -284,34 +432,39 @@ def mismatch(setting, design, operating):
             nodes.append(f"v(unit{index}_{copy})")
     for name in PNP_EMITTERS:
         for copy in range(copies["pnp"]):
-            body += [f"IE_{name}_{copy} 0 e_{name}_{copy} {operating[f'i{name}']:.9e}",
-                     *pnp_group(design, name, f"e_{name}_{copy}", f"_{copy}")]
+            body += [f"BE_{name}_{copy} 0 e_{name}_{copy} I = {source(f'i{name}')}", *pnp_group(design, name, f"e_{name}_{copy}", f"_{copy}")]
             nodes.append(f"v(e_{name}_{copy})")
-    body += control("dc temp 27 27 1", "wrdata mismatch_core.txt " + " ".join(nodes))
-    (core,) = run_deck(setting, "mismatch_core", body, ["mismatch_core.txt"], header=setting.mismatch_header(1))
+    core = run("mismatch_core", body, " ".join(nodes), setting.mismatch_header(1))
 
     def sample(prefix, count):
-        return np.array([column(core, f"v({prefix}_{copy})")[0] for copy in range(count)])
+        return np.array([column(core, f"v({prefix}_{copy})") for copy in range(count)])
 
     vbe = {name: sample(f"e_{name}", copies["pnp"]) for name in PNP_EMITTERS}
-    units = {kind: sample(f"unit{index}", copies["resistor"]) for index, kind in enumerate(kinds)}
+    units = {kind: sample(f"unit{index}", copies["resistor"])[:, 0] for index, kind in enumerate(kinds)}
     for name, values in [("op-amp offset", offsets), ("I3", currents), *((f"{name.upper()} VBE", values) for name, values in vbe.items())]:
-        if np.std(values) == 0:
+        if np.all(np.std(values, axis=0) == 0):
             raise ModelError(f"the {name} copies show no mismatch, so the kit's mismatch did not switch on")
     # A type that the kit gives no mismatch term would count as perfect, so it stops the model until a cited figure stands in.
     for (device, size), values in units.items():
         if np.std(values) == 0:
             raise ModelError(f"the kit gives {device} {size} no mismatch, so its strings need a cited matching figure")
-    return {"offset": np.std(offsets, ddof=1), "i3": np.std(currents, ddof=1),
-            **{name: np.std(values, ddof=1) for name, values in vbe.items()},
-            "resistor_unit": {kind: np.std(values, ddof=1) / np.mean(values) for kind, values in units.items()}}
+    return {"temperature": found, "offset": np.array(offsets), "i3": np.array(currents), **vbe, "units": units}
+
+
+def mismatch(setting, design, operating):
+    """Sigmas at 27 C of the op-amp offset, of I3, of each pnp group's VBE at its current and of one unit of each resistor type."""
+    runs = mismatch_runs(setting, design, [27.0], [operating])
+    return {**{name: np.std(runs[name][:, 0], ddof=1) for name in ("offset", "i3", *PNP_EMITTERS)},
+            "resistor_unit": {kind: np.std(values, ddof=1) / np.mean(values) for kind, values in runs["units"].items()}}
 
 
 # MACRO
 
 def macro_sources():
+    """The tc bench's supply, pins and loads around the macro, with the trim code at 0 from the harness."""
     return ["VSUP vsup 0 dc {vdd} ac 0", "VPD pd_drive 0 0", "VTM1 tm1_drive 0 0", "VTM0 tm0_drive 0 0",
-            "XDUT vdd_pin 0 pd tm1 tm0 vref atest bandgap", f".include {ROOT / 'benches/harness.spice'}"]
+            "XDUT vdd_pin 0 pd tm1 tm0 trim5 trim4 trim3 trim2 trim1 trim0 vref atest bandgap",
+            f".include {ROOT / 'benches/harness.spice'}"]
 
 
 def macro_vref(setting):
@@ -343,18 +496,18 @@ def macro_offset_gain(setting, step=1e-3):
 
 
 NOISE_GROUPS = {"opamp": r"\.xamp\.", "curvature": r"\.xcurv\.", "resistors": r"^onoise_r\..*\.xcore\.", "pnp": r"^onoise_q\..*\.xcore\.",
-                "filter": r"\.xfilt\."}
+                "trim": r"\.xtrim\.", "filter": r"\.xfilt\."}
 
 
 def macro_noise(setting):
-    """Noise at VBG by contributor, and the output impedance at VREF that gives Rd0 and the load capacitance.
+    """Noise at the code-0 tap by contributor, and the impedances at VREF and at the tap that give Rd0 and the load.
 
     Like the noise bench, it raises measure.NotWorking unless the macro settles in its working window.
     """
     body = [*macro_sources(), "IPROBE 0 vref dc 0 ac 1",
-            *control("op", "wrdata noise_op.txt v(vref)", "ac dec 10 0.1 1meg", "wrdata zout.txt v(vref)",
-                     "noise v(xdut.vbg) VSUP dec 10 0.1 1meg 1", "setplot noise1", "wrdata noise_vbg.txt all")]
-    operating, impedance, noise = run_deck(setting, "noise", body, ["noise_op.txt", "zout.txt", "noise_vbg.txt"], levels=True)
+            *control("op", "wrdata noise_op.txt v(vref)", "ac dec 10 0.1 1meg", "wrdata zout.txt v(vref) v(xdut.xbody.tap)",
+                     "noise v(xdut.xbody.tap) VSUP dec 10 0.1 1meg 1", "setplot noise1", "wrdata noise_tap.txt all")]
+    operating, impedance, noise = run_deck(setting, "noise", body, ["noise_op.txt", "zout.txt", "noise_tap.txt"], levels=True)
     measure.check_working(column(operating, "v(vref)")[0])
 
     # wrdata all repeats the frequency scale as a vector, which read_table pairs into one complex column.
@@ -371,5 +524,170 @@ def macro_noise(setting):
               for group, pattern in NOISE_GROUPS.items()}
     grouped = [name for name in totals if any(re.search(pattern, name) for pattern in NOISE_GROUPS.values())]
     groups["other"] = sum((power[name] for name in totals if name not in grouped), np.zeros_like(frequency))
-    return {"frequency": frequency, "vbg_power": groups, "impedance_frequency": column(impedance, "frequency"),
-            "impedance": measure.column(impedance, "v(vref)")}
+    return {"frequency": frequency, "tap_power": groups, "impedance_frequency": column(impedance, "frequency"),
+            "impedance": measure.column(impedance, "v(vref)"), "tap_impedance": measure.column(impedance, "v(xdut.xbody.tap)")}
+
+
+# ONE MISMATCH SAMPLE
+
+# The pieces of the core's strings between its ports and node A, where R0 meets R1 and R2.
+CHAIN_ENDS = {"rt": ("VBG", "RTL"), "rs_lower": ("RTL", "VB"), "rg": ("VB", "VSS"), "r0": ("VB", "A"), "r1": ("A", "VBE1"),
+              "r2": ("A", "VY"), "r3": ("VY", "VR3"), "rcx": ("VBE1", "VE3"), "rcy": ("VY", "VE3")}
+CORE_PORTS = ("VBG", "RTL", "VB", "VBE1", "VY", "VR3", "VE3", "VSS")
+BODY = "xdut.xbody"
+
+
+def subckt_ports(path, name):
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise ModelError(f"{path} holds no subcircuit {name}")
+
+
+def body_instances():
+    """The instance name and the nets on its ports, of the core and the trim string in the macro's body."""
+    lines = subckt_lines(ROOT / NETLIST_LEVELS[0], "bandgap_body")
+    found = {}
+    for cell in ("bandgap_core", "bandgap_trim"):
+        ports = [port.upper() for port in subckt_ports(ROOT / "cells" / f"{cell}.spice", cell)]
+        lines_of = [line for line in lines if line[-1].lower() == cell]
+        if len(lines_of) != 1:
+            raise ModelError(f"{NETLIST_LEVELS[0]}: the body holds {len(lines_of)} instances of {cell}, not one")
+        found[cell] = (lines_of[0][0].lower(), dict(zip(ports, (net.lower() for net in lines_of[0][1:-1]))))
+    return found
+
+
+def node_vector(net):
+    """The vector of a net of the body, in the deck of macro_sources. A port of the body takes the macro's own net,
+    and a pin of the macro the deck's."""
+    body_ports = subckt_ports(ROOT / NETLIST_LEVELS[0], "bandgap_body")
+    if net not in body_ports:
+        return f"v({BODY}.{net})"
+    (body_line,) = [line for line in subckt_lines(ROOT / NETLIST_LEVELS[0], "bandgap") if line[-1].lower() == "bandgap_body"]
+    outer = body_line[1 + body_ports.index(net)].lower()
+    macro_ports = subckt_ports(ROOT / NETLIST_LEVELS[0], "bandgap")
+    if outer not in macro_ports:
+        return f"v({BODY.split('.')[0]}.{outer})"
+    pin = next(line for line in macro_sources() if line.startswith("XDUT")).split()[1 + macro_ports.index(outer)]
+    return "0" if pin == "0" else f"v({pin})"
+
+
+def body_current(instance, unit):
+    """The vector of the current that enters one kit resistor at its first terminal.
+
+    The kit's res_high_po holds its body as rbody, and its fixed-width variants (_1p41 and so on, as Magic extracts
+    them) hold a res_high_po as x0.
+    """
+    device = unit[4].lower()
+    if re.fullmatch(r"sky130_fd_pr__res_high_po", device):
+        return f"@r.{BODY}.{instance}.{unit[0].lower()}.rbody[i]"
+    if re.fullmatch(r"sky130_fd_pr__res_high_po_\d+p\d+", device):
+        return f"@r.{BODY}.{instance}.{unit[0].lower()}.x0.rbody[i]"
+    raise ModelError(f"the model reads no current of {unit[4]}")
+
+
+def read_chains(netlist):
+    """The core's strings as pieces between its ports and node A, from the netlist that runs.
+
+    Topology alone names each piece, so a drawn core with its devices renumbered reads as well as the schematic.
+    """
+    lines = subckt_lines(netlist, "bandgap_core")
+    units = [line for line in lines if is_resistor(line) and line[1].upper() != line[2].upper()]
+    degree = Counter(node.upper() for unit in units for node in unit[1:3])
+    inner = [node for node, count in degree.items() if count > 2 and node not in CORE_PORTS]
+    if len(inner) != 1:
+        raise ModelError(f"{netlist}: the core's strings meet at {len(inner)} inner nodes, not at A alone")
+    junctions = set(CORE_PORTS) | set(inner)
+
+    chains, used = {}, set()
+    for start in sorted(junctions):
+        for first in [unit for unit in units if start in (unit[1].upper(), unit[2].upper())]:
+            if first[0] in used:
+                continue
+            node, chain, unit = start, [], first
+            for _ in range(len(units)):
+                used.add(unit[0])
+                chain.append(unit)
+                node = unit[2].upper() if unit[1].upper() == node else unit[1].upper()
+                following = [unit for unit in units if unit[0] not in used and node in (unit[1].upper(), unit[2].upper())]
+                if node in junctions or len(following) != 1:
+                    break
+                unit = following[0]
+            if node in junctions:
+                chains[frozenset((start, node))] = (start, node, chain)
+
+    pieces = {}
+    for name, ends in CHAIN_ENDS.items():
+        key = frozenset(inner[0] if end == "A" else end for end in ends)
+        if key not in chains:
+            raise ModelError(f"{netlist}: no string from {ends[0]} to {ends[1]} in the core")
+        pieces[name] = chains[key]
+    return {"pieces": pieces, "node_a": inner[0]}
+
+
+def sample_state(setting):
+    """One mismatch sample's own values in the whole macro at code 0, at 27 C and over the tc bench's temperatures.
+
+    The macro runs as in the tc bench, so that ngspice draws each instance's mismatch in the same order. Each string's
+    resistance is its voltage over its current, the offset in place is VY - VBE1, and the trim string's tap fractions
+    are ratios of its node voltages. The pnp currents follow from the string currents and I3, which a source in series
+    with the curvature cell's output carries. The body is copied with that source added, and a source draws no mismatch.
+    """
+    chains = read_chains(setting.netlist)
+    trim = read_trim(setting.netlist)
+    instances = body_instances()
+    (core_instance, core_nets), (trim_instance, _) = instances["bandgap_core"], instances["bandgap_trim"]
+
+    text = (ROOT / NETLIST_LEVELS[0]).read_text()
+    curvature = re.compile(r"(?m)^XCURV VB VE3 ")
+    if len(curvature.findall(text)) != 1:
+        raise ModelError(f"{NETLIST_LEVELS[0]} has no single line XCURV VB VE3, where the I3 source goes")
+    levels = setting.folder / "bandgap_i3_source.spice"
+    levels.write_text(curvature.sub("VI3 VE3C VE3 0\nXCURV VB VE3C ", text))
+
+    def core_node(node):
+        return node_vector(core_nets[node].lower()) if node in core_nets else f"v({BODY}.{core_instance}.{node.lower()})"
+
+    vectors = {"vref": "v(vref)", "tap": node_vector("tap"), "i3": f"i(v.{BODY}.vi3)"}
+    vectors |= {node: core_node(node) for node in CORE_PORTS + (chains["node_a"],)}
+    for name, (start, _, units) in chains["pieces"].items():
+        vectors[f"i_{name}"] = body_current(core_instance, units[0])
+    first, last = trim["taps"]
+    for k in range(first, last + 1):
+        vectors[f"tap_{k}"] = f"v({BODY}.{trim_instance}.{trim['nodes'][k].lower()})"
+    vectors["i_trim"] = body_current(trim_instance, trim["lines"][0])
+
+    names = " ".join(vector for vector in vectors.values() if vector != "0")
+    body = [f".include {levels}", f".include {ROOT / NETLIST_LEVELS[1]}", "BTEMP temperature 0 v=temper", *macro_sources(),
+            ".save v(temperature) " + names]
+    data = run_temperatures(setting, "sample", body, names, header=setting.sample)
+
+    def value(name):
+        return np.zeros(len(data["v(temperature)"])) if vectors[name] == "0" else column(data, vectors[name])
+
+    def across(start, end):
+        return value(start) - value(end)
+
+    state = {"temperature": np.round(column(data, "v(temperature)"), 6), "vref": value("vref"), "tap": value("tap")}
+    measure.check_working_sweep(state["temperature"], state["vref"], "C")
+    current = {}
+    for name, (start, end, units) in chains["pieces"].items():
+        current[name] = (1.0 if units[0][1].upper() == start else -1.0) * value(f"i_{name}")
+        state[name] = across(start, end) / current[name]
+    trim_current = (1.0 if trim["lines"][0][1].upper() == TRIM_NODE else -1.0) * value("i_trim")
+    state["trim"] = across(TRIM_NODE, "VBG") / trim_current
+
+    # Each current as found from the first end of its piece to the second.
+    def toward(name, end):
+        return current[name] if chains["pieces"][name][1] == end else -current[name]
+
+    state["i3"] = value("i3")
+    state["iq1"] = toward("r1", "VBE1") - toward("rcx", "VE3")
+    state["iq2"] = toward("r3", "VR3")
+    state["iq3"] = state["i3"] + toward("rcx", "VE3") + toward("rcy", "VE3")
+    state |= {"vbe1": value("VBE1"), "vy": value("VY"), "vr3": value("VR3"), "ve3": value("VE3"), "vb": value("VB"),
+              "vbg": value("VBG"), "vrtl": value(TRIM_NODE)}
+    state["vos"] = state["vy"] - state["vbe1"]
+    state["fractions"] = np.stack([across(f"tap_{k}", TRIM_NODE) / across("VBG", TRIM_NODE) for k in range(first, last + 1)], axis=1)
+    return state

@@ -1,8 +1,8 @@
-.subckt bandgap_core VBG VB VBE1 VY VR3 VE3 VSS
+.subckt bandgap_core VBG RTL VB VBE1 VY VR3 VE3 VSS
 
 * RS AND RG
-XRS01 VBG   s1    VSS sky130_fd_pr__res_high_po w=1.41 l=15
-XRS02 s1    VB    VSS sky130_fd_pr__res_high_po w=1.41 l=15
+XRS01 VBG   RTL   VSS sky130_fd_pr__res_high_po w=1.41 l=15
+XRS02 RTL   VB    VSS sky130_fd_pr__res_high_po w=1.41 l=15
 XRG01 VB    g1    VSS sky130_fd_pr__res_high_po w=1.41 l=15
 XRG02 g1    g2    VSS sky130_fd_pr__res_high_po w=1.41 l=15
 XRG03 g2    VSS   VSS sky130_fd_pr__res_high_po w=1.41 l=15

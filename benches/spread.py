@@ -7,15 +7,17 @@ import numpy as np
 
 from measure import VREF_WINDOW_MV
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tester.conditions import CHOICE_NAMES, NEAR_END, near_end  # noqa: E402
+from tester.procedure import CODE_MAX, CODE_MIN  # noqa: E402
+
 # A row run at a fixed supply or parameter names it in the folder, as in tt_vdd_1.8_sample_3.
 SAMPLE_FOLDER = re.compile(r"tt(?:_[\w.]+?)?_sample_(\d+)")
 
 # Log and figures of each spread: settled VREF from the start-up bench, box TC from the tc bench, and from the trim
 # bench, which is a command and so prints into command.log, the codes chosen and the TC before and after trim.
-TRIM_CHOICES = tuple(f"code_start_{start}_{pattern}" for start in ("m12", "0", "p12") for pattern in "ab")
 SPREADS = {"startup": ("post.log", ("vref_mv",)), "tc": ("post.log", ("tc_ppm",)),
-           "trim": ("command.log", ("code_chosen", "tc_untrimmed_ppm", "tc_trimmed_ppm", *TRIM_CHOICES))}
-NEAR_END = (-30, 29)  # codes within two steps of either end of -32 to +31
+           "trim": ("command.log", ("code_chosen", "tc_untrimmed_ppm", "tc_trimmed_ppm", *CHOICE_NAMES))}
 
 
 class SpreadError(Exception):
@@ -88,11 +90,10 @@ def print_tc(run, tc_ppm):
 def print_trim(run, figures):
     """The histogram of the chosen code, the TC before and after trim, and the samples that any start or error
     pattern takes to within two steps of an end."""
-    if any(np.any(figures[name] != np.round(figures[name])) for name in ("code_chosen", *TRIM_CHOICES)):
+    if any(np.any(figures[name] != np.round(figures[name])) for name in ("code_chosen", *CHOICE_NAMES)):
         raise SpreadError("a sample printed a code that is not a whole number")
     codes = figures["code_chosen"].astype(int)
-    choices = np.array([figures[name] for name in TRIM_CHOICES])
-    low, high = NEAR_END
+    choices = np.array([figures[name] for name in CHOICE_NAMES])
     print(f"samples read           {len(codes)}")
     print("code  samples")
     for code, count in zip(*np.unique(codes, return_counts=True)):
@@ -101,8 +102,8 @@ def print_trim(run, figures):
     for label, name in (("untrimmed TC, ppm/C", "tc_untrimmed_ppm"), ("trimmed TC, ppm/C", "tc_trimmed_ppm")):
         values = figures[name]
         print(f"{label:22} {np.min(values):7.2f} {np.mean(values):7.2f} {np.std(values, ddof=1):7.2f} {np.max(values):7.2f}")
-    near = (choices.min(axis=0) <= low) | (choices.max(axis=0) >= high)
-    print(f"code {low} or below, or {high:+d} or above  {int(np.sum(near))}")
+    near = [near_end(low, high) for low, high in zip(choices.min(axis=0), choices.max(axis=0))]
+    print(f"code {CODE_MIN + NEAR_END} or below, or {CODE_MAX - NEAR_END:+d} or above  {int(np.sum(near))}")
     write_csv(run / "trim_spread.csv", figures | {"code_chosen": codes})
 
 

@@ -11,29 +11,19 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import simulate  # noqa: E402
 from model.core import ModelError  # noqa: E402
+from tester.conditions import CHOSEN, ERROR_PATTERNS, INSERTIONS, READING_ERROR, START_CODES, choice_name, label  # noqa: E402
 from tester.procedure import Insertion, ProcedureError, trim_code  # noqa: E402
 
 # The bench sets every temperature itself: the die sits at the tester's two insertions for the readings, and the
 # trimmed and untrimmed VREF are swept over the whole range, whatever the corner's own temperature.
-START_CODES = (-12, 0, 12)
-INSERTIONS = (27, 90)                                  # C
 SWEEP = "temp -20 100 5"
 TEST_MODES = {"vref": (0, 0), "vbe1": (0, 1), "vbe2": (1, 0)}  # TM1, TM0 of each reading
-READING_ERROR = 20e-6                                  # V, the tester's stated accuracy
-# Signs of the error on (vref, vbe1, vbe2) at the first insertion, each reversed at the second. VBE1 and VBE2 take
-# opposite signs, because errors of one sign would cancel in their difference.
-PATTERNS = {"a": (1, 1, -1), "b": (-1, -1, 1)}
 SAME_SAMPLE_UV = 1.0
 NODESET_SPREAD = 0.01                                  # V, below which a node takes one nodeset for every code
-CHOSEN = (0, "a")                                      # the start and pattern whose code the spread histograms
 
 
 class SampleChanged(Exception):
     """Two ngspice runs of one bench drew different mismatch samples."""
-
-
-def label(code):
-    return f"m{-code}" if code < 0 else f"p{code}" if code > 0 else "0"
 
 
 # DECKS
@@ -73,7 +63,7 @@ def sweep(setting, value):
 
 
 def first_insertion(name):
-    return [f"dc temp {INSERTIONS[0]} {INSERTIONS[0]} 1", f"wrdata {name} v(xdut.xbody.vbe1)"]
+    return [f"dc temp {INSERTIONS[0]:g} {INSERTIONS[0]:g} 1", f"wrdata {name} v(xdut.xbody.vbe1)"]
 
 
 def operating_run(setting, name, codes):
@@ -119,7 +109,7 @@ def readings_run(setting, nodesets):
         commands += setting_code
         for name, tm in TEST_MODES.items():
             outputs.append(f"reading_{label(start)}_{name}.txt")
-            commands += [*set_test_mode(setting, *tm), f"dc temp {cold} {hot} {hot - cold}",
+            commands += [*set_test_mode(setting, *tm), f"dc temp {cold:g} {hot:g} {hot - cold:g}",
                          f"wrdata {outputs[-1]} v(vref) v(atest) v(xdut.xbody.vbe1)"]
         if start == 0:
             untrimmed, output = sweep(setting, 0)
@@ -190,7 +180,7 @@ def trim(setting):
     choices = {}
     for start in START_CODES:
         readings = insertions(tables, start)
-        for pattern, signs in PATTERNS.items():
+        for pattern, signs in ERROR_PATTERNS.items():
             choices[start, pattern] = trim_code(*with_errors(readings, signs), start)
 
     runs = {"start": first[0], "readings": tables[f"reading_{label(0)}_vref.txt"]}
@@ -203,7 +193,7 @@ def trim(setting):
 
     tc = {value: measure.tc(setting.folder / f"sweep_{label(value)}")["tc_ppm"] for value in [0, *others]}
     figures |= {"tc_trimmed_ppm": max(tc[choice.code] for choice in choices.values()), "tc_untrimmed_ppm": tc[0]}
-    figures |= {f"code_start_{label(start)}_{pattern}": choice.code for (start, pattern), choice in choices.items()}
+    figures |= {choice_name(start, pattern): choice.code for (start, pattern), choice in choices.items()}
     figures["clamped_choices"] = sum(choice.clamped for choice in choices.values())
     figures["code_chosen"] = choices[CHOSEN].code
     return figures

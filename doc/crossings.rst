@@ -69,9 +69,12 @@ Benches
    * - power-down
      - supply
      -
+   * - trim string, tree and the tester's procedure
+     - trim
+     - 1.8 V, readings at 27 and 90 C from codes -12, 0 and +12, trimmed sweep from -20 to 100 C
    * - core alone
      - core
-     - VBG driven, the null of VY and VBE1 from -20 to 100 C
+     - VBG driven, the code-0 tap at the null of VY and VBE1 from -20 to 100 C
    * - input pair alone
      - pair
      - design tail current, no mismatch
@@ -83,7 +86,7 @@ Because ``--corner`` takes the place of each row's own corners, ``signoff sim`` 
 Results
 -------
 
-Every figure below is from the schematic, printed by ``make crossings`` on the landing that added curvature correction. The loop line ran from a scratch copy of crossings/bandgap_crossings.toml whose limits lacked the version 1.2 trim rows, because ``signoff sim`` refuses the loop bench while the locked phase_margin_trim row sets a trim code that the deck does not have yet (signoff/pending). Figures in parentheses belong to rows that the specification sets at other conditions (supply current at tt, power-down current at ff, 2.0 V, 100 C) and are given for comparison only.
+Every figure below is from the schematic, printed by ``make crossings`` on the landing that added the trim's tapped string and procedure (version 1.2, step 1). The supply line was run again after the trim's select buffers were lengthened for their power-down leakage (doc/failures.rst, trim), and the other lines were not, because the buffers are static and idle in every other bench. Figures in parentheses belong to rows that the specification sets at other conditions (supply current at tt, power-down current at ff, 2.0 V, 100 C) and are given for comparison only.
 
 .. list-table::
    :header-rows: 1
@@ -96,40 +99,52 @@ Every figure below is from the schematic, printed by ``make crossings`` on the l
      - ff_passives_high
    * - vref_corners (mV)
      - 1185 to 1285
-     - 1233.6
-     - 1232.5
-     - 1232.5
      - 1233.4
+     - 1232.2
+     - 1232.3
+     - 1233.1
    * - startup, 1 us ramp (us)
      - at most 50
-     - 6.80
-     - 4.38
-     - 4.74
-     - 4.70
+     - 7.38
+     - 5.15
+     - 6.02
+     - 7.48
    * - phase_margin, code 00 (deg)
      - at least 45
-     - 70.9
-     - 64.3
-     - 66.1
-     - 68.5
+     - 71.5
+     - 65.4
+     - 66.9
+     - 68.7
+   * - phase_margin_trim, code 00, trim -32 and +31 (deg)
+     - at least 45
+     - 71.0
+     - 64.7
+     - 66.3
+     - 68.1
    * - psrr at 1 kHz (dB)
      - at least 50 (stretch 65)
-     - 70.4
-     - 62.8
-     - 70.4
-     - 73.6
+     - 69.5
+     - 60.9
+     - 69.6
+     - 72.7
    * - tc at 1.8 V (ppm/C)
      - at most 40
-     - 5.7
-     - 6.4
-     - 4.9
-     - 5.7
+     - 6.2
+     - 6.1
+     - 5.2
+     - 5.4
+   * - tc_trimmed at 1.8 V, worst of starts -12, 0, +12 (ppm/C)
+     - at most 20
+     - 5.2
+     - 5.2
+     - 5.6
+     - 5.4
    * - wakeup (us)
      - at most 20
-     - 4.75
-     - 4.61
-     - 4.03
-     - 2.56
+     - 7.69
+     - 5.45
+     - 2.67
+     - 7.27
    * - atest_error (mV)
      - at most 1
      - 0.71
@@ -138,16 +153,16 @@ Every figure below is from the schematic, printed by ``make crossings`` on the l
      - 0.58
    * - atest_vref_shift (mV)
      - at most 0.5
-     - 0.094
+     - 0.095
      - 0.052
      - 0.069
      - 0.074
    * - powerdown_current (nA)
      - at most 1000
-     - (2.61)
-     - (24.8)
-     - (2.45)
-     - 25.3
+     - (3.08)
+     - (25.38)
+     - (2.91)
+     - 26.0
    * - supply_current (uA)
      - at most 50
      - (31.4)
@@ -156,18 +171,18 @@ Every figure below is from the schematic, printed by ``make crossings`` on the l
      - (37.0)
    * - core_tc (ppm/C)
      - at most 40
-     - 5.6
-     - 6.4
-     - 4.9
+     - 6.8
+     - 5.3
      - 5.8
+     - 5.5
 
-The pair bench carries no mismatch at the crossings, so it prints a zero offset there and judges no row. It shows that the pair balances at every crossing with its tail in saturation: 4.47 uA with the tail node at 0.253 V in both slow crossings, and 4.57 uA at 0.365 V in both fast ones. The node sits 20 to 25 mV higher than with the four-finger pair, because the larger pair needs less VGS.
+The pair bench carries no mismatch at the crossings, so it prints a zero offset there and judges no row. It shows that the pair balances at every crossing with its tail in saturation.
 
-No block stopped working and no binding row was missed at any crossing, so nothing was mended and no crossing case needs a row of its own. The PSRR stretch row is missed at ff_hot_low, 62.8 dB against 65.
+No block stopped working and no binding row was missed at any crossing, so nothing was mended and no crossing case needs a row of its own. The trim bench chose codes 1, -1, 0 and 0 at the four crossings from start 0 (and within one step of those from the other starts), and trimmed TC stays within 5.2 to 5.6 ppm/C. The PSRR stretch row is missed at ff_hot_low, 60.9 dB against 65.
 
-The lowest PSRR at 1 kHz is at ff_hot_low, as before, and it fell from 70.1 to 62.8 dB. A scratch copy that fed the curvature cell from its own ideal supply gave 66.6 dB at the same crossing, so about 4 dB of the loss comes through the Q3 current. The rest is the curvature strings, which raised the offset gain from 12.2 to 18.2 and lowered the loop's feedback factor, so the op-amp's own supply error reaches VREF with more gain. The phase margin is lowest at ff_hot_low too, 64.2 degrees.
+The lowest PSRR at 1 kHz is at ff_hot_low, as before, and it fell from 62.8 to 60.9 dB with the trim. Rs grew by one unit, so the output device sits 29 mV higher and its VSD at 1.6 V is 29 mV smaller, and its gm2 ro2 there fell from 37.9 to 34.0 dB. Before the trim the curvature step had taken the same crossing from 70.1 to 62.8 dB, about 4 dB of it through the Q3 current and the rest through the curvature strings' offset gain. The phase margin is lowest at ff_hot_low too, 64.7 degrees at trim code +31.
 
-The design figures that the psrr, loop and testmode benches print beside their rows:
+The design figures that the psrr, loop and testmode benches print beside their rows, at trim code 0:
 
 .. list-table::
    :header-rows: 1
@@ -178,54 +193,54 @@ The design figures that the psrr, loop and testmode benches print beside their r
      - ss_passives_low
      - ff_passives_high
    * - lowest PSRR, 10 Hz to 10 MHz (dB)
-     - 34.8
+     - 36.1
      - 29.9
-     - 32.2
-     - 38.1
+     - 33.8
+     - 38.0
    * - frequency of the lowest PSRR (kHz)
-     - 231
-     - 350
-     - 404
-     - 217
+     - 200
+     - 308
+     - 368
+     - 219
    * - loop crossover (kHz)
-     - 260
-     - 353
-     - 409
-     - 241
+     - 253
+     - 342
+     - 404
+     - 235
    * - op-amp unity-gain frequency (MHz)
-     - 10.5
-     - 11.5
-     - 13.5
-     - 9.3
+     - 9.2
+     - 9.7
+     - 11.8
+     - 8.1
    * - op-amp DC gain (dB)
-     - 81.9
-     - 76.7
-     - 82.0
-     - 77.4
+     - 82.2
+     - 76.4
+     - 82.2
+     - 77.8
    * - first-stage gain A1 (dB)
      - 61.0
      - 57.9
      - 61.8
-     - 56.9
+     - 57.0
    * - second stage gm2 ro2 (dB)
-     - 47.4
-     - 37.9
-     - 46.3
-     - 52.6
+     - 46.1
+     - 34.0
+     - 44.8
+     - 52.4
    * - lowest VBG on entering code 01 from ATEST at 0 V (mV)
-     - 1100.3
-     - 1157.3
-     - 1090.2
-     - 1161.7
+     - 1120.7
+     - 1188.5
+     - 1110.5
+     - 1192.5
    * - VBG back within 0.1% after that step (us)
-     - 40.2
-     - 30.9
-     - 30.2
-     - 41.1
+     - 40.4
+     - 31.0
+     - 30.4
+     - 41.2
 
 Not run
 -------
 
 - The startup bench ran with the 1 us ramp alone, not the 100 us ramp of its row.
-- The loop bench ran with TM code 00 alone.
+- The loop bench ran with TM code 00 alone, at trim codes 0, -32 and +31.
 - No mismatch samples were run at the crossings.

@@ -1,7 +1,7 @@
 Bandgap voltage reference, SKY130
 =================================
 
-The macro gives a reference of about 1.233 V for the reference input of an on-chip DAC. It runs from a 1.6 to 2.0 V supply over -20 to 100 C and is not trimmed. The core has two pnp_05v5 branches at a 1:8 emitter ratio (two units against sixteen), R1 = R2 on res_high_po, and series resistors R0 and Rs in the summed current path. R0 and Rs set the temperature coefficient apart from the R1/R3 ratio. A third pnp, Q3, runs at a current that the curvature cell sets from node B, and equal strings RCX and RCY from the two branches to its emitter add a VT ln T term to the branch current, which cancels about two thirds of the VBE bow. Rg from node B to VSS lifts the lowered null back to 1.23 V: VBG = VB (1 + Rs/Rg) + Rs (I1 + I2), where VB = VBE1 + I1 R1 + (I1 + I2) R0. A two-stage op-amp with a cascoded nfet_01v8_lvt input pair and cascode compensation holds VY at VBE1, a beta-multiplier bias with a start-up branch feeds it, and VREF leaves through an Rd0/C1 low-pass on cap_mim_m3_1. A PD pin powers every branch down between DAC bursts, and two test pins route VBE1, the R3 node or the bias gate to ATEST for the production tester.
+The macro gives a reference of about 1.233 V for the reference input of an on-chip DAC. It runs from a 1.6 to 2.0 V supply over -20 to 100 C, and the production tester trims its temperature coefficient once, from readings at two temperatures, through a tapped string across the two Rs units next to VBG. The core has two pnp_05v5 branches at a 1:8 emitter ratio (two units against sixteen), R1 = R2 on res_high_po, and series resistors R0 and Rs in the summed current path. R0 and Rs set the temperature coefficient apart from the R1/R3 ratio. A third pnp, Q3, runs at a current that the curvature cell sets from node B, and equal strings RCX and RCY from the two branches to its emitter add a VT ln T term to the branch current, which cancels about two thirds of the VBE bow. Rg from node B to VSS lifts the lowered null back to 1.23 V: VBG = VB (1 + Rs/Rg) + Rs (I1 + I2), where VB = VBE1 + I1 R1 + (I1 + I2) R0. A two-stage op-amp with a cascoded nfet_01v8_lvt input pair and cascode compensation holds VY at VBE1, a beta-multiplier bias with a start-up branch feeds it, and VREF leaves through an Rd0/C1 low-pass on cap_mim_m3_1. A PD pin powers every branch down between DAC bursts, and two test pins route VBE1, the R3 node or the bias gate to ATEST for the production tester.
 
 Every figure below names the run that made it and its source:
 
@@ -30,6 +30,9 @@ Pins
    * - TM1, TM0
      - input
      - test code, with weak pull-downs, so an open pin reads 0
+   * - TRIM[5:0]
+     - input
+     - signed trim code, -32 to +31 as two's complement, static CMOS levels; all low is the untrimmed macro
    * - VREF
      - output
      - reference through Rd0/C1, for a capacitive DAC input of about 2 pF
@@ -40,7 +43,7 @@ Pins
 Electrical characteristics
 --------------------------
 
-The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, high resistors and MIM) and ff (2.0 V, 100 C, low resistors and MIM). Min and max are taken over the three corners and typical is tt. The load is the 2 pF DAC capacitor on VREF, and ATEST sees the tester's 10 pF and 1 Gohm. Unless the table says otherwise, the figures come from ``signoff run signoff/bandgap.toml`` on the commit that added curvature correction (version 1.1, step 2), on the extracted core and pair.
+The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, high resistors and MIM) and ff (2.0 V, 100 C, low resistors and MIM). Min and max are taken over the three corners and typical is tt. The load is the 2 pF DAC capacitor on VREF, and ATEST sees the tester's 10 pF and 1 Gohm. Unless the table says otherwise, the figures come from ``signoff run signoff/bandgap.toml`` on the commit that added the trim's tapped string and procedure (version 1.2, step 1), on the extracted core and pair, with every untrimmed figure at code 0.
 
 .. list-table::
    :header-rows: 1
@@ -54,15 +57,15 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
      - Source
    * - VREF, settled after a supply ramp
      - every corner
-     - 1232.6
-     - 1233.6
-     - 1233.6
+     - 1232.3
+     - 1233.4
+     - 1233.4
      - mV
      - extracted
    * - VREF sigma, mismatch
      - tt, 27 C, 30 samples (row vref_sigma)
      - 
-     - 6.63
+     - 7.11
      - 
      - mV
      - extracted
@@ -75,23 +78,23 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
      - extracted
    * - Temperature coefficient, box method
      - -20 to 100 C, 1.8 V
-     - 5.2
-     - 5.2
-     - 6.4
+     - 5.3
+     - 5.3
+     - 6.2
      - ppm/C
      - extracted
    * - PSRR at 1 kHz
      - every corner
-     - 70.4
-     - 75.2
-     - 75.2
+     - 69.6
+     - 74.2
+     - 74.2
      - dB
      - extracted
    * - PSRR, lowest from 10 Hz to 10 MHz
      - every corner, near the loop crossover
-     - 34.8
-     - 36.2
-     - 36.2
+     - 35.8
+     - 36.9
+     - 36.9
      - dB
      - extracted
    * - Line regulation, 1.6 to 2.0 V
@@ -103,16 +106,16 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
      - extracted
    * - Start-up time to 0.5% of the settled VREF
      - 1 us supply ramp
-     - 2.8
-     - 4.6
-     - 6.9
+     - 2.6
+     - 2.6
+     - 7.5
      - us
      - extracted
    * - Wake-up time to 0.5% of the settled VREF
      - from PD release
-     - 3.6
-     - 4.1
-     - 5.0
+     - 3.0
+     - 5.6
+     - 7.6
      - us
      - extracted
    * - Supply current
@@ -126,7 +129,7 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
      - ff, 2.0 V, 100 C
      - 
      - 
-     - 25.2
+     - 25.9
      - nA
      - extracted
    * - ATEST error against the selected node
@@ -140,23 +143,65 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
      - codes 00 to 11
      - 0.052
      - 0.074
-     - 0.094
+     - 0.095
      - mV
      - extracted
    * - Loop phase margin
      - worst TM code
-     - 62.6
-     - 66.5
-     - 70.2
+     - 62.9
+     - 67.1
+     - 70.9
      - deg
      - extracted
    * - Loop crossover
      - TM code 00
-     - 260
-     - 313
-     - 372
+     - 253
+     - 308
+     - 365
      - kHz
      - extracted
+   * - Loop phase margin at the trim's end codes
+     - codes -32 and +31, worst TM code
+     - 62.1
+     - 66.5
+     - 70.4
+     - deg
+     - extracted
+   * - Temperature coefficient after the tester's trim
+     - nominal devices, worst of starts -12, 0, +12 and both error patterns
+     - 5.2
+     - 5.8
+     - 5.8
+     - ppm/C
+     - extracted
+   * - Temperature coefficient after the tester's trim
+     - tt, worst of 30 mismatch samples (row tc_trimmed_mismatch)
+     - 
+     - 9.3
+     - 
+     - ppm/C
+     - extracted
+   * - Trim step at 27 C
+     - ``make trim-taps``
+     - 0.916
+     - 0.917
+     - 0.917
+     - mV
+     - extracted
+   * - Filter time constant at code 0
+     - ``make trim-taps``
+     - 0.96
+     - 1.36
+     - 1.69
+     - us
+     - extracted
+   * - Tap and tree source resistance at code 0
+     - from the model's solved string and the output impedance
+     - 26.3
+     - 39.9
+     - 44.2
+     - kohm
+     - model
    * - Output noise density
      - 1 kHz (``make noise``)
      - 1326
@@ -180,16 +225,16 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
      - extracted
    * - Rd0
      - from the output impedance at VREF
-     - 73.0
-     - 80.7
-     - 88.5
+     - 72.8
+     - 80.6
+     - 88.4
      - kohm
      - model
    * - C1 with the DAC load
      - from the output impedance at VREF
-     - 9.4
-     - 10.9
-     - 12.4
+     - 9.9
+     - 11.4
+     - 12.8
      - pF
      - model
 
@@ -366,7 +411,7 @@ The specification allows 12 mV. Most of the spread is the op-amp's input offset 
 Temperature coefficient over mismatch
 --------------------------------------
 
-Mismatch tilts each part's TC as well as moving its VREF, and the R0 trim of version 1.2 corrects that tilt. ``make tc-spread`` runs the tc bench (box method, -20 to 100 C, 1.8 V) at tt with the same 200 mismatch samples, on the extracted core and pair, outside CI. The histogram is in the figures below.
+Mismatch tilts each part's TC as well as moving its VREF, and the trim below corrects that tilt. ``make trim-spread`` runs the trim bench at tt with 200 mismatch samples, on the extracted core and pair, outside CI. Its untrimmed sweep is the tc bench's, at code 0. The histogram is in the trim section's figure.
 
 .. list-table::
    :header-rows: 1
@@ -377,20 +422,195 @@ Mismatch tilts each part's TC as well as moving its VREF, and the R0 trim of ver
      - Mean
      - Sigma
      - Max
-   * - With curvature correction
+   * - Untrimmed, code 0 (``make trim-spread``)
+     - 200
+     - 3.9 ppm/C
+     - 10.7 ppm/C
+     - 5.0 ppm/C
+     - 29.1 ppm/C
+   * - Version 1.1, step 2, untrimmed (``make tc-spread`` on its landing)
      - 200
      - 3.2 ppm/C
      - 10.7 ppm/C
      - 5.4 ppm/C
      - 35.3 ppm/C
-   * - Version 1.1, step 1 (first-order core)
-     - 200
-     - 13.7 ppm/C
-     - 19.5 ppm/C
-     - 3.4 ppm/C
-     - 33.5 ppm/C
 
-The second line is the same target run on the landing of version 1.1, step 1. Curvature correction lowers the nominal TC from 15.2 to 5.2 ppm/C and the mean by about 9 ppm/C, but the spread grows. The correction adds mismatch terms of its own (Q3 against Q1, and I3 against the branch current), and the offset gain that carries the op-amp's offset drift rose from 12.2 to 18.2. Every sample stays under the 40 ppm/C limit, and most of the spread is a tilt, which the trim removes.
+The samples of the two lines are not the same dies, because the trim added devices to the netlist and ngspice draws mismatch per device in netlist order. Curvature correction lowered the nominal TC from 15.2 to 5.2 ppm/C, but it added mismatch terms of its own (Q3 against Q1, and I3 against the branch current), and the offset gain that carries the op-amp's offset drift rose from 12.2 to 18.2. Every sample stays under the 40 ppm/C limit, and most of the spread is a tilt, which the trim removes.
+
+Trim
+----
+
+The tester trims each die's temperature coefficient once, from readings at two temperatures, by choosing how much of the PTAT drop across Rs reaches VREF. Most of the untrimmed spread over mismatch is a tilt, and one code step moves the slope by 2.27 uV/C, about 1.8 ppm/C of VREF.
+
+Tapped string and tree
+~~~~~~~~~~~~~~~~~~~~~~
+
+A string of 70 equal res_high_po units (1.41 x 3.8 um) lies across RT, the two Rs units next to VBG, between VBG and the core's RTL port. The six units next to RTL carry no tap, and the 64 nodes above them are the taps. A six-level binary tree of low-threshold transmission gates takes one tap to Rd0, so that
+
+    VREF = V(RTL) + (code + 38)/70 (VBG - V(RTL))
+
+to the matching of the string's own units. The tap carries no DC current, because VREF's loads are capacitive, so the tree's resistance adds no error. Rs grew from six to seven units, so that the middle tap (code 0) sees six units below it, as the untrimmed design did, and keeps its null. The string is about twelve times RT and loads it to 0.92 of its value, which holds the step under 1 mV at 27 C. VBG sits 32 steps above the middle tap, and the op-amp's output device keeps 221 mV of VDS - VDSAT at ss with it (``make headroom CORNER=ss``, schematic), against 247 mV before the trim.
+
+The code is signed and sits on TRIM[5:0] as two's complement, so all pins low is the untrimmed macro. VREF at 27 C below is from ``make trim-taps`` at tt (extracted core and pair).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - TRIM[5:0]
+     - String node from RTL
+     - VREF at 27 C, tt
+   * - -32
+     - 100000
+     - 6
+     - 1204.03 mV
+   * - -31
+     - 100001
+     - 7
+     - 1204.95 mV
+   * - -16
+     - 110000
+     - 22
+     - 1218.70 mV
+   * - -1
+     - 111111
+     - 37
+     - 1232.45 mV
+   * - 0
+     - 000000
+     - 38
+     - 1233.37 mV
+   * - +1
+     - 000001
+     - 39
+     - 1234.28 mV
+   * - +16
+     - 010000
+     - 54
+     - 1248.04 mV
+   * - +31
+     - 011111
+     - 69
+     - 1261.79 mV
+
+``make trim-taps`` runs every code at each corner's own temperature and supply, and the end codes and code 0 over temperature. The straightness is the largest distance of any code's VREF from the line through codes -32 and +31. The time constant is that of the filter seen from VREF, Rd0, the tree and the tap against C1 and the DAC load, from the corner of VREF's impedance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step at 27 C
+     - Range, -32 to +31
+     - Straightness
+     - Time constant at -32, 0, +31
+   * - tt
+     - 0.917 mV
+     - 57.8 mV
+     - 1.5 uV
+     - 1.20, 1.36, 1.14 us
+   * - ss
+     - 0.916 mV
+     - 51.2 mV at -20 C
+     - 2.1 uV
+     - 1.50, 1.69, 1.42 us
+   * - ff
+     - 0.917 mV
+     - 68.3 mV at 100 C
+     - 5.7 uV
+     - 0.81, 0.96, 0.80 us
+
+The step is a ratio of like resistors times the branch current, so no corner moves it at 27 C, and it grows with temperature. The tap's own resistance is largest at the middle code, so the 2 us bound is tightest there, 1.69 us at ss. At the end codes the tap sits near VBG or near RTL, its own resistance falls to a few kohm, and C1 hangs on the feedback path through the tree and Rd0 alone, about 100 kohm together. Row phase_margin_trim judges codes -32 and +31 at every corner and TM code: the worst is 66.5, 70.4 and 62.1 degrees at tt, ss and ff (code +31), against 67.1, 70.9 and 62.9 at code 0 (``signoff run signoff/bandgap.toml``, extracted core and pair).
+
+Tester procedure
+~~~~~~~~~~~~~~~~
+
+1. Power up with RSTN low, then release it, so that the trim register holds code 0. The register and RSTN come with version 1.2, step 2; until then TRIM[5:0] are driven directly and start at 0.
+2. At the first insertion, near 27 C, read VREF with TM = 00, then ATEST with TM = 01 (VBE1) and TM = 10 (VBE2), waiting 50 us after each TM change.
+3. At the second insertion, near 90 C, take the same three readings.
+4. Run the procedure (``trim_code`` in tester/procedure.py) on the six readings and the code in force. It takes each die temperature from VBE1 - VBE2 through the thermometer line below, so the chuck's own error drops out, and the slope (VREF2 - VREF1)/(T2 - T1). The new code is the code in force plus the number of steps between that slope and the nominal design's chord between the same two temperatures at its best box TC, rounded, and clamped to -32 to +31. It says when it clamped, and it refuses a missing reading, a reading that is not a number, and insertions less than 20 C apart.
+5. Write the code, read it back, and check VREF at the second insertion against the step expected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design constant
+     - Value
+     - Measured by
+   * - Slope per step, chord from 27 to 90 C
+     - 2.27 uV/C
+     - ``make trim-taps``, tt (2.265 to 2.276 over the three corners)
+   * - Target chord from 27 to 90 C at the best box TC (code +0.23 of the nominal design)
+     - -7.86 uV/C
+     - the same run
+   * - Curvature of that nominal curve, which moves the target with the insertion temperatures
+     - -0.210 uV/C2
+     - the same run
+   * - Thermometer, VBE1 - VBE2 = gain T + offset, T in K
+     - 182.68 uV/K, -0.445 mV
+     - the same run, 20 to 100 C at code 0, within 0.03 K of the line
+
+With the kit's pnp the ideal (kT/q) ln 8 would read the die 3.4 K high at 27 C, and a procedure built on it chose codes about 0.8 step low, so the thermometer is the design's own line.
+
+The procedure assumes readings within 20 uV. The trim bench applies that as fixed worst-case errors: VBE1 and VBE2 of opposite signs, because errors of one sign would cancel in their difference, every sign reversed at the second insertion, and both sign patterns. Those errors move the measured slope by up to 0.63 uV/C, about 0.3 step, and the temperatures by 0.22 K each. The bench also starts its readings from codes -12 and +12 as well as 0, because with nominal devices code 0 is already the best and a procedure that never moved the code would pass from 0.
+
+The code is volatile. The kit has no fuse or one-time-programmable cell, and RSTN clears the register to code 0, so a trimmed die returns to its untrimmed TC after every power-on reset. The tester therefore also writes the code into the chip's own non-volatile store, and the chip's controller writes it back over the serial port and reads it back after every reset. The trimmed figures below hold while that code is in force.
+
+Trimmed temperature coefficient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench runs the procedure on the transistors. From each start code it takes the six readings, adds the tester's errors, runs the procedure, applies the code and sweeps -20 to 100 C at 1.8 V. It prints the worst trimmed TC of the three starts and two error patterns, the codes chosen and the untrimmed TC of the same sample, and it checks that its ngspice runs drew the same mismatch sample (VBE1 at 27 C and code 0 equal to within 1 uV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Untrimmed
+     - Trimmed, worst of starts and patterns
+     - Codes chosen
+   * - tt, nominal devices
+     - 5.3 ppm/C
+     - 5.8 ppm/C
+     - 0 and +1
+   * - ss, nominal devices, 1.8 V
+     - 6.2 ppm/C
+     - 5.2 ppm/C
+     - +1
+   * - ff, nominal devices, 1.8 V
+     - 6.1 ppm/C
+     - 5.2 ppm/C
+     - -1
+   * - tt, 30 mismatch samples (rows tc_trimmed_mismatch and tc_trimmed_stretch)
+     - 3.9 to 25.5 ppm/C
+     - 4.8 to 9.3 ppm/C
+     - -9 to +15 from start 0, -10 to +15 from every start
+
+The first four lines are ``signoff run signoff/bandgap.toml`` on the extracted core and pair. Over 200 mismatch samples at tt (``make trim-spread``, extracted core and pair) and the model's own 1000 draws (``make model-trim``, model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - 
+     - Samples
+     - Codes
+     - Untrimmed min, mean, sigma, max
+     - Trimmed min, mean, sigma, max
+     - Trimmed above 10 ppm/C
+   * - Transistors
+     - 200
+     - -15 to +16
+     - 3.9, 10.7, 5.0, 29.1 ppm/C
+     - 4.6, 6.1, 1.2, 10.6 ppm/C
+     - 2
+   * - Model
+     - 1000
+     - -21 to +21
+     - 3.4, 10.9, 5.0, 37.8 ppm/C
+     - 4.7, 6.1, 1.0, 11.3 ppm/C
+     - 3
+
+No sample of either needs a code within two steps of either end, so the range of -32 to +31 leaves room. @@MODELCOMPARE@@
+
+The trimmed TC is not the nominal 5.2 ppm/C on every die, because the procedure sets the slope between the two insertions and a die whose curvature differs from the nominal one keeps its own bow. On 19 of the 200 samples the trim left the box TC worse than untrimmed, by at most 2.5 ppm/C, all on dies whose untrimmed TC was already under 10 ppm/C. The stretch figure of 10 ppm/C holds on the 30 samples of its row, and on 198 of the 200.
 
 Supply rejection
 ----------------
@@ -539,7 +759,8 @@ The bias, the op-amp's other devices, the curvature cell, the filter, the PD dri
 Not in this version
 -------------------
 
-- The R0 trim and its tester procedure. The untrimmed sigma is 7.1 mV and the untrimmed TC 3.2 to 35.3 ppm/C (200 samples each).
+- The register that holds the trim code, its serial port, its OpenROAD flow and the tester's writes at transistor level (version 1.2, step 2). Until then TRIM[5:0] are static inputs.
+- A trim of VREF's value. The trim sets the slope only, and VREF's untrimmed sigma stays.
 - Layout of the blocks other than the core and the input pair.
 
 Figures
@@ -567,9 +788,9 @@ Every figure is generated by doc/make_figures.py (``make figures``) from the bui
 
    VREF at 27 C over 200 mismatch samples at tt (``make spread``, extracted core and pair) with the model's normal curve (mean and sigma from the model bench of the same ``signoff run``).
 
-.. figure:: figures/tc_histogram.png
+.. figure:: figures/trim_histogram.png
 
-   Box TC over -20 to 100 C at 1.8 V for the same 200 mismatch samples at tt (``make tc-spread``, build/tc_spread/tc_spread.csv, extracted core and pair).
+   Codes chosen by the tester's procedure (left) and box TC over -20 to 100 C at 1.8 V before and after the trim (right), over 200 mismatch samples at tt (``make trim-spread``, build/trim_spread/trim_spread.csv, extracted core and pair) and the model's own 1000 draws (``make model-trim``, build/model/trim/trim_samples.txt, model).
 
 .. figure:: figures/noise.png
 

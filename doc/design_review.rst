@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and recomputed its budgets. The table keeps each fault they could show, what was done about it, and the run that now covers it. A second reading of the plan added the case after them, and a review of the layout step, with the working schematic in hand, added the seven after that. The review of version 1.1 and a reading of the landed design added the next four, and the four after them are findings 18 to 21 of the same review, which the curvature step answered.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and recomputed its budgets. The table keeps each fault they could show, what was done about it, and the run that now covers it. A second reading of the plan added the case after them, and a review of the layout step, with the working schematic in hand, added the seven after that. The review of version 1.1 and a reading of the landed design added the next four, and the four after them are findings 18 to 21 of the same review, which the curvature step answered. The last seven are findings 23 to 29 of the review of version 1.2, which the trim's first step answered or, for the register, hands on to its second.
 
 Unless a row says otherwise, the figures of the first eleven rows come from the schematic at typical (tt, 1.8 V, 27 C) in ``signoff run signoff/bandgap.toml`` on the first landing. The rows of the layout step quote the run on the commit that drew the core and the pair, in which every row of the macro simulates those two cells extracted. The design runs that no row judges are the make targets named in the table, which call ``signoff sim`` on one bench at one corner.
 
@@ -117,3 +117,31 @@ Unless a row says otherwise, the figures of the first eleven rows come from the 
      - serious
      - No n-diffusion is used. Every string of the core is res_high_po of one unit size. RZ in the curvature cell is res_high_po at w = 0.69 um, because a 0.35 um RZ moved 3% against R3's units at the ss and ff corners.
      - tc row at ss and ff (5.75 and 6.39 ppm/C) and ``make crossings`` (doc/crossings.rst): 4.9 to 6.4 ppm/C at the four crossings, schematic.
+   * - Finding 23: with the string next to node A, or with R0 left at its length, code 0 sits off the null.
+     - serious
+     - The summed current now flows through Rs, so RT is the two Rs units next to VBG and Rs grew from six to seven units. The string is about twelve times RT, and its six units next to RTL carry no tap, so the middle tap sits six Rs units above node B, as VREF did before the trim, and the step stays under 1 mV (doc/failures.rst, trim).
+     - Every untrimmed row runs at code 0. vref_typical reads 1233.4 mV and tc 5.3, 6.2 and 6.1 ppm/C at tt, ss and ff (``signoff run signoff/bandgap.toml``, extracted core and pair), against 1233.6 mV and 5.2, 5.7 and 6.4 ppm/C before the trim. core_tc judges the code-0 tap through a stand-in for the string: 5.9, 6.8 and 5.3 ppm/C on the extracted core.
+   * - Finding 24: at the end codes C1 loses the tap's resistance, and the loop's phase margin falls where no row looked.
+     - serious
+     - The tree (about 22 kohm at ss, -20 C, 1.6 V) and Rd0 stay near 100 kohm together, and the string's units are 3.8 um long, so the filter's time constant at the middle tap is 1.69 us at ss against the 2 us bound (``make trim-taps``, extracted core and pair). The loop bench takes the code as a parameter.
+     - phase_margin_trim, worst over the TM codes: 66.5, 70.4 and 62.1 degrees at tt, ss and ff, at code +31 (``signoff run signoff/bandgap.toml``, extracted core and pair), against 67.1, 70.9 and 62.9 at code 0.
+   * - Finding 25: the register is volatile, so a trimmed die returns to its untrimmed TC at every power-on reset.
+     - serious
+     - The datasheet's trim section says that the code is volatile, that the tester also writes it into the chip's own non-volatile store, that the chip's controller rewrites and reads it back after every reset, and that the trimmed figures hold while that code is in force.
+     - Datasheet, trim section. The register's read-back is checked by trim_write with the register of version 1.2, step 2 (signoff/pending).
+   * - Finding 26: with nominal devices code 0 is already the best, so tc_trimmed could not fail with a procedure that never moves the code.
+     - serious
+     - The trim bench starts its readings from codes -12, 0 and +12 and prints the worst trimmed TC of the three. Codes +12 and -12 leave about 21 and 23 ppm/C at tt, interpolated between codes 8 and 16 on either side in a scratch deck of the schematic, above the 20 ppm/C limit.
+     - tc_trimmed: 5.8, 5.2 and 5.2 ppm/C at tt, ss and ff (same run). From starts -12 and +12 the procedure chose the code it chose from 0, or one step beside it, at every corner.
+   * - Finding 27: errors of one sign on VBE1 and VBE2 cancel in the die temperature.
+     - minor
+     - The trim bench adds 20 uV to each reading with VBE1 and VBE2 of opposite signs, every sign reversed at the second insertion, and runs both patterns. The readings then move each die temperature by 0.22 K and the slope by up to 0.63 uV/C, about 0.3 step.
+     - trim bench, codes of each start and pattern (code_start_m12_a to code_start_p12_b): with nominal devices the two patterns chose 0 and +1 at tt and the same code at ss and ff (same run), and tc_trimmed_mismatch reads 9.3 ppm/C at worst over 30 samples.
+   * - Finding 28: a step of 1 mV or less at 27 C grows past 1 mV when hot.
+     - minor
+     - The rule is 1 mV or less at 27 C. The step is a ratio of like resistors times the branch current, so it is PTAT in shape and no corner moves it at 27 C.
+     - ``make trim-taps``, extracted core and pair: 0.917, 0.916 and 0.917 mV at 27 C at tt, ss and ff, and 1.06 mV at 90 C at tt.
+   * - Finding 29: a procedure that powers up with RSTN released never resets the register.
+     - minor
+     - The datasheet's procedure powers up with RSTN low and then releases it. Until the register exists, TRIM[5:0] are driven directly, and every bench holds them low through 1 kohm.
+     - The reset is exercised by trim_write and the register's own bench in version 1.2, step 2 (signoff/pending).

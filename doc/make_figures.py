@@ -216,19 +216,33 @@ def vref_histogram(folders, path):
     return [spread_file, mean_log] + ([sigma_log] if sigma_log != mean_log else [])
 
 
-def tc_histogram(folders, path):
-    spread_file = folders.tc_spread / "tc_spread.csv"
-    tc_ppm = spread_column(spread_file, "tc_ppm")
-    figure, axes = plt.subplots(figsize=SIZE)
-    axes.hist(tc_ppm, bins="auto", color=COLOURS["tt"], alpha=0.6,
-              label=f"{len(tc_ppm)} samples: mean {tc_ppm.mean():.1f}, sigma {tc_ppm.std(ddof=1):.1f} ppm/C")
-    axes.axvline(40, linestyle="--", color="black", label="limit, 40 ppm/C")
-    axes.set_xlabel("box TC, -20 to 100 C, untrimmed (ppm/C)")
-    axes.set_ylabel("samples")
-    axes.set_xlim(0, max(45, tc_ppm.max() * 1.05))
-    axes.legend(loc="upper right")
+def trim_histogram(folders, path):
+    spread_file = folders.trim_spread / "trim_spread.csv"
+    untrimmed, trimmed = (spread_column(spread_file, name) for name in ("tc_untrimmed_ppm", "tc_trimmed_ppm"))
+    codes = spread_column(spread_file, "code_chosen")
+    model_file = folders.model_trim / "trim_samples.txt"
+    model = measure.read_table(model_file)
+    model_codes, model_trimmed = measure.column(model, "code"), measure.column(model, "tc_trimmed_ppm")
+
+    figure, (code_axes, tc_axes) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.6, SIZE[1]))
+    bins = np.arange(-32.5, 32.5)
+    code_axes.hist(codes, bins=bins, density=True, color=COLOURS["tt"], alpha=0.6, label=f"transistors, {len(codes)} samples")
+    code_axes.hist(model_codes, bins=bins, density=True, histtype="step", color="black", label=f"model, {len(model_codes)} samples")
+    code_axes.set_xlabel("code chosen (start 0, pattern a)")
+    code_axes.set_ylabel("fraction of samples")
+    code_axes.set_xlim(-32.5, 31.5)
+    code_axes.legend(loc="upper left")
+
+    tc_bins = np.arange(0, max(40, untrimmed.max() + 1), 1.0)
+    tc_axes.hist(untrimmed, bins=tc_bins, density=True, color="grey", alpha=0.5, label="transistors, untrimmed")
+    tc_axes.hist(trimmed, bins=tc_bins, density=True, color=COLOURS["tt"], alpha=0.6, label="transistors, trimmed")
+    tc_axes.hist(model_trimmed, bins=tc_bins, density=True, histtype="step", color="black", label="model, trimmed")
+    tc_axes.axvline(20, linestyle="--", color="black", label="tc_trimmed limit, 20 ppm/C")
+    tc_axes.set_xlabel("box TC, -20 to 100 C, 1.8 V (ppm/C)")
+    tc_axes.set_ylabel("fraction of samples")
+    tc_axes.legend(loc="upper right")
     saved(figure, path)
-    return [spread_file]
+    return [spread_file, model_file]
 
 
 def noise(folders, path):
@@ -299,7 +313,7 @@ def layout_pair(folders, path):
 
 
 FIGURES = {"vref_temperature": vref_temperature, "psrr": psrr, "startup_wakeup": startup_wakeup, "loop": loop,
-           "vref_histogram": vref_histogram, "tc_histogram": tc_histogram, "noise": noise, "layout_core": layout_core, "layout_pair": layout_pair}
+           "vref_histogram": vref_histogram, "trim_histogram": trim_histogram, "noise": noise, "layout_core": layout_core, "layout_pair": layout_pair}
 
 
 # SOURCES
@@ -308,7 +322,8 @@ def sources(used, folders):
     """One line naming each folder the figure read and the files it read there."""
     roots = {}
     for file in used:
-        for root in (folders.run, folders.model, folders.noise, folders.spread, folders.tc_spread, folders.gds):
+        for root in (folders.run, folders.model, folders.noise, folders.spread, folders.trim_spread,
+                     folders.model_trim, folders.gds):
             if file.is_relative_to(root):
                 roots.setdefault(root, []).append(str(file.relative_to(root)))
                 break
@@ -328,14 +343,15 @@ def main(argv):
     parser.add_argument("--model", type=Path, help="run folder that holds spec/model/CORNER, the --run folder by default")
     parser.add_argument("--noise", type=Path, default=ROOT / "build/noise", help="folder of the noise bench's run (make noise)")
     parser.add_argument("--spread", type=Path, default=ROOT / "build/spread", help="folder that holds spread.csv")
-    parser.add_argument("--tc-spread", type=Path, default=ROOT / "build/tc_spread", help="folder that holds tc_spread.csv")
+    parser.add_argument("--trim-spread", type=Path, default=ROOT / "build/trim_spread", help="folder that holds trim_spread.csv")
+    parser.add_argument("--model-trim", type=Path, default=ROOT / "build/model/trim", help="folder that holds the model's trim_samples.txt")
     parser.add_argument("--gds", type=Path, default=ROOT / "build/gds", help="folder that holds the drawn cells' GDS")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/figures", help="folder the PNGs are written to")
     folders = parser.parse_args(argv[1:])
     unknown = [name for name in folders.figures if name not in FIGURES]
     if unknown:
         parser.error(f"no figure {', '.join(unknown)} (there are {', '.join(FIGURES)})")
-    for name in ("run", "model", "noise", "spread", "gds", "out"):
+    for name in ("run", "model", "noise", "spread", "trim_spread", "model_trim", "gds", "out"):
         if getattr(folders, name) is not None:
             setattr(folders, name, getattr(folders, name).resolve())
     folders.model = folders.model or folders.run

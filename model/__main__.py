@@ -11,7 +11,7 @@ import numpy as np
 
 from model import core, simulate, trim
 from model.core import ModelError
-from tester import procedure
+from tester import conditions, procedure
 
 LOW_BAND, WIDE_BAND = (0.1, 10.0), (10.0, 100e3)
 REFERENCE_TEMPERATURE = 27.0
@@ -212,7 +212,7 @@ def predict_sample(setting):
     at_27 = dict(zip(np.round(state["temperature"], 6), state["vos"]))[trim.INSERTIONS[0]]
     # Named as the trim bench names its figures, so that a sample's prediction and its transistor run pair by name.
     return {"tc_trimmed_ppm": row["tc_trimmed_ppm"], "tc_untrimmed_ppm": row["tc_untrimmed_ppm"],
-            **{f"code_start_{trim.label(start)}_{pattern}": code for (start, pattern), code in row["codes"].items()},
+            **{conditions.choice_name(start, pattern): code for (start, pattern), code in row["codes"].items()},
             "clamped_choices": row["clamped"], "code_chosen": row["code"], "vos_27c_uv": at_27 * 1e6,
             "sample_error_uv": float(np.max(np.abs(model_vref - state["vref"]))) * 1e6}
 

@@ -3,9 +3,10 @@ import re
 import sys
 from pathlib import Path
 
+from tester.conditions import CHOICE_NAMES
+
 # The model bench names its predictions as the trim bench names its figures.
-DEFAULT_FIGURES = ("code_chosen", *(f"code_start_{start}_{pattern}" for start in ("m12", "0", "p12") for pattern in "ab"),
-                   "tc_untrimmed_ppm", "tc_trimmed_ppm")
+DEFAULT_FIGURES = ("code_chosen", *CHOICE_NAMES, "tc_untrimmed_ppm", "tc_trimmed_ppm")
 
 
 def sample_figures(run, bench):

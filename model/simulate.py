@@ -475,17 +475,23 @@ def macro_vref(setting):
     return column(data, "v(temperature)"), column(data, "v(vref)")
 
 
+def levels_with_source(setting, line, replacement, name):
+    """The macro's own levels copied into the run folder with a source put in at the one line that starts so."""
+    text = (ROOT / NETLIST_LEVELS[0]).read_text()
+    found = re.compile(rf"(?m)^{re.escape(line)}")
+    if len(found.findall(text)) != 1:
+        raise ModelError(f"{NETLIST_LEVELS[0]} has no single line {line.strip()}, where the source goes")
+    levels = setting.folder / name
+    levels.write_text(found.sub(replacement, text))
+    return levels
+
+
 def macro_offset_gain(setting, step=1e-3):
     """dVREF/dVos of the whole macro at 27 C, with a source in series with the op-amp's VBE1 input.
 
     The macro's own levels are copied into the run folder with that source added, so the cells stay untouched.
     """
-    text = (ROOT / NETLIST_LEVELS[0]).read_text()
-    amplifier = re.compile(r"(?m)^XAMP VY VBE1 ")
-    if len(amplifier.findall(text)) != 1:
-        raise ModelError(f"{NETLIST_LEVELS[0]} has no single line XAMP VY VBE1, where the offset source goes")
-    levels = setting.folder / "bandgap_offset_source.spice"
-    levels.write_text(amplifier.sub("VOS VBE1S VBE1 0\nXAMP VY VBE1S ", text))
+    levels = levels_with_source(setting, "XAMP VY VBE1 ", "VOS VBE1S VBE1 0\nXAMP VY VBE1S ", "bandgap_offset_source.spice")
     body = [f".include {levels}", f".include {ROOT / NETLIST_LEVELS[1]}", *macro_sources(),
             *control("option temp=27", f"dc v.xdut.xbody.vos {-step} {step} {step}", "wrdata offset_gain.txt v(vref)")]
     (data,) = run_deck(setting, "offset_gain", body, ["offset_gain.txt"])
@@ -639,12 +645,7 @@ def sample_state(setting):
     instances = body_instances()
     (core_instance, core_nets), (trim_instance, _) = instances["bandgap_core"], instances["bandgap_trim"]
 
-    text = (ROOT / NETLIST_LEVELS[0]).read_text()
-    curvature = re.compile(r"(?m)^XCURV VB VE3 ")
-    if len(curvature.findall(text)) != 1:
-        raise ModelError(f"{NETLIST_LEVELS[0]} has no single line XCURV VB VE3, where the I3 source goes")
-    levels = setting.folder / "bandgap_i3_source.spice"
-    levels.write_text(curvature.sub("VI3 VE3C VE3 0\nXCURV VB VE3C ", text))
+    levels = levels_with_source(setting, "XCURV VB VE3 ", "VI3 VE3C VE3 0\nXCURV VB VE3C ", "bandgap_i3_source.spice")
 
     def core_node(node):
         return node_vector(core_nets[node].lower()) if node in core_nets else f"v({BODY}.{core_instance}.{node.lower()})"

@@ -3,17 +3,8 @@ import math
 import numpy as np
 
 from model import core, simulate  # noqa: F401, simulate puts the project's root on the path for the tester
-from tester import procedure
-
-STARTS = (-12, 0, 12)
-INSERTIONS = (27.0, 90.0)
-READING_ERROR = 20e-6  # V, on each reading
-# Signs of the errors on VREF, VBE1 and VBE2 at the first insertion, as the trim bench names them. The second
-# insertion takes them reversed.
-ERROR_PATTERNS = {"a": (1, 1, -1), "b": (-1, -1, 1)}
-CHOSEN = (0, "a")  # the start and pattern whose code a die is counted under
-NEAR_END = 2  # steps
-
+from tester import conditions, procedure
+from tester.conditions import CHOSEN, ERROR_PATTERNS, INSERTIONS, READING_ERROR, START_CODES
 
 # ONE DIE
 
@@ -66,7 +57,7 @@ def temperatures_needed(sweep):
 def trim_die(die, sweep):
     """The procedure from each start with each error pattern, and the box TC over the sweep at the code it chose."""
     outcomes = {}
-    for start in STARTS:
+    for start in START_CODES:
         for pattern, signs in ERROR_PATTERNS.items():
             first = die.insertion(INSERTIONS[0], start, signs)
             second = die.insertion(INSERTIONS[1], start, tuple(-sign for sign in signs))
@@ -85,12 +76,8 @@ def summary(die, sweep):
             "clamped": sum(outcome["trim"].clamped for outcome in outcomes.values()), "codes": codes}
 
 
-def label(code):
-    return f"m{-code}" if code < 0 else f"p{code}" if code > 0 else "0"
-
-
 def near_end(row):
-    return row["code_low"] <= procedure.CODE_MIN + NEAR_END or row["code_high"] >= procedure.CODE_MAX - NEAR_END
+    return conditions.near_end(row["code_low"], row["code_high"])
 
 
 # MODEL SAMPLES

@@ -44,11 +44,16 @@ def test_a_missing_run_fails(tmp_path):
     assert spread.main(["spread.py", str(tmp_path / "spread"), "200"]) == 1
 
 
+def spread_of_case(tmp_path, capsys, kind, count):
+    """The known case of one kind copied to a run folder, and what spread.py printed for it."""
+    run = tmp_path / f"{kind}_spread"
+    shutil.copytree(CASES / f"{kind}_spread_known", run)
+    assert spread.main(["spread.py", str(run), str(count), kind]) == 0
+    return run, capsys.readouterr().out
+
+
 def test_known_tc_samples_give_their_spread(tmp_path, capsys):
-    run = tmp_path / "tc_spread"
-    shutil.copytree(CASES / "tc_spread_known", run)
-    assert spread.main(["spread.py", str(run), "4", "tc"]) == 0
-    printed = capsys.readouterr().out
+    run, printed = spread_of_case(tmp_path, capsys, "tc", 4)
 
     # 4, 6, 10 and 12 ppm/C: squared deviations from 8 add to 40, over n - 1 = 3.
     assert "min TC                 4.00 ppm/C" in printed
@@ -65,10 +70,7 @@ def test_an_unknown_bench_is_refused(capsys):
 
 
 def test_known_trim_samples_give_their_codes_and_spreads(tmp_path, capsys):
-    run = tmp_path / "trim_spread"
-    shutil.copytree(CASES / "trim_spread_known", run)
-    assert spread.main(["spread.py", str(run), "5", "trim"]) == 0
-    printed = capsys.readouterr().out
+    run, printed = spread_of_case(tmp_path, capsys, "trim", 5)
 
     # Codes 0, -30, +29, +28 and -29: the nominal run's code +5 is not a sample. Samples 2 and 3 chose codes within
     # two steps of an end, and sample 4 chose +28 but took +29 from one start and pattern, so three count.

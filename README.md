@@ -1,16 +1,16 @@
 # nutshell-bandgap
 
-A bandgap voltage reference macro on SKY130 for the reference input of an on-chip DAC. It gives about 1.23 V from a 1.6 to 2.0 V supply over -20 to 100 C, untrimmed. The core is a bandgap with series resistors in the summed current path: R0 between node B and the branches, and Rs between VBG and B, so that R0 and Rs set the temperature coefficient apart from the R1/R3 ratio. A third pnp, Q3, runs at a current set by the curvature cell, and two equal strings RCX and RCY from the branches to its emitter add a VT ln T term that cancels about two thirds of the VBE bow. That term lowers the core's own null, and Rg from B to VSS lifts it back, so that VBG = VB (1 + Rs/Rg) + Rs (I1 + I2) with a ratio of like units. A PD pin powers every branch down between DAC bursts, and the macro wakes into a defined state. Two test-mode pins route VBE1, the R3 node or the op-amp bias gate to the ATEST pin for the production tester. Every block is SPICE on the kit's devices, and every figure below is simulated in ngspice. The core and the op-amp input pair are drawn by a klayout.db script, and every row simulates their extracted netlists.
+A bandgap voltage reference macro on SKY130 for the reference input of an on-chip DAC. It gives about 1.23 V from a 1.6 to 2.0 V supply over -20 to 100 C, within 40 ppm/C untrimmed, and the production tester trims its temperature coefficient once from readings at two temperatures. The core is a bandgap with series resistors in the summed current path: R0 between node B and the branches, and Rs between VBG and B, so that R0 and Rs set the temperature coefficient apart from the R1/R3 ratio. A third pnp, Q3, runs at a current set by the curvature cell, and two equal strings RCX and RCY from the branches to its emitter add a VT ln T term that cancels about two thirds of the VBE bow. That term lowers the core's own null, and Rg from B to VSS lifts it back, so that VBG = VB (1 + Rs/Rg) + Rs (I1 + I2) with a ratio of like units. The trim takes VREF from one of 64 taps of a resistor string across RT, the two Rs units next to VBG, through a six-level tree of transmission gates, so that a code on TRIM[5:0] sets how much of Rs's PTAT drop reaches VREF. A PD pin powers every branch down between DAC bursts, and the macro wakes into a defined state. Two test-mode pins route VBE1, the R3 node or the op-amp bias gate to the ATEST pin for the production tester. Every block is SPICE on the kit's devices, and every figure below is simulated in ngspice. The core and the op-amp input pair are drawn by a klayout.db script, and every row simulates their extracted netlists.
 
 ```
             PD ──► bandgap_pd_driver ──► EN, ENB (to every block)
                                    │
-   bandgap_bias ── NBIAS ──► bandgap_opamp ── VBG ──► bandgap_filter ──► VREF (2 pF DAC load)
-     (beta multiplier,  KICK ──►   │  (pair: bandgap_pair)  │  Rd0 / C1
-      start-up branch)        INN=VY  INP=VBE1               │
-                                   ▲     ▲                   ▼
-                                   └─────┴──── bandgap_core: Rs, Rg, R0, R1 = R2, R3, RCX = RCY,
-                                                   │           2 x Q1 : 16 x Q2, Q3
+   bandgap_bias ── NBIAS ──► bandgap_opamp ── VBG ──┬──► bandgap_trim ── TAP ──► bandgap_filter ──► VREF (2 pF DAC load)
+     (beta multiplier,  KICK ──►   │  (pair: bandgap_pair)  │ RTL   string across RT,     Rd0 / C1
+      start-up branch)        INN=VY  INP=VBE1          │       tree ◄── TRIM[5:0]
+                                   ▲     ▲              ▼
+                                   └─────┴──── bandgap_core: Rs (RT = its two units at VBG), Rg, R0,
+                                                   │           R1 = R2, R3, RCX = RCY, 2 x Q1 : 16 x Q2, Q3
                                                    │  VB ▲ │ VE3 (I3 = 4 VB / RZ)
                                                    │     bandgap_curvature ◄── NBIAS
                                                    │ VBE1, VR3
@@ -18,8 +18,7 @@ A bandgap voltage reference macro on SKY130 for the reference input of an on-chi
                      │
                      └──► ATEST (10 pF, 1 Gohm on the tester)
 ```
-
-Drawn: bandgap_core and bandgap_pair. The other blocks, the curvature cell among them, and the top level are schematic. The PD driver and the test-mode decoder are transistors, and this version has no clocked logic, so there is no logic bench and no OpenROAD flow.
+Drawn: bandgap_core and bandgap_pair. The other blocks, the curvature cell and the trim string among them, and the top level are schematic. The PD driver, the test-mode decoder and the trim's select buffers are transistors. The register that will hold the trim code, with its serial port and OpenROAD flow, is the next step, so this version has no clocked logic and TRIM[5:0] are static inputs.
 
 The datasheet, with pins, electrical characteristics, power-down, test mode, noise, layout and plots, is doc/datasheet.rst.
 
@@ -30,44 +29,49 @@ The datasheet, with pins, electrical characteristics, power-down, test mode, noi
 | VDD, VSS | 1.6 to 2.0 V supply, ground |
 | PD | high powers the macro down |
 | TM1, TM0 | test code, weak pull-downs: 00 normal, 01 VBE1, 10 VR3 (emitter of the 8x pnp), 11 NBIAS |
+| TRIM[5:0] | signed trim code, -32 to +31 as two's complement; all low is the untrimmed macro |
 | VREF | reference output through Rd0/C1 |
 | ATEST | analog test output, floating at code 00 and in power-down |
 
 ## Results
 
-The core and the op-amp input pair are drawn (layout/bandgap_layout.py). Every row of the macro simulates their extracted netlists (capacitance only) with the other blocks as schematic. signoff's own table calls such a result "on the schematic", because some blocks in the deck have no layout yet. The figures below come from `signoff run signoff/bandgap.toml` on the commit that added this table, with curvature correction (version 1.1, step 2). The start-up time is the worse of the two ramps. After a 100 us ramp VREF is settled before the supply is, and that case is printed as 0. The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, high resistors and MIM) and ff (2.0 V, 100 C, low resistors and MIM).
+The core and the op-amp input pair are drawn (layout/bandgap_layout.py). Every row of the macro simulates their extracted netlists (capacitance only) with the other blocks as schematic. signoff's own table calls such a result "on the schematic", because some blocks in the deck have no layout yet. The figures below come from `signoff run signoff/bandgap.toml` on the commit that added this table, with the trim's tapped string and procedure (version 1.2, step 1). Every untrimmed row runs at code 0. The start-up time is the worse of the two ramps. After a 100 us ramp VREF is settled before the supply is, and that case is printed as 0. The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, high resistors and MIM) and ff (2.0 V, 100 C, low resistors and MIM).
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| VREF after a supply ramp, tt | 1205 to 1265 mV | 1233.6 | | | extracted core and pair |
-| VREF after a supply ramp, every corner | 1185 to 1285 mV | 1233.6 | 1233.6 | 1232.6 | extracted core and pair |
-| start-up time, ramps of 1 and 100 us | at most 50 us | 4.6 | 6.9 | 2.8 | extracted core and pair |
-| TC, box method, 1.8 V | at most 40 ppm/C | 5.2 | 5.7 | 6.4 | extracted core and pair |
-| TC at tt (stretch) | at most 15 ppm/C | 5.2 | | | extracted core and pair |
-| VREF sigma, 30 mismatch samples, 27 C | at most 12 mV | 6.63 | | | extracted core and pair |
-| PSRR at 1 kHz | at least 50 dB | 75.2 | 70.4 | 74.8 | extracted core and pair |
-| PSRR at 1 kHz (stretch) | at least 65 dB | 75.2 | 70.4 | 74.8 | extracted core and pair |
-| wake-up from PD release to 0.5% | at most 20 us | 4.1 | 5.0 | 3.6 | extracted core and pair |
+| VREF after a supply ramp, tt | 1205 to 1265 mV | 1233.4 | | | extracted core and pair |
+| VREF after a supply ramp, every corner | 1185 to 1285 mV | 1233.4 | 1233.4 | 1232.3 | extracted core and pair |
+| start-up time, ramps of 1 and 100 us | at most 50 us | 2.6 | 7.5 | 3.8 | extracted core and pair |
+| TC, box method, 1.8 V, untrimmed | at most 40 ppm/C | 5.3 | 6.2 | 6.1 | extracted core and pair |
+| TC at tt (stretch) | at most 15 ppm/C | 5.3 | | | extracted core and pair |
+| VREF sigma, 30 mismatch samples, 27 C | at most 12 mV | 7.11 | | | extracted core and pair |
+| PSRR at 1 kHz | at least 50 dB | 74.2 | 69.6 | 74.0 | extracted core and pair |
+| PSRR at 1 kHz (stretch) | at least 65 dB | 74.2 | 69.6 | 74.0 | extracted core and pair |
+| wake-up from PD release to 0.5% | at most 20 us | 5.6 | 7.6 | 3.0 | extracted core and pair |
 | supply current, 1.8 V, 27 C | at most 50 uA | 39.0 | | | extracted core and pair |
-| power-down current, 2.0 V, 100 C | at most 1000 nA | | | 25.2 | extracted core and pair |
+| power-down current, 2.0 V, 100 C | at most 1000 nA | | | 25.9 | extracted core and pair |
 | ATEST error, codes 01, 10, 11 | at most 1 mV | 0.57 | 0.71 | 0.44 | extracted core and pair |
-| VREF shift for any TM code | at most 0.5 mV | 0.074 | 0.094 | 0.052 | extracted core and pair |
-| loop phase margin, worst TM code | at least 45 deg | 66.5 | 70.2 | 62.6 | extracted core and pair |
-| model against transistors, worst over -20 to 100 C | at most 2 mV | 0.0003 | 0.0004 | 0.0001 | model against extracted core and pair |
+| VREF shift for any TM code | at most 0.5 mV | 0.074 | 0.095 | 0.052 | extracted core and pair |
+| loop phase margin, worst TM code | at least 45 deg | 67.1 | 70.9 | 62.9 | extracted core and pair |
+| model against transistors, worst over -20 to 100 C | at most 2 mV | 0.009 | 0.011 | 0.007 | model against extracted core and pair |
+| TC after the tester's trim, nominal devices, worst of starts -12, 0, +12 | at most 20 ppm/C | 5.8 | 5.2 | 5.2 | extracted core and pair |
+| TC after the tester's trim, each of 30 mismatch samples | at most 20 ppm/C | 9.3 | | | extracted core and pair |
+| TC after the tester's trim, each of 30 samples (stretch) | at most 10 ppm/C | 9.3 | | | extracted core and pair |
+| loop phase margin at trim codes -32 and +31, worst TM code | at least 45 deg | 66.5 | 70.4 | 62.1 | extracted core and pair |
 
-The lock also holds the rows of the production trim (version 1.2): tc_trimmed, tc_trimmed_mismatch, tc_trimmed_stretch, phase_margin_trim, trim_write and the five rows of the trim register and its flow. Nothing of the trim is built yet, so each of them stands on signoff/pending with the step it waits for, and `signoff run signoff/bandgap.toml` ends SIGNOFF OPEN rather than PASS. Every other row is met.
+The five rows of the trim register and its flow, and trim_write, which writes codes through the register as the flow's standard cells, wait for version 1.2, step 2. Each stands on signoff/pending with that reason, and `signoff run signoff/bandgap.toml` ends SIGNOFF OPEN rather than PASS. Every other row is met.
 
-The model row compares the Python model's Vref(T) with the whole macro's at each corner's own supply. The model builds Vref(T) from the core's equations with simulated pnp, resistor, op-amp and curvature-cell data, and it also gives the spread and the output noise. It is described, with every figure of the macro, in the datasheet (doc/datasheet.rst).
+The model row compares the Python model's Vref(T) with the whole macro's at each corner's own supply. The model builds Vref(T) from the core's equations, with the trim string's tap fraction, from simulated pnp, resistor, op-amp and curvature-cell data, and it also gives the spread, the output noise and each mismatch sample's trim code. It is described, with every figure of the macro, in the datasheet (doc/datasheet.rst).
 
-Against the first-order core of step 1 the TC fell from 15.2, 15.3 and 16.1 ppm/C to 5.2, 5.7 and 6.4 ppm/C. Over 200 mismatch samples at tt (`make tc-spread`) it runs from 3.2 to 35.3 ppm/C, mean 10.7 and sigma 5.4, against 13.7 to 33.5 ppm/C, mean 19.5 and sigma 3.4, from the same target on the landing of step 1. The costs were these:
+The trim takes VREF from one of 64 taps across RT, 0.917 mV apart at 27 C at every corner, and one step moves the slope by 2.27 uV/C (`make trim-taps`, extracted core and pair). Over 200 mismatch samples at tt (`make trim-spread`, extracted core and pair) the tester's procedure chose codes from -15 to +16, and the box TC went from 3.9 to 29.1 ppm/C untrimmed (mean 10.7, sigma 5.0) to 4.6 to 10.6 ppm/C trimmed (mean 6.1, sigma 1.2). Two of the 200 trim above the 10 ppm/C stretch figure, none of the 30 that the row judges. The model's own 1000 draws (`make model-trim`) give 4.7 to 11.3 ppm/C trimmed (mean 6.1, sigma 1.0), and on the same 200 seeds the model's code equals the transistors' on @@MODELCODES@@ (`make model-trim-spread`). The costs of the trim against version 1.1, step 2:
 
-- The RC strings load the op-amp's inputs and raise the offset gain from 12.2 to 18.2, so the input pair was doubled to eight fingers a device. VREF sigma is 6.63 mV over 30 samples and 7.06 mV over 200 (`make spread`).
-- PSRR at 1 kHz fell from 79.6, 75.6 and 79.1 dB to 75.2, 70.4 and 74.8 dB. Most of that is the same gain, which carries the op-amp's own supply error further, and the rest the Q3 current.
-- Supply current rose from 29.1 to 39.0 uA, and output noise from 0.1 to 10 Hz from 74 to 86 uV rms at tt.
+- Rs grew by one unit, so VBG sits 29 mV above VREF and the output device keeps 221 mV of VDS - VDSAT at ss instead of 247 mV (`make headroom`, schematic). PSRR at 1 kHz fell from 75.2, 70.4 and 74.8 dB to 74.2, 69.6 and 74.0 dB.
+- The tap and the tree add about 40 kohm to Rd0 at the middle code (model bench, tt), so the filter's time constant at ss rose from 1.17 us (Rd0 alone, scratch deck) to 1.69 us (`make trim-taps`) and wake-up rose from 4.1, 5.0 and 3.6 us to 5.6, 7.6 and 3.0 us.
+- VREF sigma over the 30 samples reads 7.11 mV against 6.63 mV. The untrimmed TC at code 0 is 5.3, 6.2 and 6.1 ppm/C against 5.2, 5.7 and 6.4.
 
 The failures met on the way are in doc/failures.rst.
 
-The psrr bench also prints the lowest rejection between 10 Hz and 10 MHz, 36.2, 34.8 and 36.1 dB at tt, ss and ff near the loop's crossover (299, 234 and 374 kHz). `make linereg` sweeps the supply from 1.6 to 2.0 V at 27 C and prints the line regulation at each corner's process and passives (datasheet).
+The psrr bench also prints the lowest rejection between 10 Hz and 10 MHz, 36.9, 36.0 and 35.8 dB at tt, ss and ff near the loop's crossover (292, 203 and 417 kHz). `make linereg` sweeps the supply from 1.6 to 2.0 V at 27 C and prints the line regulation at each corner's process and passives (datasheet).
 
 ### Drawn cells
 
@@ -75,10 +79,10 @@ Each drawn cell has its own configuration, which adds DRC, LVS and extraction to
 
 | cell | row | limit | tt | ss | ff | area | wiring |
 |---|---|---|---|---|---|---|---|
-| bandgap_core | core_tc, box method of the null VBG | at most 40 ppm/C | 5.20 | 5.59 | 6.40 | 41489 um2 | 570 fF |
+| bandgap_core | core_tc, box method of the code-0 tap at the null | at most 40 ppm/C | 5.88 | 6.81 | 5.27 | 42012 um2 | 586 fF |
 | bandgap_pair | pair_offset_sigma, 30 mismatch samples | at most 0.98 mV | 0.19 | | | 3200 um2 | 167 fF |
 
-Both figures are from the extracted layout. The core bench feeds the emitter of Q3 from a plain source, four times VB over a kit resistor of RZ's size, in place of the curvature cell. The core is a 5 x 9 array of the kit's pnp cell beside seven rows of equal res_high_po units. Q3 sits in the centre with Q1's two units beside it and the sixteen Q2 units around them, in a ring of dummies. R1 and R2 are interleaved, RCX and RCY interleaved, the Rs units spread through the Rg units, and R0 and R3 symmetric about the centre. The pair is one row of units X A B B A X, each pair unit four 25/4 fingers, inside a substrate tap ring.
+Both figures are from the extracted layout. The core bench feeds the emitter of Q3 from a plain source, four times VB over a kit resistor of RZ's size, in place of the curvature cell, and hangs two kit resistors of the trim string's length across RT, so that it judges the code-0 tap. VBG itself sits 32 steps above that tap, and its own null drifts by 52 to 57 ppm/C (vbg_tc_ppm of the same bench). The core is a 5 x 9 array of the kit's pnp cell beside seven rows of equal res_high_po units. Q3 sits in the centre with Q1's two units beside it and the sixteen Q2 units around them, in a ring of dummies. R1 and R2 are interleaved, RCX and RCY interleaved, the seven Rs units spread through the Rg units with one at the centre, and R0 and R3 symmetric about the centre. RTL, the end of RT, is a port beside VBG for the trim string. The pair is one row of units X A B B A X, each pair unit four 25/4 fingers, inside a substrate tap ring.
 
 ### Corner crossings
 
@@ -90,11 +94,11 @@ Each fault is a patch that signoff applies to a copy of the project, and each is
 
 | fault | configuration | caught by |
 |---|---|---|
-| output-side op-amp load 10% wider (VREF falls to 1165.7 mV at tt) | bandgap | vref_typical |
+| output-side op-amp load 10% wider (VREF falls to 1165.5 mV at tt) | bandgap | vref_typical |
 | start-up pull-down on the multiplier's NMOS gate (VREF settles near 1.79 V) | bandgap | startup |
 | the same start-up fault over temperature (most points of the sweep sit far above the working window) | bandgap | tc |
 | decoder select lines of codes 01 and 10 swapped | bandgap | atest_error |
-| the same op-amp load fault, run through the model alone at typical (its Vref at 27 C falls to 1165.7 mV) | bandgap | `make model-typical` |
+| the same op-amp load fault, run through the model alone at typical (its Vref at 27 C falls to 1165.5 mV) | bandgap | `make model-typical` |
 | a Q2 unit of the pnp array wired to the Q1 emitter, in the layout script | bandgap_core | lvs |
 
 Pytest cases apply patches that draw the pair as AABB, put Q3 off the centre, pair the RC units or leave them unmirrored, and bunch the Rs units at one end, and check that the placement test catches each, because nothing in sign-off sees placement.
@@ -116,9 +120,13 @@ CI runs `make sim` and then `make test` on a fresh clone. Every target that simu
     make crossings  # the crossing corners, outside CI
     make spread     # the start-up bench with 200 mismatch samples at tt, outside CI
     make tc-spread  # the tc bench with the same 200 mismatch samples at tt, outside CI
-    make figures    # the datasheet's plots in doc/figures, from the runs of make signoff, noise, spread and tc-spread
+    make trim-taps  # the tapped string at tt, ss and ff: step, range, straightness, filter time constant, procedure constants
+    make trim-spread     # the trim bench with 200 mismatch samples at tt, outside CI
+    make model-trim      # the model's own 1000 mismatch draws at tt, each trimmed as the trim bench trims, outside CI
+    make model-trim-spread  # the model bench on the same 200 seeds as make trim-spread, each sample's code predicted, outside CI
+    make figures    # the datasheet's plots in doc/figures, from the runs of make signoff, noise, spread, trim-spread and model-trim
 
-`make headroom`, `make opamp-ac`, `make mux-gate` and `make supply-open` run the design benches that no row judges, at `CORNER=tt` unless another is given. Until the trim's tapped string exists, `signoff sim` refuses the loop bench, because the locked phase_margin_trim row sets a trim code that the deck does not take yet, so `make opamp-ac` and the loop line of `make crossings` stop there (signoff/pending). `signoff run` still runs the loop bench for the phase_margin row.
+`make headroom`, `make opamp-ac`, `make mux-gate` and `make supply-open` run the design benches that no row judges, at `CORNER=tt` unless another is given. The loop bench takes the trim code as the parameter trim, so `make opamp-ac` also runs the trim's end codes.
 
 ## Tools
 

@@ -72,14 +72,14 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
    * - VREF sigma, mismatch
      - tt, 27 C, 200 samples (``make spread``)
      - 
-     - 7.06
+     - 7.03
      - 
      - mV
      - extracted
    * - Temperature coefficient, box method
-     - -20 to 100 C, 1.8 V
      - 5.3
-     - 5.3
+     - 6.2
+     - 6.1
      - 6.2
      - ppm/C
      - extracted
@@ -99,9 +99,9 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
      - extracted
    * - Line regulation, 1.6 to 2.0 V
      - 27 C, each corner's process and passives (``make linereg``)
-     - 0.146
-     - 0.146
-     - 0.155
+     - 0.153
+     - 0.153
+     - 0.165
      - mV/V
      - extracted
    * - Start-up time to 0.5% of the settled VREF
@@ -205,8 +205,8 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
    * - Output noise density
      - 1 kHz (``make noise``)
      - 1326
-     - 1363
-     - 1363
+     - 1362
+     - 1362
      - nV/rtHz
      - extracted
    * - Output noise, rms
@@ -218,9 +218,9 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
      - extracted
    * - Output noise, rms
      - 10 Hz to 100 kHz (``make noise``)
-     - 207
-     - 214
-     - 221
+     - 197
+     - 206
+     - 217
      - uV
      - extracted
    * - Rd0
@@ -255,15 +255,15 @@ VBE of the kit's pnp bows concave by about 2.3 mV from -20 to 100 C when its cur
      - Unit
      - Source
    * - TC, macro, 1.8 V (tc row)
-     - 5.2
-     - 5.7
-     - 6.4
+     - 5.3
+     - 6.2
+     - 6.1
      - ppm/C
      - extracted
    * - TC of the core alone (core_tc row)
-     - 5.20
-     - 5.59
-     - 6.40
+     - 5.88
+     - 6.81
+     - 5.27
      - ppm/C
      - extracted
    * - TC before the curvature step
@@ -273,9 +273,9 @@ VBE of the kit's pnp bows concave by about 2.3 mV from -20 to 100 C when its cur
      - ppm/C
      - extracted
    * - VREF, settled
-     - 1233.6
-     - 1233.6
-     - 1232.6
+     - 1233.4
+     - 1233.4
+     - 1232.3
      - mV
      - extracted
    * - I3 at 27 C
@@ -285,7 +285,7 @@ VBE of the kit's pnp bows concave by about 2.3 mV from -20 to 100 C when its cur
      - uA
      - model
 
-The macro figures come from ``signoff run signoff/bandgap.toml`` and the core's from ``signoff run signoff/bandgap_core.toml``, whose bench feeds Q3 from a plain source of four times VB over a kit resistor of RZ's size. The figures before the curvature step come from the tc bench of the landing of version 1.1, step 1. At the four crossings of the specification's ranges TC lies between 4.9 and 6.4 ppm/C (doc/crossings.rst). RZ is a single res_high_po resistor at w = 0.69 um in the curvature cell, so RZ against R3 is the one ratio of unlike widths. In scratch runs of the tc bench on the schematic, RZ 2.3% longer or shorter raised TC at tt from 5.2 to 6.9 and 7.1 ppm/C. Such a tilt is what the R0 trim of version 1.2 takes out.
+The macro figures come from ``signoff run signoff/bandgap.toml`` at trim code 0 and the core's from ``signoff run signoff/bandgap_core.toml``, whose bench feeds Q3 from a plain source of four times VB over a kit resistor of RZ's size and judges the code-0 tap through a stand-in for the trim string. The figures before the curvature step come from the tc bench of the landing of version 1.1, step 1. At the four crossings of the specification's ranges TC lies between 5.2 and 6.2 ppm/C (doc/crossings.rst). RZ is a single res_high_po resistor at w = 0.69 um in the curvature cell, so RZ against R3 is the one ratio of unlike widths. In scratch runs of the tc bench on the schematic, RZ 2.3% longer or shorter raised TC at tt from 5.2 to 6.9 and 7.1 ppm/C. Such a tilt is what the trim takes out.
 
 Model
 -----
@@ -296,12 +296,13 @@ The model in model/ builds Vref(T) from the core's equations with the op-amp off
 - ICX = (VX - VE3)/RCX, ICY = (VY - VE3)/RCY, VE3 = VBE_Q3(I3 + ICX + ICY)
 - I1 = IQ1 + ICX, I2 = IQ2 + ICY, VA = VX + I1 R1 = VY + I2 R2
 - VB = VA + (I1 + I2) R0
-- VBG = VB + Rs (I1 + I2 + VB/Rg)
+- VBG = VB + Rs (I1 + I2 + VB/Rg), and V(RTL) = VBG - RT' (I1 + I2 + VB/Rg), where RT' is RT in parallel with the trim string
+- VREF = V(RTL) + f (VBG - V(RTL)), where f is the share of the string below the tap that the code selects
 - I3 = the curvature cell's output at VB, VE3 and the temperature
 
 Its inputs are simulated at the corner it runs at. The model reads each resistor string's own devices and sizes from the core's schematic and simulates one unit of each type against temperature. It simulates VBE of Q1's two units, the sixteen Q2 units and Q3 against current and temperature. It also simulates the op-amp with its bias in place, held by a servo at the core's operating point, so that the input difference it needs is its offset (systematic offset and finite gain together). Last, it simulates the curvature cell alone with VB swept and VE3 held at five levels, so that I3 carries the cell's own offset and mirror ratio. The spread comes from mismatch copies of each kind: 100 op-amps, 100 curvature cells, the three pnp groups and the resistor units of each type, each through the gain of the solved core. The noise comes from a ``.noise`` run of the macro at VBG, read by contributor, through the Rd0/C low-pass with Rd0's own thermal noise added.
 
-The model runs as the command bench ``model`` in signoff/bandgap.toml. It compares its Vref(T) with the whole macro's on the same temperature points (-20 to 100 C in 5 C steps) and prints the worst difference for the model_agreement row.
+The model runs as the command bench ``model`` in signoff/bandgap.toml. It compares its Vref(T) at code 0 with the whole macro's on the same temperature points (-20 to 100 C in 5 C steps) and prints the worst difference for the model_agreement row. It also runs the tester's procedure on its own nominal die. Run with a mismatch seed, it reads that sample's own string resistances, tap shares, offset in place, I3 and pnp operating points from one run of the whole macro, never its VREF, and predicts the code that the trim bench will choose for the same seed.
 
 .. list-table::
    :header-rows: 1
@@ -312,14 +313,14 @@ The model runs as the command bench ``model`` in signoff/bandgap.toml. It compar
      - ff
      - Unit
    * - Worst difference from the transistors (model_agreement, at most 2 mV)
-     - 0.0003
-     - 0.0004
-     - 0.0001
+     - 0.009
+     - 0.011
+     - 0.007
      - mV
    * - Vref at 27 C
-     - 1233.6
-     - 1234.2
-     - 1233.0
+     - 1233.4
+     - 1234.0
+     - 1232.8
      - mV
    * - Temperature coefficient, box method
      - 5.2
@@ -327,9 +328,9 @@ The model runs as the command bench ``model`` in signoff/bandgap.toml. It compar
      - 6.4
      - ppm/C
    * - Op-amp offset in place, 27 C
-     - -4.4
-     - -7.2
-     - -1.8
+     - -4.5
+     - -7.3
+     - -1.9
      - uV
    * - Op-amp offset sigma
      - 0.41
@@ -347,13 +348,13 @@ The model runs as the command bench ``model`` in signoff/bandgap.toml. It compar
      - 56
      - nA
    * - Gain from the op-amp input to VBG
-     - 18.19
      - 18.18
-     - 18.19
+     - 18.18
+     - 18.18
      -
    * - Gain from a source at the op-amp's VBE1 input to VREF, whole macro at 27 C
      - 18.16
-     - 18.16
+     - 18.15
      - 18.16
      -
    * - Vref sigma at 27 C
@@ -362,7 +363,7 @@ The model runs as the command bench ``model`` in signoff/bandgap.toml. It compar
      - 7.30
      - mV
    * - Noise density at 1 kHz
-     - 1363
+     - 1362
      - 1356
      - 1326
      - nV/rtHz
@@ -372,16 +373,26 @@ The model runs as the command bench ``model`` in signoff/bandgap.toml. It compar
      - 82.8
      - uV rms
    * - Noise, 10 Hz to 100 kHz
-     - 215
-     - 208
-     - 222
+     - 200
+     - 190
+     - 214
      - uV rms
+   * - Trim step at 27 C
+     - 0.917
+     - 0.916
+     - 0.917
+     - mV
+   * - Code chosen for the nominal die, start 0, pattern a
+     - +1
+     - +1
+     - -1
+     -
 
-These figures come from the model bench in the same ``signoff run``, on the extracted core and pair. The model runs at each corner's own supply, so its Vref is not the 1.8 V figure of the tc bench at ss and ff. The model matches the transistors to a few tenths of a microvolt because its equations are exact for this core and every input is a simulation of the same devices. The gap left is the solver's tolerance and the interpolation of the I3 table. The macro's own offset gain is 0.1% below the model's, because the op-amp's finite gain (about 82 dB) sits in the model's offset in place rather than in its gain.
+These figures come from the model bench in the same ``signoff run``, on the extracted core and pair. The model runs at each corner's own supply, so its Vref is not the 1.8 V figure of the tc bench at ss and ff. The model matches the transistors to about 10 uV because its equations are exact for this core and every input is a simulation of the same devices. Before the trim the gap was a few tenths of a microvolt. The tree's leakage into the tap, which the model leaves out, now sets most of it: the macro reads 1.4 uV below the model at -20 C and 9.1 uV below at 100 C at tt. The macro's own offset gain is 0.1% below the model's, because the op-amp's finite gain (about 82 dB) sits in the model's offset in place rather than in its gain.
 
-The model's Vref sigma, 7.71 mV at tt, lies above the 7.06 mV of 200 transistor samples (``make spread``). Most of it is the op-amp's offset sigma times 18.2, and that sigma is itself an estimate from 100 copies, which spreads by about 7% either way. The model takes every resistor string as res_high_po. It stops with an error on a resistor type that the kit gives no mismatch term, because no cited matching figure is in the project, and no string of the core uses such a type.
+The model's Vref sigma, 7.71 mV at tt, lies above the 7.03 mV of 200 transistor samples (``make spread``). Most of it is the op-amp's offset sigma times 18.2, and that sigma is itself an estimate from 100 copies, which spreads by about 7% either way. The model takes every resistor string as res_high_po. It stops with an error on a resistor type that the kit gives no mismatch term, because no cited matching figure is in the project, and no string of the core uses such a type.
 
-``make model-typical`` runs the model alone at typical, on the kit's library and the schematics, with no signoff run around it (about 3.5 minutes). It fails when the model's Vref at 27 C leaves the nominal window of 1205 to 1265 mV. On a clean copy it gives 1233.59 mV. With the op-amp load fault planted it gives 1165.69 mV, because the offset in place becomes -3.67 mV.
+``make model-typical`` runs the model alone at typical, on the kit's library and the schematics, with no signoff run around it (about 3.5 minutes). It fails when the model's Vref at 27 C leaves the nominal window of 1205 to 1265 mV. On a clean copy it gives 1233.37 mV. With the op-amp load fault planted it gives 1165.5 mV.
 
 Spread
 ------
@@ -399,14 +410,14 @@ Spread
      - Outside 1185 to 1285 mV
      - Model sigma
    * - 200
-     - 1233.01 mV
-     - 7.06 mV
-     - 1213.63 mV
-     - 1252.03 mV
+     - 1232.57 mV
+     - 7.03 mV
+     - 1211.98 mV
+     - 1249.22 mV
      - 0
      - 7.71 mV
 
-The specification allows 12 mV. Most of the spread is the op-amp's input offset multiplied by about 18.2. The curvature strings raised that gain from 12.2, and the input pair was doubled to eight fingers a device to hold the sigma, which was 5.79 mV over the same 200 samples before the curvature step.
+The specification allows 12 mV. Most of the spread is the op-amp's input offset multiplied by about 18.2. The curvature strings raised that gain from 12.2, and the input pair was doubled to eight fingers a device to hold the sigma, which was 5.79 mV over 200 samples before the curvature step and 7.06 mV before the trim. The trim sets the slope only, so it leaves this spread as it is.
 
 Temperature coefficient over mismatch
 --------------------------------------
@@ -608,7 +619,7 @@ The first four lines are ``signoff run signoff/bandgap.toml`` on the extracted c
      - 4.7, 6.1, 1.0, 11.3 ppm/C
      - 3
 
-No sample of either needs a code within two steps of either end, so the range of -32 to +31 leaves room. @@MODELCOMPARE@@
+No sample of either needs a code within two steps of either end, so the range of -32 to +31 leaves room. ``make model-trim-spread`` runs the model bench on the same 200 seeds as ``make trim-spread``. For each seed it reads that sample's own string resistances, tap shares, offset in place, I3 and pnp operating points from one run of the whole macro, never its VREF or the bench's readings, and runs the procedure on its own equations. Its code for start 0, pattern a equals the trim bench's on 197 of the 200 samples, and lies one step away on the other three. Over the six starts and patterns the codes agree on 195 to 200 of the 200, never more than one step apart, and the untrimmed TC agrees within 0.012 ppm/C.
 
 The trimmed TC is not the nominal 5.2 ppm/C on every die, because the procedure sets the slope between the two insertions and a die whose curvature differs from the nominal one keeps its own bow. On 19 of the 200 samples the trim left the box TC worse than untrimmed, by at most 2.5 ppm/C, all on dies whose untrimmed TC was already under 10 ppm/C. The stretch figure of 10 ppm/C holds on the 30 samples of its row, and on 198 of the 200.
 
@@ -628,29 +639,29 @@ Two paths of the curvature step reach VREF. The RC strings load the op-amp's inp
      - ff
      - Unit
    * - PSRR at 1 kHz
-     - 75.2
-     - 70.4
-     - 74.8
+     - 74.2
+     - 69.6
+     - 74.0
      - dB
    * - PSRR, lowest from 10 Hz to 10 MHz
-     - 36.2
-     - 34.8
-     - 36.1
+     - 36.9
+     - 36.0
+     - 35.8
      - dB
    * - Frequency of the lowest PSRR
-     - 299
-     - 234
-     - 374
+     - 292
+     - 203
+     - 417
      - kHz
    * - Line regulation, 1.6 to 2.0 V at 27 C
-     - 0.146
-     - 0.148
+     - 0.153
      - 0.155
+     - 0.165
      - mV/V
    * - Op-amp DC gain, in place
+     - 82.5
      - 82.2
-     - 81.9
-     - 77.6
+     - 78.0
      - dB
    * - First-stage gain A1
      - 61.8
@@ -658,18 +669,18 @@ Two paths of the curvature step reach VREF. The RC strings load the op-amp's inp
      - 57.9
      - dB
 
-PSRR comes from the psrr bench and the op-amp gains from the loop bench of ``signoff run signoff/bandgap.toml``, and line regulation from ``make linereg``, all on the extracted core and pair. Line regulation is taken at 27 C with each corner's process and passives, as the VREF change from 1.6 to 2.0 V over 0.4 V, which is 118 to 126 ppm/V. The rejection is lowest near the loop crossover, where the loop gain has fallen and the Rd0/C1 filter has not yet cut, and it rises again above a few megahertz. Among the crossings of the specification's ranges, PSRR at 1 kHz is lowest at ff, 1.6 V, 100 C, on the schematic (doc/crossings.rst). There the stretch figure of 65 dB is missed, 62.8 dB, of which about 4 dB comes through the Q3 current.
+PSRR comes from the psrr bench and the op-amp gains from the loop bench of ``signoff run signoff/bandgap.toml``, and line regulation from ``make linereg``, all on the extracted core and pair. Line regulation is taken at 27 C with each corner's process and passives, as the VREF change from 1.6 to 2.0 V over 0.4 V, which is 124 to 134 ppm/V. The rejection is lowest near the loop crossover, where the loop gain has fallen and the Rd0/C1 filter has not yet cut, and it rises again above a few megahertz. Among the crossings of the specification's ranges, PSRR at 1 kHz is lowest at ff, 1.6 V, 100 C, on the schematic (doc/crossings.rst). There the stretch figure of 65 dB is missed, 60.9 dB. The curvature step took that crossing from 70.1 to 62.8 dB, about 4 dB of it through the Q3 current, and the trim's seventh Rs unit, which lifts VBG by 29 mV and takes that much VSD from the output device at 1.6 V, took it to 60.9 dB.
 
-Before the curvature step (version 1.1, step 1) the figures were 79.6, 75.6 and 79.1 dB at 1 kHz, 37.6 to 38.9 dB at the worst frequency, and 0.079 to 0.082 mV/V of line regulation. Before the cascodes (version 1) they were 56.7, 53.7 and 58.7 dB at 1 kHz, about 14 dB at the worst frequency, and 0.80 mV/V of line regulation at tt. Each set comes from the psrr and linereg benches of its own landing, extracted core and pair.
+Before the trim (version 1.1, step 2) the figures were 75.2, 70.4 and 74.8 dB at 1 kHz, 34.8 to 36.2 dB at the worst frequency, and 0.146 to 0.155 mV/V of line regulation. Before the curvature step (version 1.1, step 1) they were 79.6, 75.6 and 79.1 dB at 1 kHz, 37.6 to 38.9 dB at the worst frequency, and 0.079 to 0.082 mV/V of line regulation. Before the cascodes (version 1) they were 56.7, 53.7 and 58.7 dB at 1 kHz, about 14 dB at the worst frequency, and 0.80 mV/V of line regulation at tt. Each set comes from the psrr and linereg benches of its own landing, extracted core and pair.
 
 Power-down and wake-up
 ----------------------
 
-With PD high the driver turns the beta multiplier off and grounds NBIAS, opens the start-up branch, cuts the op-amp's output stage from VDD and pulls its output to VSS, turns the curvature cell's current source off, and leaves ATEST floating. VBG falls to 0 and VREF follows through Rd0 within a few microseconds. The supply current is then 25.2 nA at the worst corner (ff, 2.0 V, 100 C).
+With PD high the driver turns the beta multiplier off and grounds NBIAS, opens the start-up branch, cuts the op-amp's output stage from VDD and pulls its output to VSS, turns the curvature cell's current source off, and leaves ATEST floating. VBG falls to 0 and VREF follows through Rd0, the tree and the string within a few microseconds. The supply current is then 25.9 nA at the worst corner (ff, 2.0 V, 100 C). The trim's select buffers stay on the supply and keep their state in power-down, and they draw under 1 nA of it.
 
-On PD release the bias restarts through its start-up branch, KICK is released once both the bias and VBG are up, the curvature cell follows node B, and VREF settles to 0.5% within 5.0 us at the slowest corner. The DAC can start a burst 10 us after PD falls.
+On PD release the bias restarts through its start-up branch, KICK is released once both the bias and VBG are up, the curvature cell follows node B, and VREF settles to 0.5% within 7.6 us at the slowest corner (ss), against 5.0 us before the trim, because the tap and the tree add to Rd0. The DAC can start a burst 10 us after PD falls.
 
-Below the operating supply range VREF is not specified. During a 100 us supply ramp it rises above its final value for a while, by up to 34 mV at ff with the supply near 1.35 V, and settles before the supply reaches 1.6 V. No overshoot appears after a 1 us ramp.
+Below the operating supply range VREF is not specified. During a 100 us supply ramp it rises above its final value for a while, by up to 90 mV at ff with the supply near 1.46 V (64 mV at tt, 33 mV at ss), and settles before the supply reaches its final value (startup bench at ramp_us = 100 of ``signoff run signoff/bandgap.toml``, extracted core and pair). Before the trim the figure was 34 mV at ff, and the cause of the rise was not traced. No overshoot appears after a 1 us ramp.
 
 Test mode
 ---------
@@ -729,7 +740,7 @@ The tester must wait at least 50 us after each code change before it reads ATEST
 Noise
 -----
 
-The output noise is set by flicker noise. Below about 10 kHz the kit's pnp 1/f model dominates: the three pnp groups, Q3 among them, give about 90% of the output power at 1 Hz and about 80% at 1 kHz (model bench, tt). Near 30 kHz the op-amp's input pair and loads take over. The curvature cell's own devices give under 1% at every frequency. Above the Rd0/C1 corner (about 170 kHz at tt) the output falls by 40 dB a decade. The poly resistors make thermal noise in ngspice as expected: a lone res_high_po unit (3732 ohm at tt) gives 7.866 nV/rtHz, which is sqrt(4kTR) to six digits.
+The output noise is set by flicker noise. Below about 10 kHz the kit's pnp 1/f model dominates: the three pnp groups, Q3 among them, give about 90% of the output power at 1 Hz and about 80% at 1 kHz (model bench, tt). Near 30 kHz the op-amp's input pair and loads take over. The curvature cell's own devices give under 1% at every frequency. Above the filter's corner (about 117 kHz at tt at code 0, with the tap and the tree in series with Rd0) the output falls by 40 dB a decade. The poly resistors make thermal noise in ngspice as expected: a lone res_high_po unit (3732 ohm at tt) gives 7.866 nV/rtHz, which is sqrt(4kTR) to six digits.
 
 The 0.1 to 10 Hz noise of 86 uV rms at tt is about 70 ppm of VREF, and no row of the specification bounds it. It was 74 uV rms before the curvature step (``make noise`` on both landings): the correction adds Q3 and carries every pnp's noise with the larger gain of the corrected core. A DAC of 12 bits or more should take it into its error budget, because its peak-to-peak value is above one LSB there.
 
@@ -746,15 +757,15 @@ The core and the op-amp input pair are drawn by layout/bandgap_layout.py (``make
      - Area
      - Contents
    * - bandgap_core
-     - 201.3 x 206.2 um
-     - 41489 um2
-     - a 5 x 9 array of the kit's pnp cell, with Q3 in the centre, Q1's two units beside it, the sixteen Q2 units around them and a ring of dummies, so that Q1, Q2 and Q3 share one centroid; seven rows of equal res_high_po units with a dummy at each row end: R1 and R2 interleaved, RCX and RCY interleaved, the six Rs units spread through the 88 Rg units, and R0 and R3 symmetric about the centre
+     - 203.2 x 206.8 um
+     - 42012 um2
+     - a 5 x 9 array of the kit's pnp cell, with Q3 in the centre, Q1's two units beside it, the sixteen Q2 units around them and a ring of dummies, so that Q1, Q2 and Q3 share one centroid; seven rows of equal res_high_po units with a dummy at each row end: R1 and R2 interleaved, RCX and RCY interleaved, the seven Rs units spread through the 88 Rg units with one at the centre of the middle row, and R0 and R3 symmetric about the centre; RTL, the lower end of RT, is a port on metal 3 beside VBG for the trim string
    * - bandgap_pair
      - 95.3 x 33.6 um
      - 3200 um2
      - one row of units X A B B A X, each pair unit four 25/4 fingers, inside a substrate tap ring
 
-The bias, the op-amp's other devices, the curvature cell, the filter, the PD driver, the test mux and the top level are not drawn yet. The core's rows sit 30 um apart to leave room for the metal-3 tracks between them, so most of its area is routing space.
+The bias, the op-amp's other devices, the curvature cell, the trim string and tree, the filter, the PD driver, the test mux and the top level are not drawn yet. The core's rows sit 30 um apart to leave room for the metal-3 tracks between them, so most of its area is routing space.
 
 Not in this version
 -------------------
@@ -782,7 +793,7 @@ Every figure is generated by doc/make_figures.py (``make figures``) from the bui
 
 .. figure:: figures/loop.png
 
-   Loop gain and phase at the worst corner, ff with TM code 01: 62.6 deg at 373 kHz. loop bench of the same ``signoff run``, extracted core and pair.
+   Loop gain and phase at the worst case, ff with TM code 01 and trim code +31: 62.1 deg at 366 kHz. loop bench of the same ``signoff run``, extracted core and pair.
 
 .. figure:: figures/vref_histogram.png
 

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.constants import Boltzmann, elementary_charge
 
 VREF_WINDOW_MV = (1185.0, 1285.0)  # the vref_corners window: anything outside is not the working state
 SETTLE_BAND = 0.005                # wake-up and start-up are judged to 0.5% of the settled value
@@ -427,7 +428,7 @@ def thermometer(folder):
     delta_vbe = column(vbe1, "v(atest)") - column(vbe2, "v(atest)")
     kelvin = temperature + 273.15
     gain, offset = np.polyfit(kelvin, delta_vbe, 1)
-    ideal = 1.380649e-23 / 1.602176634e-19 * math.log(8)
+    ideal = Boltzmann / elementary_charge * math.log(8)
     return {"thermometer_gain_uv": gain * 1e6, "thermometer_offset_mv": offset * 1e3,
             "thermometer_error_k": float(np.max(np.abs(delta_vbe - (gain * kelvin + offset)))) / gain,
             "ideal_error_27c_k": float(np.interp(27.0, temperature, delta_vbe)) / ideal - 273.15 - 27.0}

@@ -619,7 +619,7 @@ The first four lines are ``signoff run signoff/bandgap.toml`` on the extracted c
      - 4.7, 6.1, 1.0, 11.3 ppm/C
      - 3
 
-No sample of either needs a code within two steps of either end, so the range of -32 to +31 leaves room. ``make model-trim-spread`` runs the model bench on the same 200 seeds as ``make trim-spread``. For each seed it reads that sample's own string resistances, tap shares, offset in place, I3 and pnp operating points from one run of the whole macro, never its VREF or the bench's readings, and runs the procedure on its own equations. Its code for start 0, pattern a equals the trim bench's on 197 of the 200 samples, and lies one step away on the other three. Over the six starts and patterns the codes agree on 195 to 200 of the 200, never more than one step apart, and the untrimmed TC agrees within 0.012 ppm/C.
+No sample of either needs a code within two steps of either end, so the range of -32 to +31 leaves room. ``make model-trim-spread`` runs the model bench on the same 200 seeds as ``make trim-spread``. For each seed it reads that sample's own string resistances, tap shares, offset in place, I3 and pnp operating points from one run of the whole macro, never its VREF or the bench's readings, and runs the procedure on its own equations. These values are taken at every temperature of the sweep, so the comparison checks the model's equations, its tap arithmetic, its reading of ATEST and the procedure on each die, and not the model's own mismatch draws, which the 1000-sample run uses. Its code for start 0, pattern a equals the trim bench's on 197 of the 200 samples, and lies one step away on the other three. Over the six starts and patterns the codes agree on 195 to 200 of the 200, never more than one step apart, and the untrimmed TC agrees within 0.012 ppm/C.
 
 The trimmed TC is not the nominal 5.2 ppm/C on every die, because the procedure sets the slope between the two insertions and a die whose curvature differs from the nominal one keeps its own bow. On 19 of the 200 samples the trim left the box TC worse than untrimmed, by at most 2.5 ppm/C, all on dies whose untrimmed TC was already under 10 ppm/C. The stretch figure of 10 ppm/C holds on the 30 samples of its row, and on 198 of the 200.
 

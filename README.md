@@ -63,7 +63,7 @@ The five rows of the trim register and its flow, and trim_write, which writes co
 
 The model row compares the Python model's Vref(T) with the whole macro's at each corner's own supply. The model builds Vref(T) from the core's equations, with the trim string's tap fraction, from simulated pnp, resistor, op-amp and curvature-cell data, and it also gives the spread, the output noise and each mismatch sample's trim code. It is described, with every figure of the macro, in the datasheet (doc/datasheet.rst).
 
-The trim takes VREF from one of 64 taps across RT, 0.917 mV apart at 27 C at every corner, and one step moves the slope by 2.27 uV/C (`make trim-taps`, extracted core and pair). Over 200 mismatch samples at tt (`make trim-spread`, extracted core and pair) the tester's procedure chose codes from -15 to +16, and the box TC went from 3.9 to 29.1 ppm/C untrimmed (mean 10.7, sigma 5.0) to 4.6 to 10.6 ppm/C trimmed (mean 6.1, sigma 1.2). Two of the 200 trim above the 10 ppm/C stretch figure, none of the 30 that the row judges. The model's own 1000 draws (`make model-trim`) give 4.7 to 11.3 ppm/C trimmed (mean 6.1, sigma 1.0), and on the same 200 seeds the model, fed each sample's own device values, chose the transistors' code on 197 and a code one step away on the other 3 (`make model-trim-spread`). The costs of the trim against version 1.1, step 2:
+The trim takes VREF from one of 64 taps across RT, 0.917 mV apart at 27 C at every corner, and one step moves the slope by 2.27 uV/C (`make trim-taps`, extracted core and pair). Over 200 mismatch samples at tt (`make trim-spread`, extracted core and pair) the tester's procedure chose codes from -15 to +16, and the box TC went from 3.9 to 29.1 ppm/C untrimmed (mean 10.7, sigma 5.0) to 4.6 to 10.6 ppm/C trimmed (mean 6.1, sigma 1.2). Two of the 200 trim above the 10 ppm/C stretch figure, none of the 30 that the row judges. The model's own 1000 draws (`make model-trim`) give 4.7 to 11.3 ppm/C trimmed (mean 6.1, sigma 1.0), and on the same 200 seeds the model, fed each sample's own device values at every temperature, chose the transistors' code on 197 and a code one step away on the other 3 (`make model-trim-spread`). That checks the model's equations and the procedure's path on each die, not the model's own draws. The costs of the trim against version 1.1, step 2:
 
 - Rs grew by one unit, so VBG sits 29 mV above VREF and the output device keeps 221 mV of VDS - VDSAT at ss instead of 247 mV (`make headroom`, schematic). PSRR at 1 kHz fell from 75.2, 70.4 and 74.8 dB to 74.2, 69.6 and 74.0 dB.
 - The tap and the tree add about 40 kohm to Rd0 at the middle code (model bench, tt), so the filter's time constant at ss rose from 1.17 us (Rd0 alone, scratch deck) to 1.69 us (`make trim-taps`) and wake-up rose from 4.1, 5.0 and 3.6 us to 5.6, 7.6 and 3.0 us.

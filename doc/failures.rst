@@ -119,4 +119,4 @@ Power-down current of 418 nA
   ``make crossings`` read 418 nA of power-down current at ff, 2.0 V, 100 C with high passives, against 25 nA before the trim. The trim cell drew 393 nA of it, all in its twelve select buffers: standard-threshold inverters at L = 0.15 um leak about 33 nA each there, and they stay on the supply in power-down. At L = 0.5 um the same inverters leak under 10 pA each, and the trim cell draws 0.7 nA in power-down at ff (scratch deck on the schematic, ff, 2.0 V, 100 C).
 
 Codes chosen 0.8 step low
-  The procedure first took the die temperature from the ideal VBE1 - VBE2 = (kT/q) ln 8. With the kit's pnp the difference read on ATEST is about 2% larger, so the die read 3.4 K high at 27 C and about 4.6 K high at 90 C. Through the target's curvature term and the wrong span, the trim bench's codes came out about 0.8 step low on the schematic (tc_trimmed 6.32, 6.17 and 6.09 ppm/C at tt, ss and ff, against 5.33, 5.18 and 5.16 at the best codes). The thermometer is now a line fitted to VBE1 - VBE2 on ATEST from 20 to 100 C (``make trim-taps``, within 0.03 K), and tc_trimmed is 5.81, 5.18 and 5.16 ppm/C on the extracted core and pair.
+  The procedure first took the die temperature from the ideal VBE1 - VBE2 = (kT/q) ln 8. With the kit's pnp the difference read on ATEST is 1.2 to 1.4% larger on the schematic, so the die read 3.4 K high at 27 C and about 4.6 K high at 90 C. Through the target's curvature term and the wrong span, the trim bench's codes came out about 0.8 step low on the schematic (tc_trimmed 6.32, 6.17 and 6.09 ppm/C at tt, ss and ff, against 5.33, 5.18 and 5.16 at the best codes). The thermometer is now a line fitted to VBE1 - VBE2 on ATEST from 20 to 100 C (``make trim-taps``, within 0.03 K), and tc_trimmed is 5.81, 5.18 and 5.16 ppm/C on the extracted core and pair.

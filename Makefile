@@ -4,10 +4,10 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: sim test pytest signoff layout model model-typical headroom opamp-ac mux-gate supply-open crossings noise spread tc-spread figures linereg trim-taps trim-spread model-trim model-trim-spread
+.PHONY: sim test pytest signoff layout flow model model-typical headroom opamp-ac mux-gate supply-open crossings noise spread tc-spread figures linereg trim-taps trim-spread model-trim model-trim-spread trim-write trim-pd
 
 # Start-up bench at typical: prints the settled VREF
-sim: layout
+sim: layout flow
 	signoff sim $(CONFIG) startup --corner tt --samples 0
 
 test: layout pytest signoff noise
@@ -16,11 +16,20 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole, one after the other
-signoff: layout
+signoff: layout flow
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 layout:
 	$(PYTHON_EXE) layout/bandgap_layout.py
+
+# The trim register through the stock OpenROAD flow, then its routed netlist as the kit's standard cells in SPICE.
+# It reruns only when one of its sources has changed.
+FLOW_NETLIST := build/flow/bandgap_trim_reg.spice
+flow: $(FLOW_NETLIST)
+
+$(FLOW_NETLIST): rtl/bandgap_trim_reg.sv flow/config.mk flow/constraint.sdc flow/run.sh flow/write_spice.py
+	mkdir -p build && bash flow/run.sh > build/flow.log 2>&1 || { tail -40 build/flow.log; exit 1; }
+	$(PYTHON) flow/write_spice.py
 
 # The model bench at the three corners, against the extracted core and pair
 model: layout
@@ -58,6 +67,14 @@ linereg: layout
 # constant at codes -32, 0 and +31, and the procedure's slope constants.
 trim-taps: layout
 	signoff sim $(CONFIG) trim_taps --corner tt,ss,ff --samples 0 -j 3 --out build/trim_taps
+
+# The tester's serial frames through the routed register at tt, ss and ff: code_errors, step and read-back.
+trim-write: layout flow
+	signoff sim $(CONFIG) trim_write --corner tt,ss,ff --samples 0 -j 3 --out build/trim_write
+
+# Power-down current of the macro with the register beside it at ff, 2.0 V, 100 C, and the register's own share.
+trim-pd: layout flow
+	signoff sim $(CONFIG) trim_pd --corner ff --samples 0 --out build/trim_pd
 
 # CORNER CROSSINGS, OUTSIDE CI
 # Every bench runs even when one before it fails, so that each crossing gets its figures.

@@ -434,8 +434,108 @@ def thermometer(folder):
             "ideal_error_27c_k": float(np.interp(27.0, temperature, delta_vbe)) / ideal - 273.15 - 27.0}
 
 
+# SERIAL WRITES
+
+TRIM_BITS = 6
+FRAME_GAP = 1e-6        # s without a rising SCK edge that separates two frames
+SDO_SAMPLED = 10e-9     # s before each rising SCK edge at which the tester reads SDO
+HOLD_WINDOW = 1e-6      # s of VREF averaged before each frame's first edge
+SETTLE_STEPS = 0.1      # the band, in steps, that settle_us measures
+
+
+def signed(word):
+    return word - 2**TRIM_BITS if word >= 2 ** (TRIM_BITS - 1) else word
+
+
+def register_edge(state, sdi, sld):
+    """(shift, count, trim) after one rising SCK edge. A load after fewer than six bits keeps the code in force,
+    and every load puts the code in force back into the shift register."""
+    shift, count, trim = state
+    if sld:
+        loaded = shift if count == TRIM_BITS else trim
+        return loaded, 0, loaded
+    return ((shift << 1) | sdi) % 2**TRIM_BITS, min(count + 1, TRIM_BITS), trim
+
+
+def rising(time, value, level):
+    """Times at which value rises through level, interpolated."""
+    above = value > level
+    found = np.nonzero(~above[:-1] & above[1:])[0]
+    return [time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i]) for i in found]
+
+
+def trim_write(folder):
+    """Codes written over the serial port: the settled VREF before each frame against the line through the end
+    codes' taps, and each frame's read-back on SDO against the register's rule applied to the tester's drives."""
+    data = read_table(folder / "trim_write.txt")
+    time, vref, sdo = column(data, "time"), column(data, "v(vref)"), column(data, "v(sdo)")
+    drives = {name: column(data, f"v({name}_drive)") for name in ("rstn", "sck", "sdi", "sld")}
+    level = drives["rstn"].max() / 2
+    released = rising(time, drives["rstn"], level)
+    edges = rising(time, drives["sck"], level)
+    if len(released) != 1 or not edges or released[0] > edges[0]:
+        raise BenchError("RSTN is not released exactly once before the first rising SCK edge")
+    high = {name: np.interp(edges, time, value) > level for name, value in drives.items()}
+    if not high["rstn"].all():
+        raise BenchError("RSTN falls again during the frames")
+
+    frames = []
+    for index, edge in enumerate(edges):
+        if frames and edge - edges[index - 1] < FRAME_GAP:
+            frames[-1].append(index)
+        else:
+            frames.append([index])
+
+    # Before each frame, the code in force and its settled VREF; during it, SDO before every shifting edge.
+    state, holds, loads, wrong_reads, read_back, delays = (0, 0, 0), [], [], 0, 0, []
+    for frame in frames:
+        start = edges[frame[0]] - SDO_SAMPLED
+        final = average(time, vref, start - HOLD_WINDOW, start)
+        check_working(final)
+        holds.append((signed(state[2]), final, start))
+        wrong, load = False, None
+        for index in frame:
+            edge, msb = edges[index], state[0] >> (TRIM_BITS - 1)
+            if not high["sld"][index]:
+                wrong |= bool(np.interp(edge - SDO_SAMPLED, time, sdo) > level) != bool(msb)
+            before, state = state, register_edge(state, int(high["sdi"][index]), bool(high["sld"][index]))
+            if state[2] != before[2]:
+                load = edge
+            if state[0] >> (TRIM_BITS - 1) != msb:
+                after = (time > edge) & (time < edge + 100e-9)
+                delays += [found - edge for found in crossings(time[after], sdo[after], level)[:1]]
+        loads.append(load)
+        wrong_reads += wrong
+        read_back += not all(high["sld"][index] for index in frame)
+
+    codes = dict(reversed([hold[:2] for hold in holds]))
+    if TRIM_LOW not in codes or TRIM_HIGH not in codes:
+        raise BenchError(f"the frames never hold both end codes, {TRIM_LOW} and {TRIM_HIGH}")
+    step = (codes[TRIM_HIGH] - codes[TRIM_LOW]) / (TRIM_HIGH - TRIM_LOW)
+    figures = {"step_mv": step * 1e3, "codes_held": len(holds), "frames_read_back": read_back}
+    if delays:
+        figures["sdo_delay_ns"] = max(delays) * 1e9
+    if step <= 0:
+        # With the end codes at one level there are no taps to judge against, so every code counts as off.
+        print(f"trim_write: VREF at code {TRIM_HIGH} is not above VREF at code {TRIM_LOW}")
+        return {"code_errors": len(holds) + wrong_reads, **figures}
+    deviation = [(final - codes[TRIM_LOW]) / step - (code - TRIM_LOW) for code, final, _ in holds]
+
+    # From each load edge that changed the code until VREF stays within a tenth of a step of the next hold's value
+    settle = [0.0]
+    for load, (_, final, end) in zip(loads, holds[1:]):
+        if load is not None:
+            window = (time >= load) & (time <= end)
+            outside = np.nonzero(np.abs(vref[window] - final) > SETTLE_STEPS * step)[0]
+            settle.append(time[window][outside[-1]] - load if len(outside) else 0.0)
+
+    return {"code_errors": sum(abs(value) > 0.5 for value in deviation) + wrong_reads,
+            "worst_deviation_steps": max(map(abs, deviation)), "settle_us": max(settle) * 1e6, **figures}
+
+
 BENCHES = {"startup": startup, "tc": tc, "psrr": psrr, "linereg": linereg, "noise": noise, "wakeup": wakeup, "supply": supply,
-           "testmode": testmode, "loop": loop, "core": core, "trim_taps": trim_taps}
+           "testmode": testmode, "loop": loop, "core": core, "trim_taps": trim_taps,
+           "trim_write": trim_write}
 
 
 def main(argv):

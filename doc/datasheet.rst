@@ -532,14 +532,149 @@ The code is signed and sits on TRIM[5:0] as two's complement, so all pins low is
 
 The step is a ratio of like resistors times the branch current, so no corner moves it at 27 C, and it grows with temperature. The tap's own resistance is largest at the middle code, so the 2 us bound is tightest there, 1.69 us at ss. At the end codes the tap sits near VBG or near RTL, its own resistance falls to a few kohm, and C1 hangs on the feedback path through the tree and Rd0 alone, about 100 kohm together. Row phase_margin_trim judges codes -32 and +31 at every corner and TM code: the worst is 66.5, 70.4 and 62.1 degrees at tt, ss and ff (code +31), against 67.1, 70.9 and 62.9 at code 0 (``signoff run signoff/bandgap.toml``, extracted core and pair).
 
+Trim register
+~~~~~~~~~~~~~
+
+The trim code is held in bandgap_trim_reg (rtl/bandgap_trim_reg.sv), a serial register delivered beside the analog macro. It sits on the macro's own VDD and VSS and drives TRIM[5:0] directly. The tester writes it, and after every reset the chip's controller does. It is the macro's first clocked logic: six trim bits, a six-bit shift register and a three-bit count, placed and routed by the kit's stock OpenROAD flow on sky130hd (``make flow``, flow/run.sh) into a 46 x 46 um block with 798 um2 of cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - RSTN
+     - input
+     - active low, from the chip's power-on reset; clears the code to 0 at once
+   * - SCK
+     - input
+     - serial clock, idle low, 10 MHz at most
+   * - SDI
+     - input
+     - serial data, most significant bit first, sampled on the rising SCK edge
+   * - SLD
+     - input
+     - load strobe, sampled on the rising SCK edge
+   * - SDO
+     - output
+     - read-back of the code in force, most significant bit first, changing after the rising SCK edge
+   * - TRIM[5:0]
+     - output
+     - the code in force, to the macro's TRIM pins
+
+A write is a frame of six rising SCK edges with SLD low, which shift the code in on SDI, followed by one rising edge with SLD high, the load edge. The register acts on each rising SCK edge as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - SLD
+     - Bits since the last load edge
+     - Action
+   * - low
+     - any
+     - SDI shifts into the shift register, and the count rises, up to six
+   * - high
+     - six or more
+     - TRIM takes the last six bits shifted
+   * - high
+     - fewer than six
+     - TRIM keeps the code in force
+   * - high
+     - any
+     - the shift register takes the code now in force, and the count clears
+
+TRIM changes only at a load edge, so the tree never sees a code while it is shifted in, and a frame cut short never reaches it. A byte-wide master can lead with two pad bits, because after more than six bits the last six count. The register has no power-down of its own and keeps its code through PD.
+
+Read-back comes with the next frame. Every load edge leaves the code in force in the shift register, and SDO presents its bits, most significant first, before each of the next frame's rising edges. A frame therefore reads back the code that the frame before it left. To confirm the last code written, the tester or the controller sends the same code once more and reads it on SDO during that frame. Note that SDO reads the register through its own shift path, so a read-back confirms the code held, and the tester's check of VREF at the second insertion confirms the tap.
+
+RSTN is asynchronous. It clears TRIM, the shift register and the count whatever SCK does, and SCK must stay low while it is released. At power-up RSTN must be held low until VDD has settled, so that the flops start from a known state.
+
+The serial timing below is what the tester and the controller must meet. The flow's constraints (flow/constraint.sdc) hold the register to these budgets, and the last column is what the routed register itself needs, from the trim_flow bench of ``signoff run signoff/bandgap.toml``: OpenSTA on the routed netlist with its extracted parasitics, the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty one at a time, a 5% derate, and the worse corner of the two. Liberty has no view at 2.0 V, so the fast corner is the nearest one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Required of the tester
+     - Routed register needs
+   * - SCK period
+     - 100 ns or more
+     - 3.0 ns
+   * - SDI and SLD setup before the rising SCK edge
+     - 10 ns or more
+     - 1.40 ns
+   * - SDI and SLD hold after the rising SCK edge
+     - 10 ns or more
+     - 0.18 ns
+   * - RSTN release before the first rising SCK edge
+     - 10 ns or more
+     - none
+   * - RSTN release after a rising SCK edge
+     - 10 ns or more
+     - 0.83 ns
+   * - SDO valid after the rising SCK edge, 50 fF load
+     - read 20 ns or later
+     - 3.03 ns at most
+   * - SDO held after the rising SCK edge
+     - 
+     - 0.80 ns at least
+
+Worst slack is 8.60 ns for setup and 0.31 ns for hold (rows trim_flow_setup_slack and trim_flow_hold_slack), and detailed routing ends with no violation. A tester that changes SDI and SLD on the falling SCK edge at 10 MHz gives 50 ns of setup and hold.
+
+The register is checked in Icarus Verilog by a self-checking testbench (benches/trim_logic_tb.sv, bench trim_logic) against its own model of the register, after every SCK and RSTN edge. The testbench first powers up with every input unknown and pulls RSTN low alone, then counts output bits that are still unknown (row trim_reset_unknowns, 0). With a fixed seed it then writes all 64 codes in a shuffled order and reads each back, sends frames of 0 to 5 and of 7 to 16 bits, resets in the middle of a write, stops SCK between bits, and runs 500 random frames (row trim_logic_failures, 0 mismatches).
+
+Writes at transistor level
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim_write bench runs the tester's writes with the register as the flow's standard cells, typed out in SPICE from the routed netlist by flow/write_spice.py, and the macro as transistors, at every corner. The register's TRIM outputs drive the macro's TRIM pins on the same supply, with 20 fF of wire each, and SDO carries 50 fF. The tester's SCK, SDI, SLD and RSTN come through 1 kohm with 3 ns edges at 10 MHz, and SDI and SLD change on the falling SCK edge. The supply ramps from zero in 10 us with RSTN low, and RSTN is released at 12 us. The frames then write -32, +31, 0, +25, -22, a frame of four bits that must leave -22 in force, -12, and a last frame that only reads back, each followed by 25 us for VREF to settle. The written codes differ between every two tree levels, so a swapped select line moves at least one of them.
+
+code_errors counts the codes whose settled VREF lies more than half a step from its tap, with the taps taken as a straight line through codes -32 and +31 of the same run, and the frames whose SDO does not read back the code expected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - code_errors (row trim_write)
+     - 0
+     - 0
+     - 0
+   * - Step at the corner's own temperature
+     - 0.917 mV
+     - 0.813 mV
+     - 1.084 mV
+   * - Largest distance of a code from its tap
+     - 0.0016 step
+     - 0.0026 step
+     - 0.0053 step
+   * - Frames read back correctly
+     - 8 of 8
+     - 8 of 8
+     - 8 of 8
+   * - Settling to 0.1 step after a load edge
+     - 7.9 us
+     - 9.9 us
+     - 5.5 us
+   * - SDO delay after the rising SCK edge
+     - 1.07 ns
+     - 2.05 ns
+     - 0.78 ns
+
+The figures are from the trim_write bench of ``signoff run signoff/bandgap.toml``, extracted core and pair with the register's standard cells from the kit's SPICE.
+
+With PD high at ff, 2.0 V, 100 C, the macro and the register together draw 54.0 nA, of which the register draws 28.1 nA and the macro 25.9 nA (``make trim-pd``, extracted core and pair, the register holding code 0 with the serial port idle). The register draws the same with PD low. The kit's standard-cell netlists give their transistors no junction areas, so the register's figure leaves out junction leakage.
+
 Tester procedure
 ~~~~~~~~~~~~~~~~
 
-1. Power up with RSTN low, then release it, so that the trim register holds code 0. The register and RSTN come with version 1.2, step 2; until then TRIM[5:0] are driven directly and start at 0.
+1. Power up with RSTN low, release it once VDD has settled, with SCK low, so that the trim register holds code 0.
 2. At the first insertion, near 27 C, read VREF with TM = 00, then ATEST with TM = 01 (VBE1) and TM = 10 (VBE2), waiting 50 us after each TM change.
 3. At the second insertion, near 90 C, take the same three readings.
 4. Run the procedure (``trim_code`` in tester/procedure.py) on the six readings and the code in force. It takes each die temperature from VBE1 - VBE2 through the thermometer line below, so the chuck's own error drops out, and the slope (VREF2 - VREF1)/(T2 - T1). The new code is the code in force plus the number of steps between that slope and the nominal design's chord between the same two temperatures at its best box TC, rounded, and clamped to -32 to +31. It says when it clamped, and it refuses a missing reading, a reading that is not a number, and insertions less than 20 C apart.
-5. Write the code, read it back, and check VREF at the second insertion against the step expected.
+5. Write the code in one frame, then send it again and check that SDO reads it back during the second frame. Wait 20 us, then check VREF at the second insertion against the step expected, which also confirms the tap.
+6. Write the code into the chip's non-volatile store.
 
 .. list-table::
    :header-rows: 1
@@ -564,7 +699,7 @@ With the kit's pnp the ideal (kT/q) ln 8 would read the die 3.4 K high at 27 C, 
 
 The procedure assumes readings within 20 uV. The trim bench applies that as fixed worst-case errors: VBE1 and VBE2 of opposite signs, because errors of one sign would cancel in their difference, every sign reversed at the second insertion, and both sign patterns. Those errors move the measured slope by up to 0.63 uV/C, about 0.3 step, and the temperatures by 0.22 K each. The bench also starts its readings from codes -12 and +12 as well as 0, because with nominal devices code 0 is already the best and a procedure that never moved the code would pass from 0.
 
-The code is volatile. The kit has no fuse or one-time-programmable cell, and RSTN clears the register to code 0, so a trimmed die returns to its untrimmed TC after every power-on reset. The tester therefore also writes the code into the chip's own non-volatile store, and the chip's controller writes it back over the serial port and reads it back after every reset. The trimmed figures below hold while that code is in force.
+The code is volatile. The kit has no fuse or one-time-programmable cell, and RSTN clears the register to code 0, so a trimmed die returns to its untrimmed TC after every power-on reset. The tester therefore also writes the code into the chip's own non-volatile store (step 6). After every release of RSTN the chip's controller reads the code from that store, writes it in one frame, and sends it again to read it back on SDO, repeating the pair until the two agree. Until then the macro runs at code 0, within its untrimmed limits, and VREF settles within 10 us of the load edge (trim_write above). The trimmed figures below hold while that code is in force, and a DAC that needs them must wait for the controller's write.
 
 Trimmed temperature coefficient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -765,12 +900,11 @@ The core and the op-amp input pair are drawn by layout/bandgap_layout.py (``make
      - 3200 um2
      - one row of units X A B B A X, each pair unit four 25/4 fingers, inside a substrate tap ring
 
-The bias, the op-amp's other devices, the curvature cell, the trim string and tree, the filter, the PD driver, the test mux and the top level are not drawn yet. The core's rows sit 30 um apart to leave room for the metal-3 tracks between them, so most of its area is routing space.
+The trim register is placed and routed by the stock OpenROAD flow (``make flow``) in 46 x 46 um, and detailed routing ends with no violation (trim register above). The bias, the op-amp's other devices, the curvature cell, the trim string and tree, the filter, the PD driver, the test mux and the top level are not drawn yet. The core's rows sit 30 um apart to leave room for the metal-3 tracks between them, so most of its area is routing space.
 
 Not in this version
 -------------------
 
-- The register that holds the trim code, its serial port, its OpenROAD flow and the tester's writes at transistor level (version 1.2, step 2). Until then TRIM[5:0] are static inputs.
 - A trim of VREF's value. The trim sets the slope only, and VREF's untrimmed sigma stays.
 - Layout of the blocks other than the core and the input pair.
 
@@ -814,3 +948,7 @@ Every figure is generated by doc/make_figures.py (``make figures``) from the bui
 .. figure:: figures/layout_pair.png
 
    bandgap_pair, rendered from build/gds/bandgap_pair.gds (``make layout``).
+
+.. figure:: figures/layout_trim_reg.png
+
+   bandgap_trim_reg, 46 x 46 um, placed and routed by the stock OpenROAD flow on sky130hd, rendered from build/flow/results/sky130hd/bandgap_trim_reg/base/6_final.gds (``make flow``).

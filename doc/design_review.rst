@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and recomputed its budgets. The table keeps each fault they could show, what was done about it, and the run that now covers it. A second reading of the plan added the case after them, and a review of the layout step, with the working schematic in hand, added the seven after that. The review of version 1.1 and a reading of the landed design added the next four, and the four after them are findings 18 to 21 of the same review, which the curvature step answered. The last seven are findings 23 to 29 of the review of version 1.2, which the trim's first step answered or, for the register, hands on to its second.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and recomputed its budgets. The table keeps each fault they could show, what was done about it, and the run that now covers it. A second reading of the plan added the case after them, and a review of the layout step, with the working schematic in hand, added the seven after that. The review of version 1.1 and a reading of the landed design added the next four, and the four after them are findings 18 to 21 of the same review, which the curvature step answered. The next seven are findings 23 to 29 of the review of version 1.2, which the trim's first step answered and its second, the register, closed. The last two came while the register was built: the first from reading the plan's register against a frame cut short, the second from the planted shift-order fault, which read back clean.
 
 Unless a row says otherwise, the figures of the first eleven rows come from the schematic at typical (tt, 1.8 V, 27 C) in ``signoff run signoff/bandgap.toml`` on the first landing. The rows of the layout step quote the run on the commit that drew the core and the pair, in which every row of the macro simulates those two cells extracted. The design runs that no row judges are the make targets named in the table, which call ``signoff sim`` on one bench at one corner.
 
@@ -128,7 +128,7 @@ Unless a row says otherwise, the figures of the first eleven rows come from the 
    * - Finding 25: the register is volatile, so a trimmed die returns to its untrimmed TC at every power-on reset.
      - serious
      - The datasheet's trim section says that the code is volatile, that the tester also writes it into the chip's own non-volatile store, that the chip's controller rewrites and reads it back after every reset, and that the trimmed figures hold while that code is in force.
-     - Datasheet, trim section. The register's read-back is checked by trim_write with the register of version 1.2, step 2 (signoff/pending).
+     - Datasheet, trim register and tester procedure. trim_write reads every frame back on SDO with the register as the flow's standard cells: 8 of 8 frames at tt, ss and ff (``signoff run signoff/bandgap.toml``, extracted core and pair).
    * - Finding 26: with nominal devices code 0 is already the best, so tc_trimmed could not fail with a procedure that never moves the code.
      - serious
      - The trim bench starts its readings from codes -12, 0 and +12 and prints the worst trimmed TC of the three. Codes +12 and -12 leave about 21 and 23 ppm/C at tt, interpolated between codes 8 and 16 on either side in a scratch deck of the schematic, above the 20 ppm/C limit.
@@ -143,5 +143,13 @@ Unless a row says otherwise, the figures of the first eleven rows come from the 
      - ``make trim-taps``, extracted core and pair: 0.917, 0.916 and 0.917 mV at 27 C at tt, ss and ff, and 1.06 mV at 90 C at tt.
    * - Finding 29: a procedure that powers up with RSTN released never resets the register.
      - minor
-     - The datasheet's procedure powers up with RSTN low and then releases it. Until the register exists, TRIM[5:0] are driven directly, and every bench holds them low through 1 kohm.
-     - The reset is exercised by trim_write and the register's own bench in version 1.2, step 2 (signoff/pending).
+     - The datasheet's procedure powers up with RSTN low and releases it once VDD has settled, with SCK low. The register's reset is asynchronous.
+     - trim_write ramps the supply from zero with RSTN low and releases it at 12 us, and code 0 holds until the first load edge (code_errors 0 at every corner, same run). trim_reset_unknowns: 0 unknown output bits after RSTN with every other input unknown (trim_logic bench in Icarus).
+   * - The plan's register, a shift register copied into TRIM on the load edge, loads whatever six bits a cut frame leaves in it, part old code and part new, and the tree takes that tap.
+     - serious
+     - A three-bit count of the bits shifted since the last load edge. A load edge after fewer than six bits keeps the code in force, and after more the last six count, so that a byte-wide master can lead with two pad bits.
+     - trim_logic_failures: 0 mismatches over frames of 0 to 5 and 7 to 16 bits against the testbench's own model (trim_logic bench). trim_write sends a frame of four bits, and -22 stays in force at every corner (code_errors 0, ``signoff run signoff/bandgap.toml``).
+   * - SDO reads the code back through the same shift path that wrote it, so a register that shifts in the wrong order reads back exactly what was sent while TRIM holds the code bit-reversed.
+     - serious
+     - The tester's procedure checks VREF at the second insertion against the step expected after every write, and the datasheet says that read-back confirms the code held and VREF confirms the tap.
+     - trim_logic compares TRIM itself after every edge: the planted fault trim_reg_shift_order gives 7070 mismatches. trim_write judges each code by its settled VREF, and the planted fault trim_select_swap, levels 2 and 3 of the tree swapped, gives 4 code errors at tt, ss and ff.

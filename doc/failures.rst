@@ -120,3 +120,17 @@ Power-down current of 418 nA
 
 Codes chosen 0.8 step low
   The procedure first took the die temperature from the ideal VBE1 - VBE2 = (kT/q) ln 8. With the kit's pnp the difference read on ATEST is 1.2 to 1.4% larger on the schematic, so the die read 3.4 K high at 27 C and about 4.6 K high at 90 C. Through the target's curvature term and the wrong span, the trim bench's codes came out about 0.8 step low on the schematic (tc_trimmed 6.32, 6.17 and 6.09 ppm/C at tt, ss and ff, against 5.33, 5.18 and 5.16 at the best codes). The thermometer is now a line fitted to VBE1 - VBE2 on ATEST from 20 to 100 C (``make trim-taps``, within 0.03 K), and tc_trimmed is 5.81, 5.18 and 5.16 ppm/C on the extracted core and pair.
+
+Trim register
+-------------
+
+The register was built on the stock OpenROAD flow (``make flow``), its Icarus bench and the trim_write bench, one corner at a time with ``signoff sim``.
+
+Flops that changed state with the clock at rest
+  The first trim_write runs at ff (2.0 V, 100 C, and also at 27 C) printed code_errors of 14 and 11, with the step between the end codes near zero. Flops of the register changed state while SCK stood still: under the trapezoidal rule master latches flipped at the falling SCK edge, and under Gear slave latches flipped just before the rising edge. A lone dfrtp_1 at ff toggled correctly, the register alone without the macro showed the fault, and tt at 100 C was clean. A static latch jumped state within one 0.13 ns step with its inputs at rest, so we take it for a numerical fault at the configuration's reltol of 1e-4. The trim_write deck now sets reltol = 1e-5 with KLU, and both integration methods then give the right states at ff. The trim_pd deck sets the same, and its figures did not move (54.0 nA at ff). chgtol = 1e-17 also worked, at four times the run time, and KLU halved the run time against the default solver.
+
+Slack printed as zero
+  The first trim_flow bench printed setup and hold slack of 0.0000 ns at both corners, which would have met both rows. It took OpenSTA's worst slack from an internal command that returns seconds, and printed it to four decimals. The bench now parses report_worst_slack, which prints in the Liberty's nanoseconds (8.60 and 0.31 ns), and its tests read a known report.
+
+Nineteen hold buffers from a clock uncertainty
+  The first constraints set 0.25 ns of clock uncertainty on SCK, which the flow also applies to hold. Flop-to-flop paths in the shift register missed hold by up to 0.2 ns, and the flow added 19 delay cells, about a quarter of the register's cells, each of which the transistor-level benches must simulate. The 5% derate already covers the variation that the uncertainty stood for at a 10 MHz tester clock, so the uncertainty was dropped. Hold slack is 0.31 ns at the fast corner with no hold buffer.

@@ -263,7 +263,7 @@ def noise(folders, path):
     return [noise_file, model_file]
 
 
-def layout(folders, path, cell):
+def layout(gds_file, path, cell, made_by, width=LAYOUT_WIDTH):
     # Imported here, so that the plots can be made where the klayout module is not installed.
     try:
         import klayout.db as db
@@ -272,9 +272,8 @@ def layout(folders, path, cell):
         raise MissingInput("the klayout module is not installed (python3 -m pip install klayout)") from None
     from PIL import Image
 
-    gds_file = folders.gds / f"{cell}.gds"
     if not gds_file.is_file():
-        raise MissingInput(f"{gds_file} is missing (make layout draws it)")
+        raise MissingInput(f"{gds_file} is missing ({made_by} makes it)")
     lyp_file = Path(os.environ.get("PDK_ROOT", "")) / LYP
     if not lyp_file.is_file():
         raise MissingInput(f"{lyp_file} is missing (is PDK_ROOT set?)")
@@ -294,8 +293,8 @@ def layout(folders, path, cell):
     view.select_cell(top.cell_index(), index)
     view.max_hier()
     view.zoom_fit()
-    height = round(LAYOUT_WIDTH * box.height() / box.width())
-    view.save_image(str(path), LAYOUT_WIDTH, height)
+    height = round(width * box.height() / box.width())
+    view.save_image(str(path), width, height)
 
     # The view draws under twenty colours, so a palette image is less than half of KLayout's true-colour PNG.
     with Image.open(path) as image:
@@ -305,15 +304,21 @@ def layout(folders, path, cell):
 
 
 def layout_core(folders, path):
-    return layout(folders, path, "bandgap_core")
+    return layout(folders.gds / "bandgap_core.gds", path, "bandgap_core", "make layout")
 
 
 def layout_pair(folders, path):
-    return layout(folders, path, "bandgap_pair")
+    return layout(folders.gds / "bandgap_pair.gds", path, "bandgap_pair", "make layout")
+
+
+def layout_trim_reg(folders, path):
+    gds_file = folders.flow / "results/sky130hd/bandgap_trim_reg/base/6_final.gds"
+    return layout(gds_file, path, "bandgap_trim_reg", "make flow", width=500)
 
 
 FIGURES = {"vref_temperature": vref_temperature, "psrr": psrr, "startup_wakeup": startup_wakeup, "loop": loop,
-           "vref_histogram": vref_histogram, "trim_histogram": trim_histogram, "noise": noise, "layout_core": layout_core, "layout_pair": layout_pair}
+           "vref_histogram": vref_histogram, "trim_histogram": trim_histogram, "noise": noise, "layout_core": layout_core, "layout_pair": layout_pair,
+           "layout_trim_reg": layout_trim_reg}
 
 
 # SOURCES
@@ -323,7 +328,7 @@ def sources(used, folders):
     roots = {}
     for file in used:
         for root in (folders.run, folders.model, folders.noise, folders.spread, folders.trim_spread,
-                     folders.model_trim, folders.gds):
+                     folders.model_trim, folders.gds, folders.flow):
             if file.is_relative_to(root):
                 roots.setdefault(root, []).append(str(file.relative_to(root)))
                 break
@@ -346,12 +351,13 @@ def main(argv):
     parser.add_argument("--trim-spread", type=Path, default=ROOT / "build/trim_spread", help="folder that holds trim_spread.csv")
     parser.add_argument("--model-trim", type=Path, default=ROOT / "build/model/trim", help="folder that holds the model's trim_samples.txt")
     parser.add_argument("--gds", type=Path, default=ROOT / "build/gds", help="folder that holds the drawn cells' GDS")
+    parser.add_argument("--flow", type=Path, default=ROOT / "build/flow", help="work folder of make flow")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/figures", help="folder the PNGs are written to")
     folders = parser.parse_args(argv[1:])
     unknown = [name for name in folders.figures if name not in FIGURES]
     if unknown:
         parser.error(f"no figure {', '.join(unknown)} (there are {', '.join(FIGURES)})")
-    for name in ("run", "model", "noise", "spread", "trim_spread", "model_trim", "gds", "out"):
+    for name in ("run", "model", "noise", "spread", "trim_spread", "model_trim", "gds", "flow", "out"):
         if getattr(folders, name) is not None:
             setattr(folders, name, getattr(folders, name).resolve())
     folders.model = folders.model or folders.run

@@ -450,3 +450,105 @@ def test_line_regulation_refuses_a_short_sweep(tmp_path):
     write_table(tmp_path / "linereg.txt", synthetic_linereg(lambda supply: np.full_like(supply, 1.2318), np.linspace(1.8, 2.0, 21)))
     with pytest.raises(measure.BenchError, match="not 1.6 to 2.0 V"):
         measure.linereg(tmp_path)
+
+
+# SERIAL WRITES
+
+SERIAL_VDD = 1.8
+TAP_STEP = 0.9e-3
+VREF_CODE_0 = 1.2334
+FIRST_FRAME = 3e-6
+FRAME_SPACING = 3e-6
+
+
+def tap(code):
+    return VREF_CODE_0 + code * TAP_STEP
+
+
+def serial_writes(folder, frames, held, reads):
+    """The tester's drives, SDO and VREF as wrdata writes them. Each frame is (bits sent, whether a load edge
+    follows), held is VREF before each frame, and reads are SDO's levels before each shifting edge."""
+    signals = {name: [(0.0, 0.0)] for name in ("rstn_drive", "sck_drive", "sdi_drive", "sld_drive", "sdo")}
+    signals["vref"] = [(0.0, held[0])]
+
+    def change(name, at, level):
+        signals[name] += [(at, signals[name][-1][1]), (at + 2e-9, level)]
+
+    change("rstn_drive", 1e-6, SERIAL_VDD)
+    for number, ((bits, load), read) in enumerate(zip(frames, reads)):
+        start = FIRST_FRAME + number * FRAME_SPACING
+        for index, (bit, level) in enumerate(zip(bits, read)):
+            change("sdi_drive", start + index * 100e-9, SERIAL_VDD * int(bit))
+            change("sdo", start + index * 100e-9, SERIAL_VDD * int(level))
+            change("sck_drive", start + index * 100e-9 + 50e-9, SERIAL_VDD)
+            change("sck_drive", start + index * 100e-9 + 100e-9, 0.0)
+        change("sdi_drive", start + len(bits) * 100e-9, 0.0)
+        if load:
+            edge = start + len(bits) * 100e-9 + 50e-9
+            change("sld_drive", edge - 50e-9, SERIAL_VDD)
+            change("sck_drive", edge, SERIAL_VDD)
+            change("sck_drive", edge + 50e-9, 0.0)
+            change("sld_drive", edge + 50e-9, 0.0)
+            if number + 1 < len(held):
+                change("vref", edge + 5e-9, held[number + 1])
+
+    end = FIRST_FRAME + len(frames) * FRAME_SPACING
+    time = np.unique(np.concatenate([[point[0] for point in points] for points in signals.values()] + [[end]]))
+    columns = {"time": time}
+    for name, points in signals.items():
+        columns[f"v({name})"] = np.interp(time, *zip(*(points + [(end, points[-1][1])])))
+    write_table(folder / "trim_write.txt", columns)
+    return measure.trim_write(folder)
+
+
+ENDS = [("100000", True), ("011111", True), ("000000", False)]
+ENDS_READ = ["000000", "100000", "011111"]  # code 0 after reset, then -32, then +31
+
+
+def test_writes_that_land_on_their_taps_and_read_back(tmp_path):
+    figures = serial_writes(tmp_path, ENDS, [tap(0), tap(-32), tap(31)], ENDS_READ)
+    assert figures["code_errors"] == 0
+    assert figures["step_mv"] == pytest.approx(0.9, rel=1e-6)
+    assert figures["worst_deviation_steps"] == pytest.approx(0, abs=1e-6)
+    assert (figures["codes_held"], figures["frames_read_back"]) == (3, 3)
+
+
+def test_a_code_more_than_half_a_step_off_its_tap_counts(tmp_path):
+    figures = serial_writes(tmp_path, ENDS, [tap(0.6), tap(-32), tap(31)], ENDS_READ)
+    assert figures["code_errors"] == 1
+    assert figures["worst_deviation_steps"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_a_code_within_half_a_step_does_not_count(tmp_path):
+    assert serial_writes(tmp_path, ENDS, [tap(-0.4), tap(-32), tap(31)], ENDS_READ)["code_errors"] == 0
+
+
+def test_a_wrong_bit_on_sdo_counts_its_frame(tmp_path):
+    figures = serial_writes(tmp_path, ENDS, [tap(0), tap(-32), tap(31)], ["000000", "100001", "011111"])
+    assert figures["code_errors"] == 1
+
+
+# A short write of 0101 after +31 must leave +31 in force. Loaded, it would have put 110101 (-11) there.
+SHORT = [("100000", True), ("011111", True), ("0101", True), ("000000", False)]
+
+
+def test_a_short_write_keeps_the_code_in_force(tmp_path):
+    figures = serial_writes(tmp_path, SHORT, [tap(0), tap(-32), tap(31), tap(31)], ["000000", "100000", "0111", "011111"])
+    assert figures["code_errors"] == 0
+    assert figures["frames_read_back"] == 4
+
+
+def test_a_short_write_that_loads_counts_twice(tmp_path):
+    figures = serial_writes(tmp_path, SHORT, [tap(0), tap(-32), tap(31), tap(-11)], ["000000", "100000", "0111", "110101"])
+    assert figures["code_errors"] == 2
+
+
+def test_writes_without_both_end_codes_fail(tmp_path):
+    with pytest.raises(measure.BenchError, match="both end codes"):
+        serial_writes(tmp_path, ENDS[:1] + ENDS[2:], [tap(0), tap(-32)], ["000000", "100000"])
+
+
+def test_end_codes_at_one_level_count_every_code(tmp_path):
+    figures = serial_writes(tmp_path, ENDS, [tap(0), tap(0), tap(0)], ENDS_READ)
+    assert figures["code_errors"] == 3
+    assert "worst_deviation_steps" not in figures

@@ -7,8 +7,9 @@ A bandgap voltage reference macro on SKY130 for the reference input of an on-chi
                                    │
    bandgap_bias ── NBIAS ──► bandgap_opamp ── VBG ──┬──► bandgap_trim ── TAP ──► bandgap_filter ──► VREF (2 pF DAC load)
      (beta multiplier,  KICK ──►   │  (pair: bandgap_pair)  │ RTL   string across RT,     Rd0 / C1
-      start-up branch)        INN=VY  INP=VBE1          │       tree ◄── TRIM[5:0]
-                                   ▲     ▲              ▼
+      start-up branch)        INN=VY  INP=VBE1          │       tree ◄── TRIM[5:0] ◄── bandgap_trim_reg ◄── RSTN, SCK, SDI, SLD
+                                   ▲     ▲              │                              (standard cells) ──► SDO
+                                   │     │              ▼
                                    └─────┴──── bandgap_core: Rs (RT = its two units at VBG), Rg, R0,
                                                    │           R1 = R2, R3, RCX = RCY, 2 x Q1 : 16 x Q2, Q3
                                                    │  VB ▲ │ VE3 (I3 = 4 VB / RZ)
@@ -18,7 +19,7 @@ A bandgap voltage reference macro on SKY130 for the reference input of an on-chi
                      │
                      └──► ATEST (10 pF, 1 Gohm on the tester)
 ```
-Drawn: bandgap_core and bandgap_pair. The other blocks, the curvature cell and the trim string among them, and the top level are schematic. The PD driver, the test-mode decoder and the trim's select buffers are transistors. The register that will hold the trim code, with its serial port and OpenROAD flow, is the next step, so this version has no clocked logic and TRIM[5:0] are static inputs.
+Drawn: bandgap_core and bandgap_pair. The other blocks, the curvature cell and the trim string among them, and the top level are schematic. The PD driver, the test-mode decoder and the trim's select buffers are transistors. The trim register, bandgap_trim_reg, is synthesisable SystemVerilog (rtl/bandgap_trim_reg.sv), delivered beside the analog macro and wired to its TRIM pins. The tester, and after every reset the chip's controller, write it over a serial port and read it back, and RSTN from the chip's power-on reset returns it to code 0. It goes through the kit's stock OpenROAD flow on sky130hd (`make flow`), and the benches that write it at transistor level use the flow's routed netlist as the kit's standard cells in SPICE.
 
 The datasheet, with pins, electrical characteristics, power-down, test mode, noise, layout and plots, is doc/datasheet.rst.
 
@@ -33,9 +34,19 @@ The datasheet, with pins, electrical characteristics, power-down, test mode, noi
 | VREF | reference output through Rd0/C1 |
 | ATEST | analog test output, floating at code 00 and in power-down |
 
+The trim register's own pins:
+
+| pin | function |
+|---|---|
+| RSTN | active low, from the chip's power-on reset; clears the code to 0 |
+| SCK | serial clock, idle low, 10 MHz at most |
+| SDI, SLD | serial data (most significant bit first) and load strobe, sampled on the rising SCK edge |
+| SDO | read-back of the code in force, during the next frame |
+| TRIM[5:0] | the code in force, to the macro's TRIM pins |
+
 ## Results
 
-The core and the op-amp input pair are drawn (layout/bandgap_layout.py). Every row of the macro simulates their extracted netlists (capacitance only) with the other blocks as schematic. signoff's own table calls such a result "on the schematic", because some blocks in the deck have no layout yet. The figures below come from `signoff run signoff/bandgap.toml` on the commit that added this table, with the trim's tapped string and procedure (version 1.2, step 1). Every untrimmed row runs at code 0. The start-up time is the worse of the two ramps. After a 100 us ramp VREF is settled before the supply is, and that case is printed as 0. The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, high resistors and MIM) and ff (2.0 V, 100 C, low resistors and MIM).
+The core and the op-amp input pair are drawn (layout/bandgap_layout.py). Every row of the macro simulates their extracted netlists (capacitance only) with the other blocks as schematic. signoff's own table calls such a result "on the schematic", because some blocks in the deck have no layout yet. The figures below come from `signoff run signoff/bandgap.toml` on the commit that added the trim register (version 1.2, step 2). The analog figures are those of the commit before it, which added the tapped string and the procedure, to every digit shown. Every untrimmed row runs at code 0. The start-up time is the worse of the two ramps. After a 100 us ramp VREF is settled before the supply is, and that case is printed as 0. The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, high resistors and MIM) and ff (2.0 V, 100 C, low resistors and MIM).
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -58,8 +69,14 @@ The core and the op-amp input pair are drawn (layout/bandgap_layout.py). Every r
 | TC after the tester's trim, each of 30 mismatch samples | at most 20 ppm/C | 9.3 | | | extracted core and pair |
 | TC after the tester's trim, each of 30 samples (stretch) | at most 10 ppm/C | 9.3 | | | extracted core and pair |
 | loop phase margin at trim codes -32 and +31, worst TM code | at least 45 deg | 66.5 | 70.4 | 62.1 | extracted core and pair |
+| codes written through the register off their tap by more than half a step, or read back wrong | 0 codes | 0 | 0 | 0 | extracted core and pair, register as the kit's standard cells |
+| trim register against the testbench's model, Icarus | 0 mismatches | 0 | | | RTL |
+| register outputs unknown after reset, Icarus | 0 bits | 0 | | | RTL |
+| detailed-routing DRC violations of the register | 0 | 0 | | | stock OpenROAD flow |
+| worst setup slack of the routed register, slow and fast Liberty, 5% derate | at least 0 ns | 8.60 | | | routed netlist with parasitics |
+| worst hold slack of the routed register, slow and fast Liberty, 5% derate | at least 0 ns | 0.31 | | | routed netlist with parasitics |
 
-The five rows of the trim register and its flow, and trim_write, which writes codes through the register as the flow's standard cells, wait for version 1.2, step 2. Each stands on signoff/pending with that reason, and `signoff run signoff/bandgap.toml` ends SIGNOFF OPEN rather than PASS. Every other row is met.
+Every row is met, and `signoff run` ends SIGNOFF PASS on every configuration. The rows of the register that run once (the Icarus bench and the flow) are judged at tt alone, and the flow's own timing covers its slow and fast Liberty corners. trim_write runs the tester's frames through the routed register at every corner: codes -32, +31, 0, +25, -22 and -12, a frame cut to four bits that must leave -22 in force, and a read-back of each. Its step is 0.917, 0.813 and 1.084 mV at tt, ss and ff, at each corner's own temperature, and no code lies more than 0.006 step from its tap. With PD high at ff, 2.0 V, 100 C the register draws 28.1 nA beside the macro's 25.9 nA (`make trim-pd`). The register's pins, frames and timing are in the datasheet.
 
 The model row compares the Python model's Vref(T) with the whole macro's at each corner's own supply. The model builds Vref(T) from the core's equations, with the trim string's tap fraction, from simulated pnp, resistor, op-amp and curvature-cell data, and it also gives the spread, the output noise and each mismatch sample's trim code. It is described, with every figure of the macro, in the datasheet (doc/datasheet.rst).
 
@@ -100,6 +117,8 @@ Each fault is a patch that signoff applies to a copy of the project, and each is
 | decoder select lines of codes 01 and 10 swapped | bandgap | atest_error |
 | the same op-amp load fault, run through the model alone at typical (its Vref at 27 C falls to 1165.5 mV) | bandgap | `make model-typical` |
 | a Q2 unit of the pnp array wired to the Q1 emitter, in the layout script | bandgap_core | lvs |
+| tree select lines of levels 2 and 3 swapped in the trim cell (codes +25, -22 and -12 land four taps off; 4 code errors at tt, ss and ff) | bandgap | trim_write |
+| the register shifting its code in the wrong order (every code but the eight palindromes lands bit-reversed on TRIM; 7070 mismatches) | bandgap | trim_logic_failures |
 
 Pytest cases apply patches that draw the pair as AABB, put Q3 off the centre, pair the RC units or leave them unmirrored, and bunch the Rs units at one end, and check that the placement test catches each, because nothing in sign-off sees placement.
 
@@ -109,9 +128,9 @@ The rows still open, with their reasons, are listed in signoff/pending and print
 
     make sim        # draws the layout, then the start-up bench at typical, which prints the settled VREF
     make layout     # draws build/gds/bandgap_core.gds and build/gds/bandgap_pair.gds
-    make test       # the layout, the measurement, placement and model tests, signoff run on every configuration in signoff/, then the noise bench
+    make test       # the layout, the register's flow, the tests, signoff run on every configuration in signoff/, then the noise bench
 
-CI runs `make sim` and then `make test` on a fresh clone. Every target that simulates the drawn cells draws the layout first. `make headroom` runs on the schematic, because its bench reads devices by their schematic names.
+CI runs `make sim` and then `make test` on a fresh clone. Every target that simulates the drawn cells draws the layout first, and every target that simulates the register runs `make flow`, which reruns the flow only when the RTL, the constraints or the flow's scripts have changed. `make headroom` runs on the schematic, because its bench reads devices by their schematic names.
 
     make model      # the model bench at tt, ss and ff, against the extracted core and pair
     make model-typical  # the model alone at typical on the schematics; fails if Vref at 27 C leaves 1205 to 1265 mV
@@ -124,10 +143,23 @@ CI runs `make sim` and then `make test` on a fresh clone. Every target that simu
     make trim-spread     # the trim bench with 200 mismatch samples at tt, outside CI
     make model-trim      # the model's own 1000 mismatch draws at tt, each trimmed as the trim bench trims, outside CI
     make model-trim-spread  # the model bench on the same 200 seeds as make trim-spread, each sample's code predicted, outside CI
-    make figures    # the datasheet's plots in doc/figures, from the runs of make signoff, noise, spread, trim-spread and model-trim
+    make flow       # the trim register through the stock OpenROAD flow into build/flow, and its routed netlist in SPICE
+    make trim-write # the tester's serial writes through the routed register at tt, ss and ff
+    make trim-pd    # power-down current of the macro with the register beside it at ff, 2.0 V, 100 C
+    make figures    # the datasheet's plots in doc/figures, from the runs of make signoff, noise, spread, trim-spread and model-trim, and make flow
 
 `make headroom`, `make opamp-ac`, `make mux-gate` and `make supply-open` run the design benches that no row judges, at `CORNER=tt` unless another is given. The loop bench takes the trim code as the parameter trim, so `make opamp-ac` also runs the trim's end codes.
 
 ## Tools
 
-The project needs ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy and pytest (.ci/run installs them; `make figures` also needs matplotlib), the klayout Python module (`PYTHON_EXE` names an interpreter that has it, else python3 is used), Magic and netgen (which signoff runs for DRC, LVS and extraction), and the sign-off command `signoff`, which is installed on the machine and is not part of this repository. `signoff run` judges every row of the specification on the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools, which are installed on the machine and are not part of this repository:
+
+- ngspice, and the SKY130 kit under `PDK_ROOT`
+- Python 3 with numpy, scipy and pytest (.ci/run installs them), and matplotlib for `make figures`
+- the klayout Python module (`PYTHON_EXE` names an interpreter that has it, else python3 is used)
+- Magic and netgen, which signoff runs for DRC, LVS and extraction
+- Icarus Verilog, for the trim register's testbench
+- the stock OpenROAD flow under `FLOW_HOME` with its sky130hd platform, and the Yosys (with read_slang), OpenROAD and OpenSTA that it runs, for the trim register's flow and timing
+- the sign-off command `signoff`
+
+`signoff run` judges every row of the specification on the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.

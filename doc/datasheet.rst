@@ -43,7 +43,7 @@ Pins
 Electrical characteristics
 --------------------------
 
-The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, high resistors and MIM) and ff (2.0 V, 100 C, low resistors and MIM). Min and max are taken over the three corners and typical is tt. The load is the 2 pF DAC capacitor on VREF, and ATEST sees the tester's 10 pF and 1 Gohm. Unless the table says otherwise, the figures come from ``signoff run signoff/bandgap.toml`` on the commit that added the trim's tapped string and procedure (version 1.2, step 1), on the extracted core and pair, with every untrimmed figure at code 0.
+The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, high resistors and MIM) and ff (2.0 V, 100 C, low resistors and MIM). Min and max are taken over the three corners and typical is tt. The load is the 2 pF DAC capacitor on VREF, and ATEST sees the tester's 10 pF and 1 Gohm. Unless the table says otherwise, the figures come from ``signoff run signoff/bandgap.toml`` on the commit that added the trim register (version 1.2, step 2), on the extracted core and pair, with every untrimmed figure at code 0. They equal those of the commit before it, which added the tapped string and the procedure, to every digit shown.
 
 .. list-table::
    :header-rows: 1
@@ -811,7 +811,7 @@ Before the trim (version 1.1, step 2) the figures were 75.2, 70.4 and 74.8 dB at
 Power-down and wake-up
 ----------------------
 
-With PD high the driver turns the beta multiplier off and grounds NBIAS, opens the start-up branch, cuts the op-amp's output stage from VDD and pulls its output to VSS, turns the curvature cell's current source off, and leaves ATEST floating. VBG falls to 0 and VREF follows through Rd0, the tree and the string within a few microseconds. The supply current is then 25.9 nA at the worst corner (ff, 2.0 V, 100 C). The trim's select buffers stay on the supply and keep their state in power-down, and they draw under 1 nA of it.
+With PD high the driver turns the beta multiplier off and grounds NBIAS, opens the start-up branch, cuts the op-amp's output stage from VDD and pulls its output to VSS, turns the curvature cell's current source off, and leaves ATEST floating. VBG falls to 0 and VREF follows through Rd0, the tree and the string within a few microseconds. The supply current is then 25.9 nA at the worst corner (ff, 2.0 V, 100 C). The trim's select buffers stay on the supply and keep their state in power-down, and they draw under 1 nA of it. The trim register beside the macro keeps its code through PD and draws another 28.1 nA there (trim register above).
 
 On PD release the bias restarts through its start-up branch, KICK is released once both the bias and VBG are up, the curvature cell follows node B, and VREF settles to 0.5% within 7.6 us at the slowest corner (ss), against 5.0 us before the trim, because the tap and the tree add to Rd0. The DAC can start a burst 10 us after PD falls.
 

@@ -133,4 +133,4 @@ Slack printed as zero
   The first trim_flow bench printed setup and hold slack of 0.0000 ns at both corners, which would have met both rows. It took OpenSTA's worst slack from an internal command that returns seconds, and printed it to four decimals. The bench now parses report_worst_slack, which prints in the Liberty's nanoseconds (8.60 and 0.31 ns), and its tests read a known report.
 
 Nineteen hold buffers from a clock uncertainty
-  The first constraints set 0.25 ns of clock uncertainty on SCK, which the flow also applies to hold. Flop-to-flop paths in the shift register missed hold by up to 0.2 ns, and the flow added 19 delay cells, about a quarter of the register's cells, each of which the transistor-level benches must simulate. The 5% derate already covers the variation that the uncertainty stood for at a 10 MHz tester clock, so the uncertainty was dropped. Hold slack is 0.31 ns at the fast corner with no hold buffer.
+  The first constraints set 0.25 ns of clock uncertainty on SCK, which the flow also applies to hold. With it, 15 endpoints fell short of the flow's hold margin of 0.2 ns, the worst at 0.05 ns of slack, and the flow added 19 delay cells, a fifth of the register's 89 cells, each of which the transistor-level benches must simulate. The 5% derate already covers the variation that the uncertainty stood for at a 10 MHz tester clock, so the uncertainty was dropped and the margin set to 0.1 ns. Hold slack is now 0.31 ns at the fast corner with no hold buffer. The ten clkdlybuf4s15_1 cells left in the netlist are the buffers that the flow puts on the ports.

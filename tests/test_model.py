@@ -1,5 +1,4 @@
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -405,7 +404,6 @@ def test_header_without_mismatch_switch_fails(tmp_path):
         setting.mismatch_header(1)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_failed_simulation_fails(tmp_path):
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("")

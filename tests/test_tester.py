@@ -2,6 +2,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -165,7 +166,6 @@ def test_a_bad_code_in_force_is_refused(code_in_force):
 
 
 def test_readings_and_codes_from_numpy_are_taken():
-    np = pytest.importorskip("numpy")
     cold, hot = good()
     as_float32 = Insertion(*(np.float32(getattr(hot, field)) for field in ("vref", "vbe1", "vbe2")))
     assert trim_code(cold, as_float32, np.int64(0)).code == trim_code(cold, hot, 0).code

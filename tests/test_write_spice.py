@@ -60,7 +60,6 @@ def test_assigns_to_ports_and_constants_become_zero_volt_sources(tmp_path):
     assert instance(lines, "Xoutput1")[-2] == "SDO"
 
 
-@pytest.mark.skipif(not (KIT / "spice/sky130_fd_sc_hd.spice").is_file(), reason="the kit is not installed")
 def test_the_kit_order_of_dfrtp_is_read_from_the_kit(tmp_path):
     _, lines = written(tmp_path, (CASES / "register.v").read_text(), KIT / "spice/sky130_fd_sc_hd.spice")
     assert instance(lines, "Xshift_0___DFF_PN0_")[1:9] == ["SCK", "SDI", "RSTN", "VSS", "VSS", "VDD", "VDD", "shift0"]
@@ -74,29 +73,22 @@ def refused(tmp_path, capsys, netlist, message):
     assert message in capsys.readouterr().err
 
 
-def test_a_cell_that_the_kit_lacks_is_refused(tmp_path, capsys):
-    netlist = (CASES / "register.v").read_text().replace("sky130_fd_sc_hd__clkbuf_1 output2", "sky130_fd_sc_hd__clkbuf_16 output2")
-    refused(tmp_path, capsys, netlist, "output2 is a sky130_fd_sc_hd__clkbuf_16, which is not in")
+REFUSALS = {
+    "a cell that the kit lacks": ("sky130_fd_sc_hd__clkbuf_1 output2", "sky130_fd_sc_hd__clkbuf_16 output2",
+                                  "output2 is a sky130_fd_sc_hd__clkbuf_16, which is not in"),
+    "a pin that the cell lacks": (".X(TRIM[4])", ".Z(TRIM[4])", "output2 connects Z, which sky130_fd_sc_hd__clkbuf_1 does not have"),
+    "an open input": (".A(tie_low),", "", "output2 leaves its input A unconnected"),
+    "a concatenation": ("assign TRIM[3] = 1'b0;", "assign TRIM[3] = {SDI};", "cannot parse the Verilog"),
+    "a whole bus on one pin": (".X(TRIM[4])", ".X(TRIM)", "TRIM is a bus"),
+}
 
 
-def test_a_pin_that_the_cell_lacks_is_refused(tmp_path, capsys):
-    netlist = (CASES / "register.v").read_text().replace(".X(TRIM[4])", ".Z(TRIM[4])")
-    refused(tmp_path, capsys, netlist, "output2 connects Z, which sky130_fd_sc_hd__clkbuf_1 does not have")
-
-
-def test_an_open_input_is_refused(tmp_path, capsys):
-    netlist = (CASES / "register.v").read_text().replace(".A(tie_low),", "")
-    refused(tmp_path, capsys, netlist, "output2 leaves its input A unconnected")
-
-
-def test_a_concatenation_is_refused(tmp_path, capsys):
-    netlist = (CASES / "register.v").read_text().replace("assign TRIM[3] = 1'b0;", "assign TRIM[3] = {SDI};")
-    refused(tmp_path, capsys, netlist, "cannot parse the Verilog")
-
-
-def test_a_whole_bus_on_one_pin_is_refused(tmp_path, capsys):
-    netlist = (CASES / "register.v").read_text().replace(".X(TRIM[4])", ".X(TRIM)")
-    refused(tmp_path, capsys, netlist, "TRIM is a bus")
+@pytest.mark.parametrize("case", REFUSALS)
+def test_netlist_refused(tmp_path, capsys, case):
+    old, new, message = REFUSALS[case]
+    netlist = (CASES / "register.v").read_text()
+    assert old in netlist
+    refused(tmp_path, capsys, netlist.replace(old, new), message)
 
 
 def test_another_port_list_is_refused(tmp_path, capsys):

@@ -92,10 +92,10 @@ def settled(time, value, span=SETTLED_SPAN):
     return average(time, value, time[-1] - span, time[-1])
 
 
-def crossings(time, value, level):
-    """Times at which value crosses level, rising or falling, interpolated."""
+def crossings(time, value, level, rising_only=False):
+    """Times at which value crosses level, rising or falling unless rising_only, interpolated."""
     above = value > level
-    found = np.nonzero(above[1:] != above[:-1])[0]
+    found = np.nonzero(above[1:] & ~above[:-1] if rising_only else above[1:] != above[:-1])[0]
     return [time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i]) for i in found]
 
 
@@ -457,13 +457,6 @@ def register_edge(state, sdi, sld):
     return ((shift << 1) | sdi) % 2**TRIM_BITS, min(count + 1, TRIM_BITS), trim
 
 
-def rising(time, value, level):
-    """Times at which value rises through level, interpolated."""
-    above = value > level
-    found = np.nonzero(~above[:-1] & above[1:])[0]
-    return [time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i]) for i in found]
-
-
 def trim_write(folder):
     """Codes written over the serial port: the settled VREF before each frame against the line through the end
     codes' taps, and each frame's read-back on SDO against the register's rule applied to the tester's drives."""
@@ -471,8 +464,8 @@ def trim_write(folder):
     time, vref, sdo = column(data, "time"), column(data, "v(vref)"), column(data, "v(sdo)")
     drives = {name: column(data, f"v({name}_drive)") for name in ("rstn", "sck", "sdi", "sld")}
     level = drives["rstn"].max() / 2
-    released = rising(time, drives["rstn"], level)
-    edges = rising(time, drives["sck"], level)
+    released = crossings(time, drives["rstn"], level, rising_only=True)
+    edges = crossings(time, drives["sck"], level, rising_only=True)
     if len(released) != 1 or not edges or released[0] > edges[0]:
         raise BenchError("RSTN is not released exactly once before the first rising SCK edge")
     high = {name: np.interp(edges, time, value) > level for name, value in drives.items()}

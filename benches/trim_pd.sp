@@ -14,36 +14,7 @@ VSCK sck_drive 0 0
 VSDI sdi_drive 0 0
 VSLD sld_drive 0 0
 
-* DUT
-.include ../cells/bandgap.spice
-.include ../cells/bandgap_opamp.spice
-.include ../build/flow/bandgap_trim_reg.spice
-XDUT vdd_pin 0 pd tm1 tm0 trim5 trim4 trim3 trim2 trim1 trim0 vref atest bandgap
-* The register's supply runs through a 0 V source of its own, which reads its share.
-VREGSUP vdd_pin reg_vdd 0
-XREG rstn sck sdi sld sdo trim5 trim4 trim3 trim2 trim1 trim0 reg_vdd 0 bandgap_trim_reg
-CWTRIM5 trim5 0 20f
-CWTRIM4 trim4 0 20f
-CWTRIM3 trim3 0 20f
-CWTRIM2 trim2 0 20f
-CWTRIM1 trim1 0 20f
-CWTRIM0 trim0 0 20f
-
-* SOURCE IMPEDANCES
-RSUP vsup vdd_pin 1
-RPD pd_drive pd 1k
-RTM1 tm1_drive tm1 1k
-RTM0 tm0_drive tm0 1k
-RRSTN rstn_drive rstn 1k
-RSCK sck_drive sck 1k
-RSDI sdi_drive sdi 1k
-RSLD sld_drive sld 1k
-
-* LOADS
-XCDAC vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-CATEST atest 0 10p
-RATEST atest 0 1G
-CSDO sdo 0 50f
+.include dut_register.spice
 
 * ANALYSIS
 * Gear integration, because the trapezoidal rule rings in the supply current at the nanoamp level of power-down.

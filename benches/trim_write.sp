@@ -44,36 +44,7 @@ VSDI sdi_in sdi_out pwl(0 0 3n {vdd*b5} 100n {vdd*b5} 103n {vdd*b4} 200n {vdd*b4
 VSLD sld_in sld_out pulse(0 {vdd*load} {at + bits*100n} 3n 3n 97n 1 1)
 .ends tester_frame
 
-* DUT
-* TRIM comes from the register on the macro's own supply, with the flow's 20 fF of wire on each bit.
-.include ../cells/bandgap.spice
-.include ../cells/bandgap_opamp.spice
-.include ../build/flow/bandgap_trim_reg.spice
-XDUT vdd_pin 0 pd tm1 tm0 trim5 trim4 trim3 trim2 trim1 trim0 vref atest bandgap
-XREG rstn sck sdi sld sdo trim5 trim4 trim3 trim2 trim1 trim0 vdd_pin 0 bandgap_trim_reg
-CWTRIM5 trim5 0 20f
-CWTRIM4 trim4 0 20f
-CWTRIM3 trim3 0 20f
-CWTRIM2 trim2 0 20f
-CWTRIM1 trim1 0 20f
-CWTRIM0 trim0 0 20f
-
-* SOURCE IMPEDANCES
-RSUP vsup vdd_pin 1
-RPD pd_drive pd 1k
-RTM1 tm1_drive tm1 1k
-RTM0 tm0_drive tm0 1k
-RRSTN rstn_drive rstn 1k
-RSCK sck_drive sck 1k
-RSDI sdi_drive sdi 1k
-RSLD sld_drive sld 1k
-
-* LOADS
-* SDO carries the flow's 50 fF, the wire to the chip's test controller or a pad buffer.
-XCDAC vref 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-CATEST atest 0 10p
-RATEST atest 0 1G
-CSDO sdo 0 50f
+.include dut_register.spice
 
 * ANALYSIS
 * At ff and reltol = 1e-4, ngspice accepted time points at which the flops' latches flipped while their clock

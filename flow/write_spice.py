@@ -12,17 +12,15 @@ OUTPUT = ROOT / "build/flow/bandgap_trim_reg.spice"
 
 TOP = "bandgap_trim_reg"
 PORTS = ["RSTN", "SCK", "SDI", "SLD", "SDO", "TRIM[5]", "TRIM[4]", "TRIM[3]", "TRIM[2]", "TRIM[1]", "TRIM[0]"]
+BUSES = {port.split("[")[0] for port in PORTS if "[" in port}
 RAILS = {"VGND": "VSS", "VNB": "VSS", "VPWR": "VDD", "VPB": "VDD"}
-CONSTANTS = {"1'b0": "VSS", "1'b1": "VDD"}
 
-TOKEN = re.compile(r"""
-    (?P<space>\s+|//[^\n]*|/\*.*?\*/)
-  | \\(?P<escaped>\S+)
-  | (?P<constant>\d+'[bBdDhHoO][0-9a-fA-FxXzZ_]+)
-  | (?P<name>[A-Za-z_][A-Za-z0-9_$]*)
-  | (?P<number>\d+)
-  | (?P<mark>[()\[\],;.:=])
-""", re.S | re.X)
+NAME = r"\\\S+|[A-Za-z_][\w$]*"
+NET = rf"(?:{NAME})(?:\s*\[\d+\])?"
+MODULE = re.compile(r"\s*module\s+(\w+)\s*\([^)]*\)\s*;(.*)endmodule\s*", re.S)
+DECLARATION = re.compile(r"(input|output)\s*(?:\[(\d+):(\d+)\])?\s*(\w+(?:\s*,\s*\w+)*)")
+INSTANCE = re.compile(rf"(\w+)\s+({NAME})\s*\((.*)\)", re.S)
+PIN = re.compile(rf"\.(\w+)\s*\(\s*({NET})?\s*\)")
 
 
 class NetlistError(Exception):
@@ -30,152 +28,52 @@ class NetlistError(Exception):
 
 
 # VERILOG
+# The flow's netlist is flat: port declarations, wires, and kit cells connected by name. Anything else is refused
+# rather than guessed at, an assign among them, because this register's netlist has none.
 
-def tokens(text, source):
-    found, place = [], 0
-    while place < len(text):
-        match = TOKEN.match(text, place)
-        if not match:
-            line = text.count("\n", 0, place) + 1
-            raise NetlistError(f"{source}:{line}: cannot parse the Verilog at {text[place:place + 30]!r}")
-        if match.lastgroup != "space":
-            kind = "name" if match.lastgroup == "escaped" else match.lastgroup
-            found.append((kind, match.group(match.lastgroup), text.count("\n", 0, place) + 1))
-        place = match.end()
-    return found
-
-
-class Reader:
-    def __init__(self, text, source):
-        self.items, self.place, self.source = tokens(text, source), 0, source
-
-    def peek(self):
-        return self.items[self.place] if self.place < len(self.items) else ("end", "", -1)
-
-    def fail(self, message):
-        kind, value, line = self.peek()
-        where = f"line {line}" if line > 0 else "the end"
-        raise NetlistError(f"{self.source}: {where}, at {value!r}: {message}")
-
-    def take(self, kind=None, value=None):
-        found = self.peek()
-        if kind and found[0] != kind or value is not None and found[1] != value:
-            self.fail(f"expected {value or kind}")
-        self.place += 1
-        return found[1]
-
-    def next_is(self, value):
-        return self.peek()[1] == value and self.peek()[0] in ("mark", "name")
-
-    def range(self):
-        """[msb:lsb] as the list of its indices, msb first, or None."""
-        if not self.next_is("["):
-            return None
-        self.take("mark", "[")
-        first = int(self.take("number"))
-        self.take("mark", ":")
-        last = int(self.take("number"))
-        self.take("mark", "]")
-        return list(range(first, last - 1, -1) if first >= last else range(first, last + 1))
-
-    def names(self):
-        found = [self.take("name")]
-        while self.next_is(","):
-            self.take("mark", ",")
-            found.append(self.take("name"))
-        self.take("mark", ";")
-        return found
-
-    def net(self, widths):
-        """One bit: a scalar net, a bit of a bus, or a constant."""
-        if self.peek()[0] == "constant":
-            value = self.take("constant")
-            if value not in CONSTANTS:
-                self.fail("only 1'b0 and 1'b1 can stand for a net")
-            return value
-        name = self.take("name")
-        if self.next_is("["):
-            self.take("mark", "[")
-            index = int(self.take("number"))
-            if self.next_is(":"):
-                self.fail("a part-select is more than one bit")
-            self.take("mark", "]")
-            if index not in (widths.get(name) or []):
-                self.fail(f"{name} has no bit {index}")
-            return f"{name}[{index}]"
-        if widths.get(name):
-            self.fail(f"{name} is a bus, so it needs a bit index here")
-        return name
+def unescaped(name):
+    return re.sub(r"\s+", "", name.removeprefix("\\"))
 
 
 def read_verilog(path):
-    """(ports as bits, assigns as (left, right), instances as (cell, name, {pin: bit})) of a flat netlist."""
+    """(ports as bits, instances as (cell, name, {pin: net or None})) of the flat netlist."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path} is missing; run the flow first (make flow)")
-    reader = Reader(path.read_text(), path)
-    modules = sum(1 for kind, value, _ in reader.items if kind == "name" and value == "module")
-    if modules != 1:
-        raise NetlistError(f"{path} holds {modules} modules, where one flat module was expected")
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", path.read_text(), flags=re.S)
+    module = MODULE.fullmatch(text)
+    if not module or "module" in module[2].split():
+        raise NetlistError(f"{path} is not one flat module")
+    if module[1] != TOP:
+        raise NetlistError(f"{path}: the module is {module[1]}, not {TOP}")
 
-    reader.take("name", "module")
-    if reader.take("name") != TOP:
-        reader.place -= 1
-        reader.fail(f"the module is not {TOP}")
-    header = []
-    if reader.next_is("("):
-        reader.take("mark", "(")
-        while not reader.next_is(")"):
-            header.append(reader.take("name"))
-            if not reader.next_is(")"):
-                reader.take("mark", ",")
-        reader.take("mark", ")")
-    reader.take("mark", ";")
-
-    widths, ports, assigns, instances = {}, [], [], []
-    while not reader.next_is("endmodule"):
-        keyword = reader.take("name")
-        if keyword in ("input", "output", "inout", "wire"):
-            bits = reader.range()
-            for name in reader.names():
-                widths[name] = bits
-                if keyword != "wire":
-                    if name not in header:
-                        reader.fail(f"the port {name} is not in the module's header")
-                    ports += [f"{name}[{index}]" for index in bits] if bits else [name]
-        elif keyword == "assign":
-            left = reader.net(widths)
-            reader.take("mark", "=")
-            assigns.append((left, reader.net(widths)))
-            reader.take("mark", ";")
-        elif keyword in ("reg", "supply0", "supply1", "parameter", "localparam", "always", "initial", "generate"):
-            reader.place -= 1
-            reader.fail("a gate-level netlist of kit cells was expected")
-        else:
-            name = reader.take("name")
-            reader.take("mark", "(")
-            pins = {}
-            while not reader.next_is(")"):
-                if not reader.next_is("."):
-                    reader.fail(f"{name} connects a pin by position; only .PIN(net) is read")
-                reader.take("mark", ".")
-                pin = reader.take("name")
-                if pin in pins:
-                    reader.fail(f"{name} connects the pin {pin} twice")
-                reader.take("mark", "(")
-                pins[pin] = None if reader.next_is(")") else reader.net(widths)
-                reader.take("mark", ")")
-                if not reader.next_is(")"):
-                    reader.take("mark", ",")
-            reader.take("mark", ")")
-            reader.take("mark", ";")
-            instances.append((keyword, name, pins))
-    reader.take("name", "endmodule")
-    if reader.peek()[0] != "end":
-        reader.fail("text after endmodule")
-    if missing := [name for name in header if name not in widths]:
-        raise NetlistError(f"{path}: the ports {', '.join(missing)} have no direction")
-    return ports, assigns, instances
+    ports, instances = [], []
+    for statement in (part.strip() for part in module[2].split(";")):
+        keyword = statement.split(maxsplit=1)[0] if statement else ""
+        if keyword in ("", "wire"):
+            continue
+        if keyword in ("input", "output"):
+            declaration = DECLARATION.fullmatch(statement)
+            if not declaration:
+                raise NetlistError(f"{path}: cannot read {statement!r}")
+            _, first, last, names = declaration.groups()
+            for name in re.split(r"\s*,\s*", names):
+                bits = range(int(first), int(last) - 1, -1) if first else [None]
+                ports += [name if bit is None else f"{name}[{bit}]" for bit in bits]
+            continue
+        instance = INSTANCE.fullmatch(statement)
+        if not instance:
+            raise NetlistError(f"{path}: cannot read {statement[:60]!r}, which is not a kit cell connected by name")
+        cell, name, connections = instance.groups()
+        if PIN.sub("", connections).replace(",", "").strip():
+            raise NetlistError(f"{path}: cannot read the connections of {unescaped(name)}")
+        pins = {}
+        for pin, net in PIN.findall(connections):
+            if pin in pins:
+                raise NetlistError(f"{path}: {unescaped(name)} connects the pin {pin} twice")
+            pins[pin] = unescaped(net) if net else None
+        instances.append((cell, unescaped(name), pins))
+    return ports, instances
 
 
 # KIT
@@ -203,33 +101,8 @@ def kit_outputs(path):
 
 # SPICE
 
-def spice_name(bit):
-    return re.sub(r"\W", "_", re.sub(r"\[(\d+)\]$", r"\1", bit))
-
-
-class Nets:
-    """Bits joined by assigns. Each group takes a rail's name before a port's, and a port's before another."""
-
-    def __init__(self, ports):
-        self.parent, self.rank = {}, {bit: 0 for bit in CONSTANTS} | {bit: 1 for bit in ports}
-
-    def find(self, bit):
-        while self.parent.get(bit, bit) != bit:
-            bit = self.parent[bit]
-        return bit
-
-    def join(self, one, other):
-        one, other = self.find(one), self.find(other)
-        if one != other:
-            if self.rank.get(other, 2) < self.rank.get(one, 2):
-                one, other = other, one
-            self.parent[other] = one
-
-    def groups(self):
-        found = {}
-        for bit in set(self.parent) | set(self.parent.values()):
-            found.setdefault(self.find(bit), []).append(bit)
-        return found
+def spice_name(net):
+    return re.sub(r"\W", "_", re.sub(r"\[(\d+)\]$", r"\1", net))
 
 
 def shown(path):
@@ -238,33 +111,12 @@ def shown(path):
 
 
 def write_spice(netlist, cells, blackbox, output):
-    ports, assigns, instances = read_verilog(netlist)
+    ports, instances = read_verilog(netlist)
     if sorted(ports) != sorted(PORTS):
         raise NetlistError(f"{netlist}: the ports are {' '.join(ports)}, not {' '.join(PORTS)}")
     order, outputs = kit_ports(cells), kit_outputs(blackbox)
 
-    nets = Nets(ports)
-    for left, right in assigns:
-        if left in CONSTANTS:
-            raise NetlistError(f"{netlist}: an assign drives the constant {left}")
-        nets.join(left, right)
-
-    for root, bits in nets.groups().items():
-        if len([bit for bit in bits if bit in CONSTANTS]) > 1:
-            raise NetlistError(f"{netlist}: assigns join 1'b0 to 1'b1")
-
-    def node(bit):
-        root = nets.find(bit)
-        return CONSTANTS.get(root, spice_name(root))
-
-    # A port that an assign joins to a rail or to another port keeps its own node, through a 0 V source.
-    shorts = []
-    for root, bits in sorted(nets.groups().items()):
-        for bit in sorted(bits):
-            if bit != root and (bit in PORTS or bit in CONSTANTS):
-                shorts.append(f"V{spice_name(bit)} {node(root)} {CONSTANTS.get(bit, spice_name(bit))} 0")
-
-    lines, seen = [], {}
+    lines, nets = [], set()
     for cell, name, pins in instances:
         if cell not in order:
             raise NetlistError(f"{netlist}: {name} is a {cell}, which is not in {cells}")
@@ -273,30 +125,30 @@ def write_spice(netlist, cells, blackbox, output):
         nodes = []
         for pin in order[cell]:
             if pin in RAILS:
-                if pins.get(pin) not in (None, "1'b1" if RAILS[pin] == "VDD" else "1'b0"):
-                    raise NetlistError(f"{netlist}: {name} puts its supply pin {pin} on {pins[pin]}")
+                if pins.get(pin) is not None:
+                    raise NetlistError(f"{netlist}: {name} connects its supply pin {pin} to {pins[pin]}")
                 nodes.append(RAILS[pin])
             elif pins.get(pin) is not None:
-                nodes.append(node(pins[pin]))
+                if pins[pin] in BUSES:
+                    raise NetlistError(f"{netlist}: {pins[pin]} is a bus, so {name} needs one bit of it on {pin}")
+                nets.add(pins[pin])
+                nodes.append(spice_name(pins[pin]))
             elif pin in outputs.get(cell, ()):
                 nodes.append(f"open_{spice_name(name)}_{pin}")
             else:
-                raise NetlistError(f"{netlist}: {name} leaves its input {pin} unconnected, or {blackbox} has no output {pin} of {cell}")
-        instance = "X" + spice_name(name)
-        if instance.lower() in seen:
-            raise NetlistError(f"{netlist}: {name} and {seen[instance.lower()]} both become {instance}")
-        seen[instance.lower()] = name
-        lines.append(" ".join([instance, *nodes, cell]))
+                raise NetlistError(f"{netlist}: {name} leaves its input {pin} unconnected")
+        lines.append(" ".join(["X" + spice_name(name), *nodes, cell]))
 
-    # Two bits whose SPICE names fold together would short nets silently.
-    bits = {bit for _, _, pins in instances for bit in pins.values() if bit} | {bit for pair in assigns for bit in pair} | set(PORTS)
+    # Ports that no cell reaches, and nets whose SPICE names fold together, would go unnoticed in the deck.
+    if unused := [port for port in PORTS if port not in nets]:
+        raise NetlistError(f"{netlist}: no cell connects {', '.join(unused)}")
     folded = {}
-    for bit in bits - set(CONSTANTS):
-        folded.setdefault(spice_name(bit).lower(), set()).add(bit)
+    for net in nets:
+        folded.setdefault(spice_name(net).lower(), set()).add(net)
     if clash := [" and ".join(sorted(group)) for group in folded.values() if len(group) > 1]:
         raise NetlistError(f"{netlist}: the nets {'; '.join(clash)} share one SPICE name")
-    if clash := [bit for bit in bits if spice_name(bit).upper() in ("VDD", "VSS") or spice_name(bit).startswith("open_")]:
-        raise NetlistError(f"{netlist}: the nets {', '.join(sorted(clash))} take a name that this script gives to others")
+    if clash := sorted(net for net in nets if spice_name(net).upper() in RAILS.values() or net.startswith("open_")):
+        raise NetlistError(f"{netlist}: the nets {', '.join(clash)} take a name that this script gives to others")
 
     output = Path(output)
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -305,7 +157,7 @@ def write_spice(netlist, cells, blackbox, output):
         f".include {cells}",
         "",
         f".subckt {TOP} {' '.join(map(spice_name, PORTS))} VDD VSS",
-        *lines, *shorts,
+        *lines,
         f".ends {TOP}", ""]))
     return len(lines)
 

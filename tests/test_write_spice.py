@@ -53,11 +53,10 @@ def test_open_outputs_get_nets_of_their_own(tmp_path):
     assert instance(lines, "Xtie")[5:7] == ["open_tie_HI", "tie_low"]
 
 
-def test_assigns_to_ports_and_constants_become_zero_volt_sources(tmp_path):
+def test_every_cell_is_written_once(tmp_path):
     _, lines = written(tmp_path, (CASES / "register.v").read_text())
-    sources = sorted(line for line in lines if line.startswith("V"))
-    assert sources == ["VTRIM3 VSS TRIM3 0", "VTRIM5 SDO TRIM5 0"]
-    assert instance(lines, "Xoutput1")[-2] == "SDO"
+    assert sum(line.startswith("X") for line in lines) == 10
+    assert instance(lines, "Xoutput3")[-2] == "SDO"
 
 
 def test_the_kit_order_of_dfrtp_is_read_from_the_kit(tmp_path):
@@ -78,8 +77,12 @@ REFUSALS = {
                                   "output2 is a sky130_fd_sc_hd__clkbuf_16, which is not in"),
     "a pin that the cell lacks": (".X(TRIM[4])", ".Z(TRIM[4])", "output2 connects Z, which sky130_fd_sc_hd__clkbuf_1 does not have"),
     "an open input": (".A(tie_low),", "", "output2 leaves its input A unconnected"),
-    "a concatenation": ("assign TRIM[3] = 1'b0;", "assign TRIM[3] = {SDI};", "cannot parse the Verilog"),
+    "a concatenation": (".X(TRIM[4])", ".X({TRIM[4]})", "cannot read the connections of output2"),
+    "an assign": (" wire tie_low;", " wire tie_low;\n assign SDO = TRIM[5];", "cannot read 'assign SDO"),
+    "a constant on a pin": (".A(tie_low),", ".A(1'b0),", "cannot read the connections of output2"),
     "a whole bus on one pin": (".X(TRIM[4])", ".X(TRIM)", "TRIM is a bus"),
+    "a port that no cell reaches": (" sky130_fd_sc_hd__clkbuf_1 output7 (.A(tie_low), .X(TRIM[0]));", "",
+                                    "no cell connects TRIM[0]"),
 }
 
 

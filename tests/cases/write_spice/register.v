@@ -24,7 +24,11 @@ module bandgap_trim_reg (RSTN,
  sky130_fd_sc_hd__conb_1 tie (.LO(tie_low));
  sky130_fd_sc_hd__clkbuf_1 output2 (.A(tie_low),
     .X(TRIM[4]));
- /* assigns, as a flow may leave them */
- assign SDO = TRIM[5];
- assign TRIM[3] = 1'b0;
+ sky130_fd_sc_hd__clkbuf_1 output3 (.A(\shift[0] ),
+    .X(SDO));
+ /* the lower bits tied low */
+ sky130_fd_sc_hd__clkbuf_1 output4 (.A(tie_low), .X(TRIM[3]));
+ sky130_fd_sc_hd__clkbuf_1 output5 (.A(tie_low), .X(TRIM[2]));
+ sky130_fd_sc_hd__clkbuf_1 output6 (.A(tie_low), .X(TRIM[1]));
+ sky130_fd_sc_hd__clkbuf_1 output7 (.A(tie_low), .X(TRIM[0]));
 endmodule

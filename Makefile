@@ -19,8 +19,11 @@ pytest:
 signoff: layout flow
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# One script a drawn cell, each writing build/gds/CELL.gds
+LAYOUT_SCRIPTS := $(filter-out layout/primitives.py,$(wildcard layout/*.py))
+
 layout:
-	$(PYTHON_EXE) layout/bandgap_layout.py
+	@for script in $(LAYOUT_SCRIPTS); do $(PYTHON_EXE) $$script build/gds || exit 1; done
 
 # The trim register through the stock OpenROAD flow, then its routed netlist as the kit's standard cells in SPICE.
 # It reruns only when one of its sources has changed.

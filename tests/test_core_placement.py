@@ -8,10 +8,10 @@ TOLERANCE_UM = 1e-6
 
 def patched_placement(tmp_path, patch_name):
     """The core placement of a copy of the script with one deliberate bug patched in."""
-    return patched_script(tmp_path, patch_name).core_placement()
+    return patched_script(tmp_path, "bandgap_core", patch_name).core_placement()
 
 
-PLACEMENT = load_script().core_placement()
+PLACEMENT = load_script("bandgap_core").core_placement()
 PNPS = PLACEMENT["pnp"]
 RESISTORS = PLACEMENT["resistors"]
 

@@ -41,17 +41,17 @@ def placement_faults(placement):
 
 
 def test_pair_is_common_centroid_with_end_dummies():
-    layout = load_script()
+    layout = load_script("bandgap_pair")
     assert placement_faults(layout.pair_placement()) == []
 
 
 def test_fingers_are_equal():
-    fingers = load_script().pair_placement()["fingers"]
+    fingers = load_script("bandgap_pair").pair_placement()["fingers"]
     assert len({round(finger["x1"] - finger["x0"], 6) for finger in fingers}) == 1
 
 
 def test_eight_fingers_a_device():
-    fingers = load_script().pair_placement()["fingers"]
+    fingers = load_script("bandgap_pair").pair_placement()["fingers"]
     assert [sum(finger["device"] == device for finger in fingers) for device in "AB"] == [8, 8]
 
 
@@ -67,7 +67,7 @@ def schematic_devices():
 
 
 def test_schematic_follows_the_drawing():
-    layout = load_script()
+    layout = load_script("bandgap_pair")
     placement = layout.pair_placement()
     devices = schematic_devices()
     for letter, drain, source in (("A", "D1", "TAIL"), ("B", "D2", "TAIL"), ("X", "VSS", "VSS")):
@@ -90,6 +90,6 @@ def test_schematic_follows_the_drawing():
 
 
 def test_aabb_copy_is_caught(tmp_path):
-    faults = placement_faults(patched_script(tmp_path, "pair_aabb.patch").pair_placement())
+    faults = placement_faults(patched_script(tmp_path, "bandgap_pair", "pair_aabb.patch").pair_placement())
     assert any("device A centroid x" in fault for fault in faults)
     assert any("device B centroid x" in fault for fault in faults)

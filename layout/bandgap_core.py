@@ -1,32 +1,8 @@
-import math
 import os
 import sys
 from pathlib import Path
 
-# LAYERS
-LAYERS = {
-    "diff": (65, 20),
-    "tap": (65, 44),
-    "nsdm": (93, 44),
-    "psdm": (94, 20),
-    "lvtn": (125, 44),
-    "poly": (66, 20),
-    "poly_res": (66, 13),
-    "rpm": (86, 20),
-    "npc": (95, 20),
-    "licon": (66, 44),
-    "li1": (67, 20),
-    "mcon": (67, 44),
-    "met1": (68, 20),
-    "met1_label": (68, 5),
-    "via": (68, 44),
-    "met2": (69, 20),
-    "met2_label": (69, 5),
-    "via2": (69, 44),
-    "met3": (70, 20),
-    "met3_label": (70, 5),
-}
-CUTS = ("licon", "mcon", "via", "via2")
+from primitives import contacts, label, merge, new_layout, place, rect, resistor, resistor_implants, via1_pad, via2_pad
 
 PNP_CELL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 PNP_GDS = "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp/" + PNP_CELL + ".gds"
@@ -121,7 +97,6 @@ PNP_SIZE = 6.7
 PNP_PITCH = 6.8                 # 0.1 apart, so collector taps are 0.36 apart (difftap.3 asks 0.27)
 UNIT_W = 1.41
 UNIT_L = 15.0
-HEAD = 2.08                     # poly past the resistor body, licons start at the body edge
 SLOT = 2.5
 ROW_PITCH = 30.0
 ARRAY_GAP = 6.1                 # from the pnp array to the first resistor slot
@@ -204,126 +179,7 @@ def core_placement():
     return {"pnp": pnp_placement(), "resistors": resistor_placement()}
 
 
-# PAIR PLACEMENT
-# One letter a unit, left to right: A is M1 (D1, G1), B is M2 (D2, G2), X a dummy.
-ROW = "XABBAX"
-
-DEVICE_NETS = {"A": ("D1", "G1"), "B": ("D2", "G2")}
-
-# PAIR GEOMETRY (um)
-FINGER_W = 25.0                 # eight fingers of 25/4 a device, 200 um a side
-GATE_L = 4.0
-STRIP = 0.7                     # one licon column with room to the gate on both sides
-UNIT_GAP = 0.6                  # between diffusion islands, so the end gates of every unit see the same neighbour
-POLY_TOP = FINGER_W + 0.3
-POLY_BOTTOM = -1.1
-GATE_CUT_Y = -0.95              # poly licons, 0.78 from the diffusion
-TAP_RING_WIDTH = 0.6
-RING_SIDE_GAP = 1.0             # from the dummy diffusion to the ring
-RING_BOTTOM = -1.5              # inner edges, tight to the row so no diffusion is 15 um from a tap (LU.2)
-RING_TOP = FINGER_W + 1.0
-BUS_HEIGHT = 0.5
-BUS_Y = {"D1": 27.2, "TAIL": 28.1, "D2": 29.0, "G1": -3.2, "G2": -4.1}  # outside the ring, TAIL between the drains
-
-
-def pair_placement():
-    """Units, fingers and source-drain strips, each with its x in um, as the drawing places them."""
-    units, fingers, strips = [], [], []
-    x = 0.0
-    for index, letter in enumerate(ROW):
-        dummy = letter == "X"
-        if dummy:
-            nets = ["VSS", "VSS"]
-        else:
-            drain = DEVICE_NETS[letter][0]
-            nets = [drain, "TAIL", drain, "TAIL", drain]  # four fingers on shared strips, current flowing both ways
-        width = len(nets) * STRIP + (len(nets) - 1) * GATE_L
-        units.append({"device": letter, "dummy": dummy, "x0": x, "x1": x + width})
-        for position, net in enumerate(nets):
-            strip_x0 = x + position * (STRIP + GATE_L)
-            strips.append({"net": net, "unit": index, "x0": strip_x0, "x1": strip_x0 + STRIP})
-            if position < len(nets) - 1:
-                gate_x0 = strip_x0 + STRIP
-                fingers.append({
-                    "device": letter,
-                    "dummy": dummy,
-                    "unit": index,
-                    "x0": gate_x0,
-                    "x1": gate_x0 + GATE_L,
-                    "x": gate_x0 + GATE_L / 2,
-                    "y": FINGER_W / 2,
-                })
-        x += width + UNIT_GAP
-    return {"units": units, "fingers": fingers, "strips": strips}
-
-
-# DRAWING HELPERS
-# klayout is imported only where shapes are made, so the placement loads in plain Python.
-def rect(cell, layer, x0, y0, x1, y1):
-    import klayout.db as db
-    cell.shapes(layer).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def cut_positions(low, high, size, space, enclosure):
-    """Lower edges of as many cuts as fit between low and high, centred."""
-    room = high - low - 2 * enclosure
-    count = max(1, int(math.floor((room - size) / (size + space) + 1e-9)) + 1)
-    span = count * size + (count - 1) * space
-    start = round((low + (high - low - span) / 2) * 200)  # on the 5 nm grid, so every gap is exactly space
-    step = round((size + space) * 200)
-    return [(start + i * step) / 200 for i in range(count)]
-
-
-def contacts(cell, layer, box, size, space, enclosure_x, enclosure_y):
-    x0, y0, x1, y1 = box
-    for cx in cut_positions(x0, x1, size, space, enclosure_x):
-        for cy in cut_positions(y0, y1, size, space, enclosure_y):
-            rect(cell, layer, cx, cy, cx + size, cy + size)
-
-
-def label(cell, layer, text, x, y):
-    import klayout.db as db
-    cell.shapes(layer).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
-
-
-def new_cell(name):
-    import klayout.db as db
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layer = {key: layout.layer(*number) for key, number in LAYERS.items()}
-    return layout, layer, layout.create_cell(name)
-
-
-def finish(layout, top, layer, path):
-    """Merges each drawn layer but the cuts and labels, and writes the GDS."""
-    import klayout.db as db
-
-    for name in layer:
-        if name.endswith("_label") or name in CUTS:
-            continue
-        region = db.Region(top.shapes(layer[name]))
-        top.shapes(layer[name]).clear()
-        top.shapes(layer[name]).insert(region.merged())
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-
-
-# CORE DRAWING
-def via1_pad(cell, layer, x, y, half_width=0.5, half_height=0.5):
-    """met1 to met2 on a landing that the caller has drawn in met1."""
-    box = (x - half_width, y - half_height, x + half_width, y + half_height)
-    contacts(cell, layer["via"], box, 0.15, 0.17, 0.1, 0.1)
-    rect(cell, layer["met2"], *box)
-
-
-def via2_pad(cell, layer, x, y):
-    box = (x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-    contacts(cell, layer["via2"], box, 0.2, 0.2, 0.1, 0.1)
-    rect(cell, layer["met2"], *box)
-    rect(cell, layer["met3"], *box)
-
-
+# DRAWING
 def vertical(cell, layer, x, y0, y1):
     rect(cell, layer["met2"], x - 0.3, y0, x + 0.3, y1)
 
@@ -335,22 +191,6 @@ def track(cell, layer, y, x0, x1):
 def span(y, side, near, far):
     """The interval from near to far beyond y, above it for side +1 and below for -1."""
     return tuple(sorted((y + side * near, y + side * far)))
-
-
-def draw_resistor(cell, layer, x, y):
-    body = UNIT_L / 2
-    end = body + HEAD
-    rect(cell, layer["poly"], x - UNIT_W / 2, y - end, x + UNIT_W / 2, y + end)
-    rect(cell, layer["poly_res"], x - UNIT_W / 2, y - body, x + UNIT_W / 2, y + body)
-    for side in (+1, -1):
-        low, high = span(y, side, body, body + 2.0)
-        for offset in (-0.355, 0.355):
-            rect(cell, layer["licon"], x + offset - 0.095, low, x + offset + 0.095, high)  # 0.19 x 2.0 resistor licon
-        low, high = span(y, side, body - 0.08, end)
-        rect(cell, layer["li1"], x - UNIT_W / 2, low, x + UNIT_W / 2, high)
-        low, high = span(y, side, body - 0.055, end - 0.03)
-        rect(cell, layer["met1"], x - 0.655, low, x + 0.655, high)
-        contacts(cell, layer["mcon"], (x - UNIT_W / 2, low, x + UNIT_W / 2, high), 0.17, 0.19, 0.08, 0.04)
 
 
 def head(unit, end):
@@ -403,10 +243,8 @@ def pin_end(chains, group, index, end):
     return head(unit, side), gap, -1 if side == "top" else +1
 
 
-def draw_core(path):
-    import klayout.db as db
-
-    layout, layer, top = new_cell("bandgap_core")
+def draw(layout, layer):
+    top = layout.create_cell("bandgap_core")
     layout.read(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), PNP_GDS))
     pnp_cell = layout.cell(PNP_CELL)
     placement = core_placement()
@@ -416,7 +254,7 @@ def draw_core(path):
 
     # PNP ARRAY
     for unit in pnps:
-        top.insert(db.DCellInstArray(pnp_cell.cell_index(), db.DTrans(db.DVector(unit["x0"], unit["y0"]))))
+        place(top, pnp_cell, unit["x0"], unit["y0"])
 
     # BASE AND COLLECTOR TIES
     # li1 from the base ring across to the collector ring on the right side, clear of the emitter.
@@ -482,13 +320,9 @@ def draw_core(path):
 
     # RESISTOR UNITS AND IMPLANTS
     for unit in resistors:
-        draw_resistor(top, layer, unit["x"], unit["y"])
+        resistor(top, layer, unit["x"], unit["y"], UNIT_W, UNIT_L)
     for row in slots:
-        x0, x1, y = row[0][0], row[-1][0], row[0][1]
-        end = UNIT_L / 2 + HEAD
-        rect(top, layer["rpm"], x0 - UNIT_W / 2 - 0.2, y - end - 0.2, x1 + UNIT_W / 2 + 0.2, y + end + 0.2)
-        rect(top, layer["psdm"], x0 - UNIT_W / 2 - 0.11, y - end - 0.11, x1 + UNIT_W / 2 + 0.11, y + end + 0.11)
-        rect(top, layer["npc"], x0 - UNIT_W / 2 - 0.095, y - end - 0.095, x1 + UNIT_W / 2 + 0.095, y + end + 0.095)
+        resistor_implants(top, layer, row[0][0], row[-1][0], row[0][1], UNIT_W, UNIT_L)
 
     # SERIES HOPS
     chains = {}
@@ -553,102 +387,13 @@ def draw_core(path):
             gap = min(reach, key=lambda gap: abs(heights[gap, net]))
             label(top, layer["met3_label"], net, min(reach[gap]), heights[gap, net])
 
-    finish(layout, top, layer, path)
-
-
-# PAIR DRAWING
-def draw_pair(path):
-    layout, layer, top = new_cell("bandgap_pair")
-    placement = pair_placement()
-    units, fingers, strips = placement["units"], placement["fingers"], placement["strips"]
-
-    left = units[0]["x0"]
-    right = units[-1]["x1"]
-    ring_x0 = left - RING_SIDE_GAP - TAP_RING_WIDTH
-    ring_x1 = right + RING_SIDE_GAP + TAP_RING_WIDTH
-    ring_y0 = RING_BOTTOM - TAP_RING_WIDTH
-    ring_y1 = RING_TOP + TAP_RING_WIDTH
-
-    # DIFFUSION AND IMPLANTS
-    for unit in units:
-        rect(top, layer["diff"], unit["x0"], 0, unit["x1"], FINGER_W)
-    rect(top, layer["nsdm"], left - 0.2, -0.2, right + 0.2, FINGER_W + 0.2)
-    rect(top, layer["lvtn"], left - 0.3, -0.4, right + 0.3, FINGER_W + 0.4)  # dummies are low-threshold as well
-
-    # SOURCE AND DRAIN STRIPS
-    # Every pair strip rises on met1 across all three buses, so each drain crosses the same wiring.
-    strip_top = max(BUS_Y[net] for net in ("D1", "TAIL", "D2")) + BUS_HEIGHT
-    for strip in strips:
-        x0, x1 = strip["x0"], strip["x1"]
-        wire_x0, wire_x1 = x0 + 0.165, x1 - 0.165
-        contacts(top, layer["licon"], (x0, 0, x1, FINGER_W), 0.17, 0.17, 0.265, 0.12)
-        if strip["net"] == "VSS":
-            rect(top, layer["li1"], wire_x0, 0.04, wire_x1, RING_TOP + 0.1)
-            continue
-        rect(top, layer["li1"], wire_x0, 0.04, wire_x1, FINGER_W - 0.04)
-        contacts(top, layer["mcon"], (x0, 0, x1, FINGER_W), 0.17, 0.19, 0.265, 0.12)
-        rect(top, layer["met1"], wire_x0, 0.04, wire_x1, strip_top)
-        bus = BUS_Y[strip["net"]]
-        contacts(top, layer["via"], (wire_x0, bus, wire_x1, bus + BUS_HEIGHT), 0.15, 0.17, 0.11, 0.175)
-
-    # GATES
-    # Pair gate stubs run down across both gate buses alike, and dummy gates go down to the ring on li1.
-    stub_bottom = min(BUS_Y["G1"], BUS_Y["G2"])
-    for finger in fingers:
-        x0, x1 = finger["x0"], finger["x1"]
-        rect(top, layer["poly"], x0, POLY_BOTTOM, x1, POLY_TOP)
-        pad = (x0 + 0.12, GATE_CUT_Y - 0.1, x1 - 0.12, GATE_CUT_Y + 0.27)
-        contacts(top, layer["licon"], (x0, GATE_CUT_Y, x1, GATE_CUT_Y + 0.17), 0.17, 0.17, 0.2, 0)
-        if finger["dummy"]:
-            rect(top, layer["li1"], pad[0], RING_BOTTOM - 0.1, pad[2], pad[3])
-            continue
-        rect(top, layer["li1"], *pad)
-        contacts(top, layer["mcon"], (x0, GATE_CUT_Y, x1, GATE_CUT_Y + 0.17), 0.17, 0.19, 0.3, 0)
-        stub_x0, stub_x1 = x0 + 0.2, x1 - 0.2
-        rect(top, layer["met1"], stub_x0, stub_bottom, stub_x1, pad[3])
-        bus = BUS_Y[DEVICE_NETS[finger["device"]][1]]
-        contacts(top, layer["via"], (stub_x0, bus, stub_x1, bus + BUS_HEIGHT), 0.15, 0.17, 0.085, 0.175)
-    rect(top, layer["npc"], left, GATE_CUT_Y - 0.1, right, GATE_CUT_Y + 0.27)
-
-    # BUSES
-    pair_x0 = min(strip["x0"] for strip in strips if strip["net"] != "VSS")
-    pair_x1 = max(strip["x1"] for strip in strips if strip["net"] != "VSS")
-    for net, y in BUS_Y.items():
-        rect(top, layer["met2"], pair_x0, y, pair_x1, y + BUS_HEIGHT)
-        label(top, layer["met2_label"], net, (pair_x0 + pair_x1) / 2, y + BUS_HEIGHT / 2)
-
-    # SUBSTRATE TAP RING
-    # The only substrate contact of the cell, and VSS's port. Its top and bottom sides are tap and li1 alone,
-    # because the strips and gate stubs cross them on met1 to reach the buses.
-    crossed_sides = [
-        (ring_x0, ring_y0, ring_x1, RING_BOTTOM),
-        (ring_x0, RING_TOP, ring_x1, ring_y1),
-    ]
-    metal_sides = [
-        (ring_x0, ring_y0, ring_x0 + TAP_RING_WIDTH, ring_y1),
-        (ring_x1 - TAP_RING_WIDTH, ring_y0, ring_x1, ring_y1),
-    ]
-    for x0, y0, x1, y1 in crossed_sides:
-        rect(top, layer["tap"], x0, y0, x1, y1)
-        rect(top, layer["li1"], x0, y0, x1, y1)
-        contacts(top, layer["licon"], (x0 + 0.1, y0, x1 - 0.1, y1), 0.17, 0.17, 0.2, 0.2)
-    for x0, y0, x1, y1 in metal_sides:
-        rect(top, layer["tap"], x0, y0, x1, y1)
-        rect(top, layer["li1"], x0, y0, x1, y1)
-        rect(top, layer["met1"], x0, y0, x1, y1)
-        inner = (x0, y0 + TAP_RING_WIDTH + 0.1, x1, y1 - TAP_RING_WIDTH - 0.1)  # corners belong to the crossed sides
-        contacts(top, layer["licon"], inner, 0.17, 0.17, 0.2, 0.2)
-        contacts(top, layer["mcon"], (x0, y0 + 0.1, x1, y1 - 0.1), 0.17, 0.19, 0.2, 0.2)
-    rect(top, layer["psdm"], ring_x0 - 0.125, ring_y0 - 0.125, ring_x1 + 0.125, RING_BOTTOM + 0.125)
-    rect(top, layer["psdm"], ring_x0 - 0.125, RING_TOP - 0.125, ring_x1 + 0.125, ring_y1 + 0.125)
-    rect(top, layer["psdm"], ring_x0 - 0.125, ring_y0 - 0.125, ring_x0 + TAP_RING_WIDTH + 0.125, ring_y1 + 0.125)
-    rect(top, layer["psdm"], ring_x1 - TAP_RING_WIDTH - 0.125, ring_y0 - 0.125, ring_x1 + 0.125, ring_y1 + 0.125)
-    label(top, layer["met1_label"], "VSS", ring_x0 + TAP_RING_WIDTH / 2, (ring_y0 + ring_y1) / 2)
-
-    finish(layout, top, layer, path)
+    merge(top, layer)
+    return top
 
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    draw_core(folder / "bandgap_core.gds")
-    draw_pair(folder / "bandgap_pair.gds")
+    layout, layer = new_layout()
+    draw(layout, layer)
+    folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / "bandgap_core.gds"))

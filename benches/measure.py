@@ -419,6 +419,21 @@ def trim_taps(folder):
             **thermometer(folder)}
 
 
+def trim_steps(folder):
+    """The largest settled step between adjacent codes at the run's temperature, and the worst time constant of
+    the output path at codes -32, 0 and +31."""
+    data = read_table(folder / "trim_steps_codes.txt")
+    codes, vref = column(data, "v-sweep"), column(data, "v(vref)")
+    if not np.array_equal(np.round(codes), np.arange(TRIM_LOW, TRIM_HIGH + 1)):
+        raise BenchError(f"trim_steps_codes.txt holds {len(codes)} codes, not every code from {TRIM_LOW} to {TRIM_HIGH}")
+    check_working_sweep(codes, vref, "(code)")
+    tau = by_code(folder / "trim_steps_tau.txt", "tau")
+    if sorted(tau) != [TRIM_LOW, 0, TRIM_HIGH] or min(tau.values()) <= 0:
+        raise BenchError(f"trim_steps_tau.txt holds no time constant at every one of codes {TRIM_LOW}, 0 and {TRIM_HIGH}")
+    return {"step_max_mv": float(np.max(np.abs(np.diff(vref)))) * 1e3, "step_min_mv": float(np.min(np.abs(np.diff(vref)))) * 1e3,
+            "tau_us": max(tau.values()) * 1e6}
+
+
 def thermometer(folder):
     """VBE1 - VBE2 on ATEST as a line in absolute temperature, which the tester's procedure inverts."""
     vbe1, vbe2 = (read_table(folder / f"trim_taps_{name}.txt") for name in ("vbe1", "vbe2"))
@@ -528,6 +543,7 @@ def trim_write(folder):
 
 BENCHES = {"startup": startup, "tc": tc, "psrr": psrr, "linereg": linereg, "noise": noise, "wakeup": wakeup, "supply": supply,
            "testmode": testmode, "loop": loop, "core": core, "trim_taps": trim_taps,
+           "trim_steps": trim_steps,
            "trim_write": trim_write}
 
 

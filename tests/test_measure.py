@@ -552,3 +552,40 @@ def test_end_codes_at_one_level_count_every_code(tmp_path):
     figures = serial_writes(tmp_path, ENDS, [tap(0), tap(0), tap(0)], ENDS_READ)
     assert figures["code_errors"] == 3
     assert "worst_deviation_steps" not in figures
+
+
+# TRIM STEPS
+
+def write_trim_steps(folder, vref, taus=(1.2e-6, 1.36e-6, 1.14e-6)):
+    write_table(folder / "trim_steps_codes.txt", {"v-sweep": np.arange(-32.0, 32.0), "v(vref)": vref})
+    with open(folder / "trim_steps_tau.txt", "w") as stream:
+        for code, tau in zip((-32, 0, 31), taus):
+            stream.write(f"code = {code}\ntau = {tau:.10e}\n")
+
+
+def test_trim_steps_of_even_taps(tmp_path):
+    write_trim_steps(tmp_path, 1.2334 + 0.917e-3 * np.arange(-32, 32))
+    figures = measure.trim_steps(tmp_path)
+    assert figures["step_max_mv"] == pytest.approx(0.917, rel=1e-6)
+    assert figures["tau_us"] == pytest.approx(1.36, rel=1e-6)
+
+
+def test_trim_steps_takes_a_step_down_as_well(tmp_path):
+    # Code +31 lands on the tap of code -12, so the sweep ends with a fall of 42 steps.
+    taps = np.arange(-32, 32).astype(float)
+    taps[-1] = -12
+    write_trim_steps(tmp_path, 1.2334 + 0.917e-3 * taps)
+    assert measure.trim_steps(tmp_path)["step_max_mv"] == pytest.approx(42 * 0.917, rel=1e-6)
+
+
+def test_trim_steps_refuses_a_missing_code(tmp_path):
+    write_trim_steps(tmp_path, 1.2334 + 0.917e-3 * np.arange(-32, 32))
+    write_table(tmp_path / "trim_steps_codes.txt", {"v-sweep": np.arange(-32.0, 31.0), "v(vref)": np.full(63, 1.2334)})
+    with pytest.raises(measure.BenchError):
+        measure.trim_steps(tmp_path)
+
+
+def test_trim_steps_refuses_a_missing_time_constant(tmp_path):
+    write_trim_steps(tmp_path, 1.2334 + 0.917e-3 * np.arange(-32, 32), taus=(1.2e-6, 1.36e-6))
+    with pytest.raises(measure.BenchError):
+        measure.trim_steps(tmp_path)

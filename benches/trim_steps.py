@@ -1,0 +1,77 @@
+import os
+import re
+import sys
+
+import measure
+from trim import ROOT, write_nodesets
+
+sys.path.insert(0, str(ROOT))
+from model import simulate  # noqa: E402
+from model.core import ModelError  # noqa: E402
+
+# VCODE carries the signed code as a voltage and the TRIM pins follow it bit by bit, so one DC sweep visits every code.
+# Under signoff's ngbehavior=hsa each point of that sweep is a new operating point, which gmin stepping finds in about
+# a second. Nodesets from one gmin-stepped point at code 0 cut that to a few Newton steps, and every code then
+# lands within half a microvolt of its gmin-stepped value (tt, reltol 1e-4).
+BITS = [f"BTRIM{bit} trim{bit}_drive 0 V = {{vdd}} * (floor(v(word)/{2**bit} + 1e-6) - 2*floor(v(word)/{2**(bit + 1)} + 1e-6))"
+        for bit in range(5, -1, -1)]
+TAU_CODES = (measure.TRIM_LOW, 0, measure.TRIM_HIGH)
+
+
+def circuit(nodesets=None):
+    lines = ["* SUPPLY", "VSUP vsup 0 {vdd}",
+             "* INPUTS", "VPD pd_drive 0 0", "VTM1 tm1_drive 0 0", "VTM0 tm0_drive 0 0",
+             "VCODE code 0 0", "BWORD word 0 V = floor(v(code) + 0.5) + (v(code) < -0.5 ? 64 : 0)", *BITS,
+             *[f"RTRIM{bit} trim{bit}_drive trim{bit} 1k" for bit in range(6)],
+             "* DUT", f".include {ROOT / 'cells/bandgap.spice'}", f".include {ROOT / 'cells/bandgap_opamp.spice'}",
+             "XDUT vdd_pin 0 pd tm1 tm0 trim5 trim4 trim3 trim2 trim1 trim0 vref atest bandgap",
+             f".include {ROOT / 'benches/pins.spice'}",
+             # A small-signal current into VREF sees the tap, the tree and Rd0 in series, in parallel with C1 and the
+             # DAC load, so the -3 dB point of the impedance gives the time constant of the whole output path.
+             "* PROBE", "IPROBE 0 vref dc 0 ac 1", ".save v(vref)"]
+    return lines + ([f".include {nodesets}"] if nodesets else [])
+
+
+def tau_commands(code):
+    return [f"alter vcode dc = {code}", "op", "ac dec 40 100 10meg", "let impedance = abs(v(vref))",
+            "let resistance = impedance[0]", "let f_corner = 0", "meas ac f_corner when impedance=resistance/sqrt(2)",
+            "let tau = 1/(2*pi*f_corner)", f"echo \"code = {code}\" >> trim_steps_tau.txt", "print tau >> trim_steps_tau.txt"]
+
+
+def trim_steps(setting):
+    simulate.run_deck(setting, "trim_steps_start", circuit() + simulate.control("op", "wrnodev trim_steps_start.ic"), [])
+    found = setting.folder / "trim_steps_start.ic"
+    if not found.is_file():
+        raise ModelError(f"{found} is missing, so the operating point at code 0 was not written")
+    nodes = {0: dict(re.findall(r"(?m)^\.ic v\((\S+)\) = (\S+)$", found.read_text()))}
+    nodesets = write_nodesets(setting.folder / "trim_steps_nodesets.spice", nodes)
+
+    (setting.folder / "trim_steps_tau.txt").unlink(missing_ok=True)
+    commands = [f"dc vcode {measure.TRIM_LOW} {measure.TRIM_HIGH} 1", "wrdata trim_steps_codes.txt v(vref)"]
+    for code in TAU_CODES:
+        commands += tau_commands(code)
+    simulate.run_deck(setting, "trim_steps", circuit(nodesets) + simulate.control(*commands), ["trim_steps_codes.txt"])
+    return measure.trim_steps(setting.folder)
+
+
+def main():
+    try:
+        setting = simulate.Setting(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                   float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_CORNER"])
+        figures = trim_steps(setting)
+    except KeyError as name:
+        print(f"trim_steps: {name} is not set, so this is not a signoff run", file=sys.stderr)
+        return 2
+    except measure.NotWorking as reason:
+        print(f"trim_steps: no figure: {reason}")
+        return 0
+    except (ModelError, measure.BenchError) as reason:
+        print(f"trim_steps: cannot measure: {reason}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -14,10 +14,26 @@ BTEMP temperature 0 v=temper
 
 * CURVATURE CURRENT
 * The curvature cell forces node B across RZ and feeds four times that current into the emitter of Q3. Here EZ copies
-* VB across the same kit resistor and FQ3 mirrors its current four times into VE3, an ideal stand-in for the cell.
+* VB across the same sixteen kit resistors and FQ3 mirrors its current four times into VE3, an ideal stand-in for the
+* cell.
 EZ z 0 vb 0 1
 VZ z zr 0
-XRZ zr 0 0 sky130_fd_pr__res_high_po w=0.69 l=1280
+XRZ01 zr zs1 0 sky130_fd_pr__res_high_po w=0.69 l=79
+XRZ02 zs1 zs2 0 sky130_fd_pr__res_high_po w=0.69 l=79
+XRZ03 zs2 zs3 0 sky130_fd_pr__res_high_po w=0.69 l=79
+XRZ04 zs3 zs4 0 sky130_fd_pr__res_high_po w=0.69 l=79
+XRZ05 zs4 zs5 0 sky130_fd_pr__res_high_po w=0.69 l=79
+XRZ06 zs5 zs6 0 sky130_fd_pr__res_high_po w=0.69 l=79
+XRZ07 zs6 zs7 0 sky130_fd_pr__res_high_po w=0.69 l=79
+XRZ08 zs7 zs8 0 sky130_fd_pr__res_high_po w=0.69 l=79
+XRZ09 zs8 zs9 0 sky130_fd_pr__res_high_po w=0.69 l=79
+XRZ10 zs9 zs10 0 sky130_fd_pr__res_high_po w=0.69 l=79
+XRZ11 zs10 zs11 0 sky130_fd_pr__res_high_po w=0.69 l=79
+XRZ12 zs11 zs12 0 sky130_fd_pr__res_high_po w=0.69 l=79
+XRZ13 zs12 zs13 0 sky130_fd_pr__res_high_po w=0.69 l=79
+XRZ14 zs13 zs14 0 sky130_fd_pr__res_high_po w=0.69 l=79
+XRZ15 zs14 zs15 0 sky130_fd_pr__res_high_po w=0.69 l=79
+XRZ16 zs15 0 0 sky130_fd_pr__res_high_po w=0.69 l=79
 FQ3 0 ve3 VZ 4
 
 * TRIM STRING

@@ -50,7 +50,7 @@ noise: layout
 # On the schematic, because the bench reads devices by their schematic names.
 headroom: layout
 	signoff sim $(CONFIG) headroom --corner $(CORNER) --schematic
-	grep vds_minus_vdsat build/signoff/bandgap.sim.headroom/spec/headroom/$(CORNER)/run.log
+	grep -e vds_minus_vdsat -e gm2ro2_db build/signoff/bandgap.sim.headroom/spec/headroom/$(CORNER)/run.log
 
 opamp-ac: layout
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at tm=0
@@ -86,7 +86,7 @@ CROSSING_CORNERS := ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high
 
 crossings: layout
 	@status=0; \
-	for run in "startup --at ramp_us=1" "loop --at tm=0" psrr tc wakeup testmode supply trim; do \
+	for run in "startup --at ramp_us=1" "loop --at tm=0" psrr tc wakeup testmode supply trim "headroom --schematic"; do \
 		bench=$${run%% *}; \
 		signoff sim $(CROSSINGS) $$run --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings/$$bench || status=1; \
 	done; \

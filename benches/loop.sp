@@ -29,8 +29,6 @@ set wr_singlescale
 set wr_vecnames
 op
 wrdata loop_op.txt v(vref)
-let gm2ro2_db = db(@m.xdut.xamp.xmo.msky130_fd_pr__pfet_01v8_lvt[gm] / @m.xdut.xamp.xmo.msky130_fd_pr__pfet_01v8_lvt[gds])
-print gm2ro2_db
 ac dec 20 10 1g
 wrdata loop_v.txt v(load) i(vprobe)
 alter vprobe acmag=0

@@ -29,6 +29,8 @@ XMB4 NC NC TAIL VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2
 * Low-threshold and long: headroom at ss, 1.6 V, -20 C, and a small share of the offset.
 XML1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 400 um2 for matching, L for A1
 XML2 N1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMLD1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=7 as=7 pd=21.4 ps=21.4 $ end dummies of the load row, on their own islands
+XMLD2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=7 as=7 pd=21.4 ps=21.4
 
 * SECOND STAGE
 XMO OUT N1 HS VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=6 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ L for gm2 ro2 at 1.6 V, 100 C, W for the load's current density
@@ -38,6 +40,8 @@ XMS3 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 XMS4 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS5 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS6 OUT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMND1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.8 as=2.8 pd=9.4 ps=9.4 $ end dummies of the NBIAS row, on their own islands
+XMND2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=2.8 as=2.8 pd=9.4 ps=9.4
 
 * COMPENSATION
 * Cascode compensation: Cc returns to the low-impedance source of the N1-side cascode, not to N1. N1 must follow VDD

@@ -11,7 +11,29 @@ XM6E PG NG SR VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XM6F PG NG SR VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6G PG NG SR VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6H PG NG SR VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRB SR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=100 $ 47 kohm: 1.8 uA a branch at tt
+XMD01 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the ring round the M5 and M6 units
+XMD02 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD03 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD04 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD05 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD06 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD07 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD08 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD09 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD10 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD11 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD12 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD13 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD14 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD15 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD16 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRBA SR RB1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.1 $ five segments keep the 47.6 kohm of one 100 um RB, for the design branch current
+XRBB RB1 RB2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.1
+XRBC RB2 RB3 VSS sky130_fd_pr__res_high_po w=0.69 l=19.1
+XRBD RB3 RB4 VSS sky130_fd_pr__res_high_po w=0.69 l=19.1
+XRBE RB4 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=19.1
+XRD1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=19.1 $ end dummies of the folded RB
+XRD2 VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=19.1
 XM7 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold for headroom at ss, 1.6 V
 XM8 NG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

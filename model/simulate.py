@@ -27,13 +27,8 @@ MISMATCH_COPIES = {"opamp": 20, "curvature": 20, "resistor": 200, "pnp": 100}
 OPAMP_SEEDS = (1, 2, 3, 4, 5)  # ngspice's subcircuit expansion grows with the square of the op-amp copies, so five short runs
 NETLIST_LEVELS = ("cells/bandgap.spice", "cells/bandgap_opamp.spice")
 
-# Each string runs between two nodes of the core, and each pnp group sits on its own emitter node.
-STRING_ENDS = {"rs": ("VBG", "VB"), "rg": ("VB", "VSS"), "r0": ("VB", "A"), "r1": ("A", "VBE1"), "r2": ("A", "VY"),
-               "r3": ("VY", "VR3"), "rcx": ("VBE1", "VE3"), "rcy": ("VY", "VE3")}
-STRING_NAMES = {"rs": r"XRS\d+", "rg": r"XRG\d+", "r0": r"XR0\d+", "r1": r"XR1\d+", "r2": r"XR2\d+", "r3": r"XR3\d+",
-                "rcx": r"XRCX\d+", "rcy": r"XRCY\d+"}
+# Each pnp group sits on its own emitter node.
 PNP_EMITTERS = {"q1": "VBE1", "q2": "VR3", "q3": "VE3"}
-PNP_NAMES = {"q1": r"XQ1(_\d+)?", "q2": r"XQ2(_\d+)?", "q3": r"XQ3(_\d+)?"}
 TRIM_NODE = "RTL"  # where RT, the top of Rs, meets the bottom of the trim string
 CODES = procedure.CODE_MAX - procedure.CODE_MIN + 1
 
@@ -81,42 +76,29 @@ def unit_kind(unit):
     return unit[4], " ".join(unit[5:])
 
 
-def read_core(schematic):
-    """Each string's unit types and counts and each pnp group's units, read from the core schematic.
+def read_core(netlist):
+    """Each string's unit types and counts and each pnp group's units, read from the core by topology.
 
-    A unit type is a device and its size, so a string may mix types. A string must run between its own two nodes.
-    RT, the units of Rs from VBG down to RTL, is kept as well, because the trim string hangs across it.
+    A unit type is a device and its size, so a string may mix types. RT, the units of Rs from VBG down to RTL, is kept
+    as well, because the trim string hangs across it. Topology alone names each string, so a drawn core with its
+    devices renumbered reads as well as the schematic.
     """
-    lines = [line.split("$")[0].split() for line in Path(schematic).read_text().splitlines()]
-    devices = [line for line in lines if line and line[0].upper().startswith("X")]
+    pieces = read_chains(netlist)["pieces"]
 
-    def named(pattern):
-        return [line for line in devices if re.fullmatch(pattern, line[0].upper())]
+    def kinds(units):
+        return dict(Counter(unit_kind(unit) for unit in units))
 
-    strings = {}
-    for name, pattern in STRING_NAMES.items():
-        units = named(pattern)
-        if not units:
-            raise ModelError(f"{schematic} holds no {name.upper()} units")
-        ends = Counter(node.upper() for unit in units for node in unit[1:3])
-        if sorted(node for node, count in ends.items() if count == 1) != sorted(STRING_ENDS[name]):
-            raise ModelError(f"{schematic}: {name.upper()} does not run from {STRING_ENDS[name][0]} to {STRING_ENDS[name][1]}")
-        strings[name] = dict(Counter(unit_kind(unit) for unit in units))
-    try:
-        rt = dict(Counter(unit_kind(unit) for unit in walk(named(STRING_NAMES["rs"]), STRING_ENDS["rs"][0], TRIM_NODE)))
-    except ModelError:
-        raise ModelError(f"{schematic}: RS passes no node {TRIM_NODE} for the trim string") from None
+    strings = {"rs": kinds(pieces["rt"][2] + pieces["rs_lower"][2])}
+    strings |= {name: kinds(units) for name, (_, _, units) in pieces.items() if name not in ("rt", "rs_lower")}
 
-    pnp_units = {}
-    for name, pattern in PNP_NAMES.items():
-        units = named(pattern)
-        if not units or any(unit[3].upper() != PNP_EMITTERS[name] for unit in units):
-            raise ModelError(f"{schematic} holds no {name.upper()} units with their emitters on {PNP_EMITTERS[name]}")
-        pnp_units[name] = len(units)
-    pnps = {unit[4] for name, pattern in PNP_NAMES.items() for unit in named(pattern)}
-    if len(pnps) != 1:
-        raise ModelError(f"{schematic} mixes pnp devices ({', '.join(sorted(pnps))}), and the model holds one")
-    return {"strings": strings, "rt": rt, "pnp_units": pnp_units, "pnp": pnps.pop()}
+    pnps = [line for line in subckt_lines(netlist, "bandgap_core") if len(line) > 4 and "pnp" in line[4].lower()]
+    pnp_units = {name: sum(line[3].upper() == emitter for line in pnps) for name, emitter in PNP_EMITTERS.items()}
+    if not all(pnp_units.values()):
+        raise ModelError(f"{netlist}: no pnp has its emitter on {', '.join(PNP_EMITTERS[name] for name, count in pnp_units.items() if not count)}")
+    devices = {line[4] for line in pnps if line[3].upper() in PNP_EMITTERS.values()}
+    if len(devices) != 1:
+        raise ModelError(f"{netlist} mixes pnp devices ({', '.join(sorted(devices))}), and the model holds one")
+    return {"strings": strings, "rt": kinds(pieces["rt"][2]), "pnp_units": pnp_units, "pnp": devices.pop()}
 
 
 def is_resistor(line):

@@ -445,14 +445,14 @@ def test_core_with_two_resistor_types_is_read():
 def test_string_on_the_wrong_node_fails(tmp_path):
     schematic = tmp_path / "core.spice"
     schematic.write_text((CASES / "model_core.spice").read_text().replace("XR301 VY    VR3", "XR301 VY    VBE1"))
-    with pytest.raises(core.ModelError, match="R3 does not run from VY to VR3"):
+    with pytest.raises(core.ModelError, match="no string from VY to VR3"):
         simulate.read_core(schematic)
 
 
 def test_rs_without_rtl_fails(tmp_path):
     schematic = tmp_path / "core.spice"
     schematic.write_text((CASES / "model_core.spice").read_text().replace("RTL   ", "s1    "))
-    with pytest.raises(core.ModelError, match="RS passes no node RTL"):
+    with pytest.raises(core.ModelError, match="no string from VBG to RTL"):
         simulate.read_core(schematic)
 
 

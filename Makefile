@@ -15,9 +15,15 @@ test: layout pytest signoff noise
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, whole, one after the other
+# Every configuration, whole. The macro's faults check leaves most cores idle, so the drawn blocks' own
+# configurations run beside it on two cores, and the macro's report is printed once it ends.
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 signoff: layout flow
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build; status=0; \
+	signoff run $(CONFIG) > build/signoff-macro.log 2>&1 & macro=$$!; \
+	for config in $(BLOCK_CONFIGS); do signoff run -j 2 $$config || status=1; done; \
+	wait $$macro || status=1; cat build/signoff-macro.log; exit $$status
 
 # One script a drawn cell, each writing build/gds/CELL.gds
 LAYOUT_SCRIPTS := $(filter-out layout/primitives.py,$(wildcard layout/*.py))
@@ -90,7 +96,7 @@ crossings: layout
 		bench=$${run%% *}; \
 		signoff sim $(CROSSINGS) $$run --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings/$$bench || status=1; \
 	done; \
-	for cell in core pair; do \
+	for cell in core pair opamp bias curvature filter pd_driver; do \
 		signoff sim crossings/bandgap_$${cell}_crossings.toml $$cell --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings/$$cell || status=1; \
 	done; exit $$status
 

@@ -19,8 +19,9 @@ SWEEP = "temp -20 100 5"       # the tc bench's points, where the model meets th
 INSERTION_SWEEP = "temp 27 27 1"  # the first insertion of the trim, which the tc bench's points miss
 FINE_SWEEP = "temp -20 100 1"  # pnp, resistor and I3 tables, fine enough to read at 27 C
 PNP_CURRENTS = (0.5e-6, 12e-6, 0.05e-6)  # total current of a group
-# Under ngbehavior=hsa, which signoff's runs select, nearly every DC point of the curvature cell ends in gmin stepping,
-# so VB takes a coarse grid, which a cubic spline follows to a few pA.
+# VB takes a coarse grid, which a cubic spline follows to a few pA.
+# Nodesets taken at the corner's own temperature left Newton short of -20 C at ff, so they are taken mid-range.
+NODESET_TEMPERATURE = 40.0
 CURVATURE_VB = (0.90, 1.15, 0.05)
 CURVATURE_VE3 = (0.5, 0.6, 0.7, 0.8, 0.9)
 MISMATCH_COPIES = {"opamp": 20, "curvature": 20, "resistor": 200, "pnp": 100}
@@ -163,11 +164,27 @@ class Setting:
         return path
 
 
-def run_deck(setting, name, body, outputs, header=None, levels=False):
-    """Write NAME.sp, run ngspice on it, and return the tables it wrote. Any error line fails the run."""
+def run_deck(setting, name, body, outputs, header=None, levels=False, nodesets=False):
+    """Write NAME.sp, run ngspice on it, and return the tables it wrote. Any error line fails the run.
+
+    With nodesets, an operating point of the same circuit is taken first, at NODESET_TEMPERATURE, and given to every
+    point of the deck's sweeps as nodesets, because under signoff's ngbehavior=hsa each DC point is a new operating
+    point, which gmin stepping finds from scratch. reltol is then tightened, so that the few Newton steps from the
+    nodesets end within a microvolt of the gmin-stepped answer, as in the trim bench.
+    """
     includes = [f".include {header or setting.header}", f".include {setting.netlist}"]
     if levels:
         includes += [f".include {ROOT / level}" for level in NETLIST_LEVELS]
+    if nodesets:
+        circuit = body[:body.index(".control")]
+        start_op = (f"option temp={NODESET_TEMPERATURE:g}", "op", f"wrnodev {name}_start.ic")
+        run_deck(setting, f"{name}_start", circuit + control(*start_op), [], header, levels)
+        found = setting.folder / f"{name}_start.ic"
+        if not found.is_file():
+            raise ModelError(f"{found} is missing, so the operating point of {name} was not written")
+        start = setting.folder / f"{name}_nodesets.spice"
+        start.write_text(re.sub(r"(?m)^\.ic ", ".nodeset ", found.read_text()))
+        body = circuit + [f".include {start}", ".option reltol=1e-6"] + body[len(circuit):]
     deck = setting.folder / f"{name}.sp"
     deck.write_text("\n".join([f"model {name}", *includes, *body, ".end"]) + "\n")
     for output in outputs:
@@ -304,7 +321,7 @@ def curvature_table(setting):
         body += curvature_fixture(f"_{level}", ve3)
     currents = " ".join(f"i(ve3_{level})" for level in range(len(CURVATURE_VE3)))
     body += control(f"dc VB {start} {stop} {step} {FINE_SWEEP}", f"wrdata curvature.txt v(temperature) {currents}")
-    (data,) = run_deck(setting, "curvature", body, ["curvature.txt"])
+    (data,) = run_deck(setting, "curvature", body, ["curvature.txt"], nodesets=True)
     vb = np.arange(round((stop - start) / step) + 1) * step + start
     temperatures, count = grid(data, next(iter(data)), vb)
     table = np.stack([column(data, f"i(ve3_{level})").reshape(len(temperatures), count) for level in range(len(CURVATURE_VE3))], axis=-1)
@@ -335,7 +352,7 @@ def opamp_offset(setting, temperatures, vbe1, vbg, current):
             f"BTARGET target 0 V = {pwl_of_temperature(temperatures, vbg)}",
             *opamp_fixture("", pwl_of_temperature(temperatures, current)),
             *control(f"dc {SWEEP}", "wrdata offset.txt v(temperature) v(vy) v(vbe1) v(out)")]
-    (data,) = run_deck(setting, "offset", body, ["offset.txt"], levels=True)
+    (data,) = run_deck(setting, "offset", body, ["offset.txt"], levels=True, nodesets=True)
     found = np.round(column(data, "v(temperature)"), 6)
     if not np.array_equal(found, np.round(temperatures, 6)):
         raise ModelError("the offset run is not on the model's temperature points")
@@ -453,7 +470,7 @@ def macro_vref(setting):
     """The whole macro's VREF over the tc bench's temperatures."""
     body = ["BTEMP temperature 0 v=temper", *macro_sources(),
             *control(f"dc {SWEEP}", "wrdata macro.txt v(temperature) v(vref)")]
-    (data,) = run_deck(setting, "macro", body, ["macro.txt"], levels=True)
+    (data,) = run_deck(setting, "macro", body, ["macro.txt"], levels=True, nodesets=True)
     return column(data, "v(temperature)"), column(data, "v(vref)")
 
 

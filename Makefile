@@ -10,7 +10,9 @@ PYTHON_EXE ?= python3
 sim: layout flow
 	signoff sim $(CONFIG) startup --corner tt --samples 0
 
-test: layout pytest signoff noise
+# The noise bench reads nothing of the sign-off, so it runs beside it, each target's output kept together.
+test: layout flow pytest
+	@$(MAKE) --no-print-directory -j 2 --output-sync=target signoff noise
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -44,9 +46,10 @@ $(FLOW_NETLIST): rtl/bandgap_trim_reg.sv flow/config.mk flow/constraint.sdc flow
 model: layout
 	signoff sim $(CONFIG) model --corner tt,ss,ff -j 3
 
-# The model alone at typical, on the kit and the schematics, failing when Vref at 27 C leaves the nominal window
+# The model's nominal die alone at typical, on the kit and the schematics, failing when Vref at 27 C leaves the nominal
+# window. The spread and the noise bear on no part of that check, so they are left out.
 model-typical:
-	$(PYTHON) -m model --standalone build/model/typical --window 1205 1265
+	$(PYTHON) -m model --standalone build/model/typical --nominal --window 1205 1265
 
 # DESIGN RUNS, NOT LOCKED
 # No row reads the noise bench, so signoff run leaves it out, and CI runs it here.

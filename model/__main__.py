@@ -255,7 +255,7 @@ def write_columns(path, columns):
             stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def run(setting, compare):
+def run(setting, compare, nominal=False):
     model = vref_model(setting)
     temperatures, vref, die = model["temperatures"], model["vref"], model["die"]
     cold, hot = trim.INSERTIONS
@@ -271,6 +271,8 @@ def run(setting, compare):
         figures["max_error_mv"] = error * 1e3
         columns["vref_macro"] = [dict(zip(np.round(macro_temperatures, 6), macro))[t] for t in np.round(temperatures, 6)]
     write_columns(setting.folder / "model_vref.txt", columns)
+    if nominal:
+        return figures
 
     sigma = spread(setting, model)
     figures.update({"vref_sigma_mv": sigma["sigma"] * 1e3, "offset_sigma_mv": sigma["offset_sigma"] * 1e3,
@@ -299,6 +301,7 @@ def main(argv):
     parser.add_argument("--sample", type=int, metavar="SEED", help="with --standalone: predict the trim of the transistors' mismatch sample SEED")
     parser.add_argument("--trim-samples", type=int, metavar="COUNT", help="with --standalone: trim COUNT dies drawn from the model's sigmas")
     parser.add_argument("--seed", type=int, default=1, help="the draw of --trim-samples (default 1)")
+    parser.add_argument("--nominal", action="store_true", help="Vref(T) and the trim of the nominal die alone, without the spread and the noise")
     arguments = parser.parse_args(argv[1:])
     if (arguments.sample is not None or arguments.trim_samples) and not arguments.standalone:
         parser.error("--sample and --trim-samples run with --standalone; under signoff a sample's seed comes from its run")
@@ -313,7 +316,7 @@ def main(argv):
         elif arguments.trim_samples:
             figures, histogram = trim_samples(setting, arguments.trim_samples, arguments.seed)
         else:
-            figures = run(setting, compare=not arguments.standalone)
+            figures = run(setting, compare=not arguments.standalone, nominal=arguments.nominal)
     except ModelError as reason:
         print(f"model: {reason}", file=sys.stderr)
         return 1

@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 
@@ -75,8 +74,7 @@ def trim_steps(setting):
 
 def main():
     try:
-        setting = simulate.Setting(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                   float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_CORNER"])
+        setting = simulate.signoff_setting()
         figures = trim_steps(setting)
     except KeyError as name:
         print(f"trim_steps: {name} is not set, so this is not a signoff run", file=sys.stderr)

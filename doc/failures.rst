@@ -134,3 +134,29 @@ Slack printed as zero
 
 Nineteen hold buffers from a clock uncertainty
   The first constraints set 0.25 ns of clock uncertainty on SCK, which the flow also applies to hold. With it, 15 endpoints fell short of the flow's hold margin of 0.2 ns, the worst at 0.05 ns of slack, and the flow added 19 delay cells, a fifth of the register's 89 cells, each of which the transistor-level benches must simulate. The 5% derate already covers the variation that the uncertainty stood for at a 10 MHz tester clock, so the uncertainty was dropped and the margin set to 0.1 ns. Hold slack is now 0.31 ns at the fast corner with no hold buffer. The ten clkdlybuf4s15_1 cells left in the netlist are the buffers that the flow puts on the ports.
+
+Drawing the op-amp, bias, curvature cell, filter and PD driver
+--------------------------------------------------------------
+
+Each block was drawn by its own script and signed off alone before its layout key went into the macro's configuration. The failures below were met on the way.
+
+Folded resistors that lost their value
+  RZ drawn as sixteen series segments of l = 80 um, and RB as five of l = 20 um, kept their total body length but added fifteen and four pairs of heads. RZ rose by about 1.3% and TC at tt went from 5.33 to 5.79 ppm/C (tc bench on the schematic). RB rose from 47.6 to 49.7 kohm and the NBIAS branch current fell by 5%, to 1.93, 1.46 and 2.70 uA at tt, ss and ff (bias bench). With the head resistance of a w = 0.69 um segment taken from those two runs, the segments are now 79 um and 19.1 um long, so that both resistors keep the values for which the core and the bias were tuned. The bias bench then gives 2.03, 1.54 and 2.86 uA again, and the core bench's stand-in for RZ is the same chain, checked against the cell by a test.
+
+Op-amp gain-bandwidth read with one input
+  The first opamp_ugf bench drove INP alone and read 3.64 MHz, because half its signal was common mode. With a balanced differential drive it read 4.54, 4.51 and 4.68 MHz on the schematic, below the 6.5 MHz of the row. The mirror load (two 40/10 devices) puts a pole near 2 MHz on the diode side, so above it only half of the differential current reaches N1, and the crossing falls to about half of gm1/Cc. In the loop both inputs move together, VY by more than VBE1, with a common mode of -1.28 times their difference at every corner (AC run of the schematic macro). Driven in that ratio, as the core drives it, the drawn op-amp crosses at 7.58, 7.58 and 7.27 MHz, which is the gain that the supply rejection and the loop see, so the bench drives it so and prints the differential figure beside it.
+
+Parasitics of the op-amp's long buses
+  The first op-amp drawing put the short rows far from the riser channel. Its wiring came to 1439 fF, and NC alone carried 77 fF, which took the in-place crossing from 8.0 to 6.6 MHz. Every row was pushed against the channel and Cc moved into the space above the pair, and the wiring fell to 1036 fF.
+
+DRC of the drawn blocks
+  The op-amp's nwell stopped flush with the end of its tap, which Magic's nwell-over-ntap rule refuses, so the well runs 1 um past the widest row. In the bias cell the licons of its li-only tap columns overlapped those of the tap row, and a via on the 0.42 um drain strip of the start-up PMOS had 0.045 um of met1 round it. The columns' licons now start above the row, and that strip's met1 reaches out below the island for its via. In the PD driver the two EN strips of the three-finger last stage were never joined, so LVS found four devices against three, and the stage's output strips now join on met1.
+
+Trim steps from nodesets at code 0
+  The trim_steps bench first gave every point of its code sweep nodesets taken at code 0. At tt and ss each code then converged in a few Newton steps, but at ff the select lines and the tree nodes held at code 0 kept Newton from converging, and all 64 codes went through gmin stepping (185 s a run against 23 s). At reltol 1e-4 the Newton answers also sat up to 50 uV from the gmin-stepped ones on every code with bit 2 set, a twentieth of a step. The nodesets are now taken at codes -32, 0 and +31 and given only to the nodes that stay within 10 mV over them, and the deck runs at reltol 1e-6, as the trim bench does. No code goes through gmin stepping at any corner, and the steps agree with gmin-stepped runs to 0.05 uV.
+
+Model nodesets at the corner's own temperature
+  The model's curvature and macro decks first took their nodesets at the corner's own temperature. At ff (100 C) Newton did not reach the cold end of the sweep from them, and 184 of the curvature cell's 726 points still went through gmin stepping. Taken at 40 C, the middle of the range, the nodesets leave 0, 9 and 28 gmin-stepped points of 726 at ff, tt and ss, and the curvature deck's time fell from 47 to about 15 s a corner.
+
+VREF above its final value during a slow supply ramp
+  During the 100 us supply ramp at ff, VREF rose to 1323 mV with the supply at 1.47 V and settled to 1232 mV by 1.6 V (90 mV, against 64 mV at tt and 33 mV at ss). A run of the startup deck with the inner nets saved shows the cause. While the supply is below about 1.31 V, VBG cannot reach its working value, the loop asks for more and the first stage pulls N1, the gate of the output device, down to about 0.3 V. VBG then follows the supply about 40 mV below it. Once VBG passes its working value, N1 must climb about 0.7 V to bring the output device back, and it does so only as fast as the first stage's small input error allows (VY sits 4 to 5 mV above VBE1, a few percent of the tail current). VBG keeps following the supply for the 8 us that this takes. The trim made it worse, because its seventh Rs unit puts VBG 29 mV higher, so the loop leaves saturation later in the ramp and with N1 further down. A diode-connected standard-threshold PMOS from VDD to N1, which limits how far N1 falls, cut the overshoot to 60 mV (1/1) and 55 mV (4/1) in scratch runs, and moved VREF at ff by -0.15 mV through its leakage at the working point. It was not adopted: it leaves most of the overshoot, the overshoot lies below the specified supply range and is gone by 1.6 V, and the clamp's leakage would be a new offset term at ff.

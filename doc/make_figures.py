@@ -311,6 +311,34 @@ def layout_pair(folders, path):
     return layout(folders.gds / "bandgap_pair.gds", path, "bandgap_pair", "make layout")
 
 
+BLOCKS = ("bandgap_opamp", "bandgap_bias", "bandgap_curvature", "bandgap_filter", "bandgap_pd_driver")
+BLOCK_GAP_UM = 10.0
+
+
+def layout_blocks(folders, path):
+    """The five blocks drawn in version 1.3, step 1, side by side in one picture, bottoms aligned."""
+    import klayout.db as db
+
+    files = [folders.gds / f"{cell}.gds" for cell in BLOCKS]
+    missing = [file for file in files if not file.is_file()]
+    if missing:
+        raise MissingInput(f"{missing[0]} is missing (make layout makes it)")
+    together = db.Layout()
+    for file in files:
+        together.read(str(file))
+    row = together.create_cell("blocks")
+    x = 0.0
+    for cell in BLOCKS:
+        box = together.cell(cell).dbbox()
+        row.insert(db.DCellInstArray(together.cell(cell).cell_index(), db.DTrans(db.DVector(x - box.left, -box.bottom))))
+        x += box.width() + BLOCK_GAP_UM
+    joined = ROOT / "build/figures/layout_blocks.gds"
+    joined.parent.mkdir(parents=True, exist_ok=True)
+    together.write(str(joined))
+    layout(joined, path, "blocks", "make_figures.py from make layout", width=900)
+    return files
+
+
 def layout_trim_reg(folders, path):
     gds_file = folders.flow / "results/sky130hd/bandgap_trim_reg/base/6_final.gds"
     return layout(gds_file, path, "bandgap_trim_reg", "make flow", width=500)
@@ -318,7 +346,7 @@ def layout_trim_reg(folders, path):
 
 FIGURES = {"vref_temperature": vref_temperature, "psrr": psrr, "startup_wakeup": startup_wakeup, "loop": loop,
            "vref_histogram": vref_histogram, "trim_histogram": trim_histogram, "noise": noise, "layout_core": layout_core, "layout_pair": layout_pair,
-           "layout_trim_reg": layout_trim_reg}
+           "layout_blocks": layout_blocks, "layout_trim_reg": layout_trim_reg}
 
 
 # SOURCES

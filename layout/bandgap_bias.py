@@ -1,8 +1,7 @@
 import sys
-from pathlib import Path
 
-from primitives import (RESISTOR_HEAD, STRIP, contacts, label, merge, mos_row, mos_width, new_layout, rect, resistor,
-                        resistor_implants, tap, via2_pad)
+from primitives import (RESISTOR_HEAD, STRIP, contacts, label, merge, mos_row, mos_width, rect, resistor,
+                        resistor_implants, tap, via2_pad, write_gds)
 
 # MULTIPLIER ARRAY
 # M5 sits at the centre of a 3 x 3 block of equal units and the eight M6 units round it, so M5's centre is the
@@ -384,8 +383,4 @@ def draw(layout, layer):
 
 
 if __name__ == "__main__":
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    layout, layer = new_layout()
-    draw(layout, layer)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout.write(str(folder / "bandgap_bias.gds"))
+    write_gds(draw, "bandgap_bias", sys.argv)

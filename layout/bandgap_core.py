@@ -1,8 +1,7 @@
 import os
 import sys
-from pathlib import Path
 
-from primitives import contacts, label, merge, new_layout, place, rect, resistor, resistor_implants, via1_pad, via2_pad
+from primitives import contacts, label, merge, place, rect, resistor, resistor_implants, via1_pad, via2_pad, write_gds
 
 PNP_CELL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 PNP_GDS = "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp/" + PNP_CELL + ".gds"
@@ -392,8 +391,4 @@ def draw(layout, layer):
 
 
 if __name__ == "__main__":
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    layout, layer = new_layout()
-    draw(layout, layer)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout.write(str(folder / "bandgap_core.gds"))
+    write_gds(draw, "bandgap_core", sys.argv)

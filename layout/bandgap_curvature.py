@@ -1,8 +1,7 @@
 import sys
-from pathlib import Path
 
-from primitives import (STRIP, contacts, label, li_met1, merge, mos_row, mos_width, new_layout, rect, resistor,
-                        resistor_implants, tap, via1_pad, via2_pad)
+from primitives import (STRIP, contacts, label, li_met1, merge, mos_row, mos_width, rect, resistor,
+                        resistor_implants, tap, via1_pad, via2_pad, write_gds)
 
 # PLACEMENT
 # Four device rows, from the top: the mirror, the cascodes, the amplifier's load with the cascode bias, and the
@@ -312,8 +311,4 @@ def draw(layout, layer):
 
 
 if __name__ == "__main__":
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    layout, layer = new_layout()
-    draw(layout, layer)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout.write(str(folder / "bandgap_curvature.gds"))
+    write_gds(draw, "bandgap_curvature", sys.argv)

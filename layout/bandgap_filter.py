@@ -1,8 +1,7 @@
 import sys
-from pathlib import Path
 
-from primitives import (contacts, label, merge, mim_cap, new_layout, rect, resistor, resistor_implants, tap, via1_pad,
-                        via2_pad)
+from primitives import (contacts, label, merge, mim_cap, rect, resistor, resistor_implants, tap, via1_pad,
+                        via2_pad, write_gds)
 
 # PLACEMENT
 # Rd0 runs from TAP at the bottom of its first segment up and down the row to VREF at the top of its last, which
@@ -120,8 +119,4 @@ def draw(layout, layer):
 
 
 if __name__ == "__main__":
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    layout, layer = new_layout()
-    draw(layout, layer)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout.write(str(folder / "bandgap_filter.gds"))
+    write_gds(draw, "bandgap_filter", sys.argv)

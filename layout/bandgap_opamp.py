@@ -1,8 +1,7 @@
 import sys
-from pathlib import Path
 
 import bandgap_pair
-from primitives import STRIP, contacts, label, merge, mim_cap, mos_row, mos_width, new_layout, place, rect, via2_pad
+from primitives import STRIP, contacts, label, merge, mim_cap, mos_row, mos_width, place, rect, via2_pad, write_gds
 
 # PLACEMENT
 # The mirror load, left to right, one island a group: A is a finger of ML1 (drain D1), B one of ML2 (drain N1),
@@ -292,8 +291,4 @@ def draw(layout, layer):
 
 
 if __name__ == "__main__":
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    layout, layer = new_layout()
-    draw(layout, layer)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout.write(str(folder / "bandgap_opamp.gds"))
+    write_gds(draw, "bandgap_opamp", sys.argv)

@@ -1,7 +1,6 @@
 import sys
-from pathlib import Path
 
-from primitives import STRIP, contacts, label, merge, new_layout, rect
+from primitives import STRIP, contacts, label, merge, rect, write_gds
 
 # PLACEMENT
 # One letter a unit, left to right: A is M1 (D1, G1), B is M2 (D2, G2), X a dummy.
@@ -149,8 +148,4 @@ def draw(layout, layer):
 
 
 if __name__ == "__main__":
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    layout, layer = new_layout()
-    draw(layout, layer)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout.write(str(folder / "bandgap_pair.gds"))
+    write_gds(draw, "bandgap_pair", sys.argv)

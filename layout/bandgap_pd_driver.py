@@ -1,7 +1,6 @@
 import sys
-from pathlib import Path
 
-from primitives import STRIP, contacts, label, merge, mos_row, new_layout, rect, tap
+from primitives import STRIP, contacts, label, merge, mos_row, rect, tap, write_gds
 
 # PLACEMENT
 # Three inverters left to right, each an NMOS island under a PMOS island with the same strips, so every gate
@@ -114,8 +113,4 @@ def draw(layout, layer):
 
 
 if __name__ == "__main__":
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    layout, layer = new_layout()
-    draw(layout, layer)
-    folder.mkdir(parents=True, exist_ok=True)
-    layout.write(str(folder / "bandgap_pd_driver.gds"))
+    write_gds(draw, "bandgap_pd_driver", sys.argv)

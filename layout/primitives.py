@@ -72,11 +72,6 @@ def new_layout():
     return layout, layer
 
 
-def new_cell(name):
-    layout, layer = new_layout()
-    return layout, layer, layout.create_cell(name)
-
-
 def merge(cell, layer):
     """Merges each drawn layer of one cell but the cuts and labels."""
     import klayout.db as db
@@ -89,11 +84,15 @@ def merge(cell, layer):
         cell.shapes(layer[name]).insert(region.merged())
 
 
-def finish(layout, top, layer, path):
-    """Merges the top cell's layers and writes the GDS."""
-    merge(top, layer)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
+def write_gds(draw, name, argv):
+    """Draws one cell into a new layout and writes it as NAME.gds into the folder that argv names (build/gds)."""
+    from pathlib import Path
+
+    folder = Path(argv[1] if len(argv) > 1 else "build/gds")
+    layout, layer = new_layout()
+    draw(layout, layer)
+    folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / f"{name}.gds"))
 
 
 def place(parent, child, x, y):

@@ -164,6 +164,12 @@ class Setting:
         return path
 
 
+def signoff_setting():
+    """The setting of a command bench that signoff runs, from the SIGNOFF_ variables it sets."""
+    return Setting(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                   float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_CORNER"])
+
+
 def run_deck(setting, name, body, outputs, header=None, levels=False, nodesets=False):
     """Write NAME.sp, run ngspice on it, and return the tables it wrote. Any error line fails the run.
 

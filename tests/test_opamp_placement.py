@@ -1,44 +1,18 @@
 import pytest
 
-from layout_script import ROOT, load_script, patched_script
+from layout_script import ROOT, load_script, matched_row_faults, patched_script
 
 SCHEMATIC = ROOT / "cells" / "bandgap_opamp.spice"
-TOLERANCE_UM = 1e-6
 LONGEST_RUN = 2                 # ABBA: two fingers of one device share a drain
 
 
 def load_faults(fingers):
     """Every way the mirror load departs from interdigitated fingers on a common centroid with end dummies."""
-    active = [finger for finger in fingers if not finger["dummy"]]
-    centre = (min(finger["x0"] for finger in active) + max(finger["x1"] for finger in active)) / 2
-    faults = []
-
-    # CENTROIDS
-    counts = {}
-    for device in ("A", "B"):
-        own = [finger for finger in active if finger["device"] == device]
-        counts[device] = len(own)
-        if not own:
-            faults.append(f"device {device} has no fingers")
-            continue
-        centroid = sum(finger["x"] for finger in own) / len(own)
-        if abs(centroid - centre) > TOLERANCE_UM:
-            faults.append(f"device {device} centroid x {centroid:.3f} um, row centre {centre:.3f} um")
-    if counts["A"] != counts["B"]:
-        faults.append(f"unequal finger counts {counts}")
-
-    # INTERDIGITATION
-    order = "".join(finger["device"] for finger in sorted(active, key=lambda finger: finger["x"]))
+    faults = matched_row_faults(fingers)
+    order = "".join(finger["device"] for finger in sorted(fingers, key=lambda finger: finger["x"]) if not finger["dummy"])
     for device in ("A", "B"):
         if device * (LONGEST_RUN + 1) in order:
             faults.append(f"device {device} has a run of more than {LONGEST_RUN} fingers in {order}")
-
-    # END DUMMIES
-    ordered = sorted(fingers, key=lambda finger: finger["x"])
-    if not ordered[0]["dummy"]:
-        faults.append("no dummy at the left end")
-    if not ordered[-1]["dummy"]:
-        faults.append("no dummy at the right end")
     return faults
 
 

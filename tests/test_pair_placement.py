@@ -1,43 +1,13 @@
 import pytest
 
-from layout_script import ROOT, load_script, patched_script
+from layout_script import ROOT, load_script, matched_row_faults, patched_script
 
 SCHEMATIC = ROOT / "cells" / "bandgap_pair.spice"
-TOLERANCE_UM = 1e-6
 
 
 def placement_faults(placement):
     """Every way the pair's placement departs from a common centroid with end dummies."""
-    fingers = placement["fingers"]
-    pair = [finger for finger in fingers if not finger["dummy"]]
-    centre_x = (min(finger["x0"] for finger in pair) + max(finger["x1"] for finger in pair)) / 2
-    centre_y = (min(finger["y"] for finger in pair) + max(finger["y"] for finger in pair)) / 2
-    faults = []
-
-    # CENTROIDS
-    counts = {}
-    for device in ("A", "B"):
-        own = [finger for finger in pair if finger["device"] == device]
-        counts[device] = len(own)
-        if not own:
-            faults.append(f"device {device} has no fingers")
-            continue
-        centroid_x = sum(finger["x"] for finger in own) / len(own)
-        centroid_y = sum(finger["y"] for finger in own) / len(own)
-        if abs(centroid_x - centre_x) > TOLERANCE_UM:
-            faults.append(f"device {device} centroid x {centroid_x:.3f} um, quad centre {centre_x:.3f} um")
-        if abs(centroid_y - centre_y) > TOLERANCE_UM:
-            faults.append(f"device {device} centroid y {centroid_y:.3f} um, quad centre {centre_y:.3f} um")
-    if counts["A"] != counts["B"]:
-        faults.append(f"unequal finger counts {counts}")
-
-    # END DUMMIES
-    ordered = sorted(fingers, key=lambda finger: finger["x"])
-    if not ordered[0]["dummy"]:
-        faults.append("no dummy at the left end")
-    if not ordered[-1]["dummy"]:
-        faults.append("no dummy at the right end")
-    return faults
+    return matched_row_faults(placement["fingers"])
 
 
 def test_pair_is_common_centroid_with_end_dummies():

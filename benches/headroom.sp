@@ -35,7 +35,7 @@ print headroom_least_mv
 
 * The output stage's own gain, which sets the supply rejection's floor. It reads a device by name, so it stays in
 * this schematic run and out of the loop bench, which simulates the drawn op-amp.
-let gm2ro2_db = db(@m.xdut.xbody.xamp.xmo.$plvt[gm] / @m.xdut.xbody.xamp.xmo.$plvt[gds])
+let gm2ro2_db = db(@m.xdut.xbody.xamp.xmo.{$plvt}[gm] / @m.xdut.xbody.xamp.xmo.{$plvt}[gds])
 print gm2ro2_db
 .endc
 .end

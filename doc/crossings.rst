@@ -1,9 +1,9 @@
 Corner crossings
 ================
 
-The locked corners pair slow transistors with a cold die, a low supply and high passives, and fast transistors with a hot die, a high supply and low passives. The specification's ranges also allow the crossings of these, so the shortest bench of each block is run once at four crossing corners before the corners count as closed. This is done outside CI by ``make crossings``, on the schematic, with every block as transistors.
+The locked corners pair slow transistors with a cold die, a low supply and high passives, and fast transistors with a hot die, a high supply and low passives. The specification's ranges also allow the crossings of these, so the shortest bench of each block is run once at four crossing corners before the corners count as closed. This is done outside CI by ``make crossings``, with every block as transistors and the drawn blocks (core, op-amp with its pair, bias, curvature cell, filter and PD driver) extracted, as the macro's rows run them.
 
-The configuration is crossings/bandgap_crossings.toml. It includes the locked limits, so the rows that ``signoff sim`` prints are the specification's own, and it adds the crossing corners beside tt, ss and ff. It runs the decks and measurements of benches/ as they are. The core and the input pair have their own benches and locked limits, so each has a small configuration beside it (crossings/bandgap_core_crossings.toml and crossings/bandgap_pair_crossings.toml). All three include the four corners from crossings/corners.toml.
+The configuration is crossings/bandgap_crossings.toml. It includes the locked limits, so the rows that ``signoff sim`` prints are the specification's own, and it adds the crossing corners beside tt, ss and ff. It runs the decks and measurements of benches/ as they are. Each drawn block has its own bench and locked limits, so each has a small configuration beside it (crossings/bandgap_CELL_crossings.toml), which runs its extracted layout. All three include the four corners from crossings/corners.toml.
 
 Corners
 -------
@@ -78,15 +78,33 @@ Benches
    * - input pair alone
      - pair
      - design tail current, no mismatch
+   * - op-amp alone
+     - opamp
+     - open loop at the loop's operating point, inputs driven as the core drives them
+   * - bias alone
+     - bias
+     - supply ramp of 1 us, VBG following
+   * - curvature cell alone
+     - curvature
+     - VB along the core's line, VE3 on a pnp, -20 to 100 C
+   * - filter alone
+     - filter
+     - step at TAP into 2 pF
+   * - PD driver alone
+     - pd_driver
+     - PD high, then low
+   * - output stage
+     - headroom
+     - on the schematic, for gm2 ro2, because it reads the output device by name
 
-The psrr bench is run beside the loop bench because supply rejection depends on the output stage's headroom, which the crossings squeeze most. Each line of ``make crossings`` is ``signoff sim crossings/bandgap_crossings.toml BENCH --corner ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high --samples 0``, with ``--at ramp_us=1`` for startup and ``--at tm=0`` for loop. The core and pair lines use their own configurations in the same way.
+The psrr bench is run beside the loop bench because supply rejection depends on the output stage's headroom, which the crossings squeeze most. Each line of ``make crossings`` is ``signoff sim crossings/bandgap_crossings.toml BENCH --corner ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high --samples 0``, with ``--at ramp_us=1`` for startup, ``--at tm=0`` for loop and ``--schematic`` for headroom. The lines of the drawn blocks use their own configurations in the same way.
 
 Because ``--corner`` takes the place of each row's own corners, ``signoff sim`` also prints vref_typical and tc_typical_stretch at these corners. Both rows are set at tt alone and are not judged here.
 
 Results
 -------
 
-Every figure below is from the schematic, printed by ``make crossings`` on the landing that added the trim's tapped string and procedure (version 1.2, step 1). The supply line was run again after the trim's select buffers were lengthened for their power-down leakage (doc/failures.rst, trim), and the other lines were not, because the buffers are static and idle in every other bench. Figures in parentheses belong to rows that the specification sets at other conditions (supply current at tt, power-down current at ff, 2.0 V, 100 C) and are given for comparison only.
+Every figure below was printed by ``make crossings`` on the commit that drew the op-amp, bias, curvature cell, filter and PD driver (version 1.3, step 1), with those blocks, the core and the pair extracted and the trim cell and test mux as schematic. Figures in parentheses belong to rows that the specification sets at other conditions (supply current at tt, power-down current at ff, 2.0 V, 100 C) and are given for comparison only.
 
 .. list-table::
    :header-rows: 1
@@ -102,87 +120,134 @@ Every figure below is from the schematic, printed by ``make crossings`` on the l
      - 1233.4
      - 1232.2
      - 1232.3
-     - 1233.1
+     - 1233.2
+
    * - startup, 1 us ramp (us)
      - at most 50
-     - 7.38
-     - 5.15
-     - 6.02
-     - 7.48
+     - 7.13
+     - 4.54
+     - 6.23
+     - 8.09
+
    * - phase_margin, code 00 (deg)
      - at least 45
-     - 71.5
-     - 65.4
-     - 66.9
-     - 68.7
+     - 71.3
+     - 65.3
+     - 66.8
+     - 68.6
+
    * - phase_margin_trim, code 00, trim -32 and +31 (deg)
      - at least 45
-     - 71.0
+     - 70.9
      - 64.7
      - 66.3
-     - 68.1
+     - 68.0
+
    * - psrr at 1 kHz (dB)
      - at least 50 (stretch 65)
-     - 69.5
-     - 60.9
-     - 69.6
-     - 72.7
+     - 68.9
+     - 60.8
+     - 69.1
+     - 71.7
+
    * - tc at 1.8 V (ppm/C)
      - at most 40
-     - 6.2
-     - 6.1
-     - 5.2
+     - 6.3
+     - 6.0
+     - 5.3
      - 5.4
+
    * - tc_trimmed at 1.8 V, worst of starts -12, 0, +12 (ppm/C)
      - at most 20
+     - 5.7
      - 5.2
-     - 5.2
-     - 5.6
-     - 5.4
+     - 5.5
+     - 6.3
+
    * - wakeup (us)
      - at most 20
-     - 7.69
-     - 5.45
-     - 2.67
-     - 7.27
+     - 8.28
+     - 5.61
+     - 3.26
+     - 7.76
+
    * - atest_error (mV)
      - at most 1
      - 0.71
      - 0.44
      - 0.53
      - 0.58
+
    * - atest_vref_shift (mV)
      - at most 0.5
      - 0.095
      - 0.052
      - 0.069
      - 0.074
+
    * - powerdown_current (nA)
      - at most 1000
-     - (3.08)
-     - (25.38)
-     - (2.91)
-     - 26.0
+     - (3.16)
+     - (26.47)
+     - (2.98)
+     - 27.1
+
    * - supply_current (uA)
      - at most 50
      - (31.4)
-     - (49.9)
-     - (43.5)
-     - (37.0)
+     - (50.0)
+     - (43.4)
+     - (37.1)
+
    * - core_tc (ppm/C)
      - at most 40
-     - 6.8
-     - 5.3
-     - 5.8
-     - 5.5
+     - 7.0
+     - 5.2
+     - 5.9
+     - 5.7
+
+   * - opamp_ugf (MHz)
+     - at least 6.5
+     - 7.58
+     - 6.88
+     - 7.35
+     - 7.66
+
+   * - bias_current (uA)
+     - at least 1.2
+     - 1.54
+     - 2.77
+     - 2.22
+     - 2.00
+
+   * - curvature_ratio (%)
+     - at most 2
+     - 0.031
+     - 0.045
+     - 0.044
+     - 0.021
+
+   * - filter_tau (us)
+     - at most 2
+     - 1.25
+     - 0.82
+     - 0.75
+     - 1.37
+
+   * - pd_driver_leak (nA)
+     - at most 20
+     - 0.009
+     - 0.066
+     - 0.009
+     - 0.074
 
 The pair bench carries no mismatch at the crossings, so it prints a zero offset there and judges no row. It shows that the pair balances at every crossing with its tail in saturation.
 
-No block stopped working and no binding row was missed at any crossing, so nothing was mended and no crossing case needs a row of its own. The trim bench chose codes 1, -1, 0 and 0 at the four crossings from start 0 (and within one step of those from the other starts), and trimmed TC stays within 5.2 to 5.6 ppm/C. The PSRR stretch row is missed at ff_hot_low, 60.9 dB against 65.
+No block stopped working and no binding row was missed at any crossing, so nothing was mended and no crossing case needs a row of its own. The trim bench chose codes 2, -1, 1 and 0 at the four crossings from start 0, and trimmed TC stays within 5.2 to 6.3 ppm/C. The PSRR stretch row is missed at ff_hot_low, 60.8 dB against 65, as on the schematic before the blocks were drawn (60.9 dB).
 
-The lowest PSRR at 1 kHz is at ff_hot_low, as before, and it fell from 62.8 to 60.9 dB with the trim. Rs grew by one unit, so the output device sits 29 mV higher and its VSD at 1.6 V is 29 mV smaller, and its gm2 ro2 there fell from 37.9 to 34.0 dB. Before the trim the curvature step had taken the same crossing from 70.1 to 62.8 dB, about 4 dB of it through the Q3 current and the rest through the curvature strings' offset gain. The phase margin is lowest at ff_hot_low too, 64.7 degrees at trim code +31.
+Against the schematic run of version 1.2, the drawn blocks moved every row by little. The op-amp's own unity-gain frequency has the least margin at ff_hot_low, 6.88 MHz against 6.5, where the output device has the least VSD. The supply current at ff_hot_low, 50.0 uA, sits at the 50 uA that the specification sets at tt alone (31.4 to 43.4 uA elsewhere), and it was 49.9 uA before the blocks were drawn. The lowest PSRR at 1 kHz is at ff_hot_low, as before: the trim's seventh Rs unit puts the output device 29 mV higher, and its gm2 ro2 at 1.6 V there is 34.0 dB (headroom bench on the schematic). The phase margin is lowest at ff_hot_low too, 64.7 degrees at trim code +31.
 
-The design figures that the psrr, loop and testmode benches print beside their rows, at trim code 0:
+The design figures that the psrr, loop, testmode and headroom benches print beside their rows, at trim code 0:
 
 .. list-table::
    :header-rows: 1
@@ -193,54 +258,55 @@ The design figures that the psrr, loop and testmode benches print beside their r
      - ss_passives_low
      - ff_passives_high
    * - lowest PSRR, 10 Hz to 10 MHz (dB)
-     - 36.1
-     - 29.9
-     - 33.8
-     - 38.0
+     - 34.4
+     - 28.9
+     - 31.9
+     - 35.5
+
    * - frequency of the lowest PSRR (kHz)
-     - 200
-     - 308
-     - 368
-     - 219
-   * - loop crossover (kHz)
-     - 253
-     - 342
-     - 404
      - 235
-   * - op-amp unity-gain frequency (MHz)
-     - 9.2
-     - 9.7
-     - 11.8
-     - 8.1
+     - 340
+     - 473
+     - 293
+
+   * - loop crossover (kHz)
+     - 242
+     - 328
+     - 383
+     - 226
+
+   * - op-amp unity-gain frequency in the loop (MHz)
+     - 8.3
+     - 8.7
+     - 10.6
+     - 7.3
+
    * - op-amp DC gain (dB)
      - 82.2
      - 76.4
      - 82.2
      - 77.8
+
    * - first-stage gain A1 (dB)
      - 61.0
      - 57.9
-     - 61.8
+     - 61.7
      - 57.0
-   * - second stage gm2 ro2 (dB)
+
+   * - second stage gm2 ro2 (dB), headroom bench on the schematic
      - 46.1
      - 34.0
      - 44.8
      - 52.4
+
    * - lowest VBG on entering code 01 from ATEST at 0 V (mV)
-     - 1120.7
-     - 1188.5
-     - 1110.5
-     - 1192.5
+     - 1121.8
+     - 1188.9
+     - 1112.0
+     - 1192.8
+
    * - VBG back within 0.1% after that step (us)
      - 40.4
      - 31.0
      - 30.4
      - 41.2
-
-Not run
--------
-
-- The startup bench ran with the 1 us ramp alone, not the 100 us ramp of its row.
-- The loop bench ran with TM code 00 alone, at trim codes 0, -32 and +31.
-- No mismatch samples were run at the crossings.

@@ -882,7 +882,7 @@ The 0.1 to 10 Hz noise of 86 uV rms at tt is about 70 ppm of VREF, and no row of
 Layout
 ------
 
-The core and the op-amp input pair are drawn by layout/bandgap_layout.py (``make layout``). Both pass DRC and LVS in their own sign-off configurations.
+Every drawn cell has its own klayout.db script in layout/, which places the kit's devices with the matching that the cell needs and wires them with straight metal, and one module of drawing primitives (layout/primitives.py) serves them all. ``make layout`` draws every cell into build/gds. Each cell passes DRC, LVS and extraction in its own sign-off configuration, and the macro's rows simulate the extracted netlists of all seven.
 
 .. list-table::
    :header-rows: 1
@@ -899,14 +899,40 @@ The core and the op-amp input pair are drawn by layout/bandgap_layout.py (``make
      - 95.3 x 33.6 um
      - 3200 um2
      - one row of units X A B B A X, each pair unit four 25/4 fingers, inside a substrate tap ring
+   * - bandgap_opamp
+     - 136.2 x 137.4 um
+     - 18717 um2
+     - the drawn pair as a subcell; the mirror load as four 10/10 fingers a side, A B B A A B B A on one island with a dummy island at each end; the NBIAS units of the tail, the sink and the cascode bias in one row, X T S T S T S B S T S T S T X, symmetric about the bias unit; the cascodes MC1 and MC2 side by side; the output device as twelve 12/6 fingers; Cc as one 24.5 um MIM square above the pair; every net on one metal-3 riser in a channel at the right
+   * - bandgap_bias
+     - 109.6 x 28.1 um
+     - 3077 um2
+     - M5 at the centre of a 5 x 5 array with the eight M6 units round it and a ring of sixteen dummies; M7, M8 and M9 side by side; RB as five 19.1 um segments with a dummy at each end
+   * - bandgap_curvature
+     - 122.0 x 86.2 um
+     - 10519 um2
+     - the mirror row D C C P C C D and the cascode row D K K P K K D above it, with MP and MKP on one vertical line; M1 and M2 side by side on a shared tail strip; RZ as sixteen 79 um segments with a dummy at each end
+   * - bandgap_filter
+     - 87.3 x 72.3 um
+     - 6308 um2
+     - Rd0 as five 34 um segments; C1 as a 2 x 2 array of 35 um MIM squares with their top plates on VREF and one bottom plate on VSS
+   * - bandgap_pd_driver
+     - 12.9 x 11.0 um
+     - 142 um2
+     - the three inverters in a row, each NMOS under its PMOS, the last one three fingers
 
-The trim register is placed and routed by the stock OpenROAD flow (``make flow``) in 46 x 46 um, and detailed routing ends with no violation (trim register above). The bias, the op-amp's other devices, the curvature cell, the trim string and tree, the filter, the PD driver, the test mux and the top level are not drawn yet. The core's rows sit 30 um apart to leave room for the metal-3 tracks between them, so most of its area is routing space.
+A folded resistor keeps its value only if its segments are shortened for the heads that the fold adds: RZ and RB lose about one segment's length to them (doc/failures.rst). The placement of each matched group is checked by a test of its script, which must also catch a broken copy: the pair drawn AABB, the mirror load drawn AAAA BBBB, M5 moved off the centre of the M6 units, MP at the end of its row (P C C C C), and the core's Q3 off the centre, RC units paired or unmirrored and Rs units bunched.
+
+.. figure:: figures/layout_blocks.png
+
+   The blocks drawn in version 1.3, step 1, at one scale, left to right: bandgap_opamp, bandgap_bias, bandgap_curvature, bandgap_filter and bandgap_pd_driver, rendered from build/gds (``make layout``, doc/make_figures.py).
+
+The trim register is placed and routed by the stock OpenROAD flow (``make flow``) in 46 x 46 um, and detailed routing ends with no violation (trim register above). The trim string and tree, the test mux and the top level are not drawn yet, and the wiring between blocks is still a list of estimated capacitors in cells/bandgap.spice. The core's rows sit 30 um apart to leave room for the metal-3 tracks between them, so most of its area is routing space. The op-amp leaves room round its rows too: its area is set by the pair, the load and the output device side by side with the riser channel.
 
 Not in this version
 -------------------
 
 - A trim of VREF's value. The trim sets the slope only, and VREF's untrimmed sigma stays.
-- Layout of the blocks other than the core and the input pair.
+- Layout of the trim string and tree, the test mux and the top level, and a LEF abstract of the macro.
 
 Figures
 -------

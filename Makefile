@@ -10,21 +10,24 @@ PYTHON_EXE ?= python3
 sim: layout flow
 	signoff sim $(CONFIG) startup --corner tt --samples 0
 
-# The noise bench reads nothing of the sign-off, so it runs beside it, each target's output kept together.
+# The noise bench reads nothing of the sign-off, so it runs beside it at the lowest priority, each target's output
+# kept together.
 test: layout flow pytest
-	@$(MAKE) --no-print-directory -j 2 --output-sync=target signoff noise
+	@$(MAKE) --no-print-directory -j 2 --output-sync=target signoff noise NOISE_PRIORITY="$(BESIDE)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, whole. The macro's faults check leaves most cores idle, so the drawn blocks' own
-# configurations run beside it on two cores, and the macro's report is printed once it ends.
+# Every configuration, whole. The macro's own checks keep every core busy at first and then leave most of them
+# idle, so the drawn blocks' configurations run beside it on two cores at the lowest priority, which puts them in
+# that idle time. The macro's report is printed once it ends.
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+BESIDE := nice -n 19
 
 signoff: layout flow
 	@mkdir -p build; status=0; \
 	signoff run $(CONFIG) > build/signoff-macro.log 2>&1 & macro=$$!; \
-	for config in $(BLOCK_CONFIGS); do signoff run -j 2 $$config || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do $(BESIDE) signoff run -j 2 $$config || status=1; done; \
 	wait $$macro || status=1; cat build/signoff-macro.log; exit $$status
 
 # One script a drawn cell, each writing build/gds/CELL.gds
@@ -54,7 +57,7 @@ model-typical:
 # DESIGN RUNS, NOT LOCKED
 # No row reads the noise bench, so signoff run leaves it out, and CI runs it here.
 noise: layout
-	signoff sim $(CONFIG) noise --corner tt,ss,ff --samples 0 -j 2 --out build/noise
+	$(NOISE_PRIORITY) signoff sim $(CONFIG) noise --corner tt,ss,ff --samples 0 -j 2 --out build/noise
 
 # On the schematic, because the bench reads devices by their schematic names.
 headroom: layout

@@ -43,7 +43,7 @@ Pins
 Electrical characteristics
 --------------------------
 
-The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, high resistors and MIM) and ff (2.0 V, 100 C, low resistors and MIM). Min and max are taken over the three corners and typical is tt. The load is the 2 pF DAC capacitor on VREF, and ATEST sees the tester's 10 pF and 1 Gohm. Unless the table says otherwise, the figures come from ``signoff run signoff/bandgap.toml`` on the commit that added the trim register (version 1.2, step 2), on the extracted core and pair, with every untrimmed figure at code 0. They equal those of the commit before it, which added the tapped string and the procedure, to every digit shown.
+The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, high resistors and MIM) and ff (2.0 V, 100 C, low resistors and MIM). Min and max are taken over the three corners and typical is tt. The load is the 2 pF DAC capacitor on VREF, and ATEST sees the tester's 10 pF and 1 Gohm. Unless the table says otherwise, the figures come from ``signoff run signoff/bandgap.toml`` and ``make noise`` in a run of .ci/run on a clean clone of the commit that drew the op-amp, bias, curvature cell, filter and PD driver (version 1.3, step 1), with every untrimmed figure at code 0. "Extracted" means that the core, the op-amp with its input pair, the bias, the curvature cell, the filter and the PD driver ran as their extracted layouts (capacitance only), and the trim cell, the test mux and the wiring between blocks as schematic. Line regulation comes from ``make linereg`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -64,72 +64,72 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
      - extracted
    * - VREF sigma, mismatch
      - tt, 27 C, 30 samples (row vref_sigma)
-     - 
-     - 7.11
-     - 
+     -
+     - 5.85
+     -
      - mV
      - extracted
    * - VREF sigma, mismatch
-     - tt, 27 C, 200 samples (``make spread``)
-     - 
+     - tt, 27 C, 200 samples (``make spread``, version 1.2)
+     -
      - 7.03
-     - 
+     -
      - mV
-     - extracted
+     - extracted core and pair
    * - Temperature coefficient, box method
-     - 5.3
-     - 6.2
-     - 6.1
-     - 6.2
+     - 1.8 V, -20 to 100 C
+     - 5.5
+     - 5.5
+     - 6.3
      - ppm/C
      - extracted
    * - PSRR at 1 kHz
      - every corner
-     - 69.6
-     - 74.2
-     - 74.2
+     - 68.9
+     - 73.1
+     - 73.4
      - dB
      - extracted
    * - PSRR, lowest from 10 Hz to 10 MHz
      - every corner, near the loop crossover
-     - 35.8
-     - 36.9
-     - 36.9
+     - 32.8
+     - 34.5
+     - 34.5
      - dB
      - extracted
    * - Line regulation, 1.6 to 2.0 V
      - 27 C, each corner's process and passives (``make linereg``)
-     - 0.153
-     - 0.153
-     - 0.165
+     - 0.154
+     - 0.154
+     - 0.164
      - mV/V
      - extracted
    * - Start-up time to 0.5% of the settled VREF
      - 1 us supply ramp
-     - 2.6
-     - 2.6
-     - 7.5
+     - 4.4
+     - 4.7
+     - 7.1
      - us
      - extracted
    * - Wake-up time to 0.5% of the settled VREF
      - from PD release
-     - 3.0
-     - 5.6
-     - 7.6
+     - 3.6
+     - 6.2
+     - 8.3
      - us
      - extracted
    * - Supply current
      - tt, 1.8 V, 27 C
-     - 
+     -
      - 39.0
-     - 
+     -
      - uA
      - extracted
    * - Power-down current
      - ff, 2.0 V, 100 C
-     - 
-     - 
-     - 25.9
+     -
+     -
+     - 27.0
      - nA
      - extracted
    * - ATEST error against the selected node
@@ -148,51 +148,51 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
      - extracted
    * - Loop phase margin
      - worst TM code
-     - 62.9
-     - 67.1
-     - 70.9
+     - 63.6
+     - 67.6
+     - 71.3
      - deg
      - extracted
    * - Loop crossover
      - TM code 00
-     - 253
-     - 308
-     - 365
+     - 242
+     - 294
+     - 350
      - kHz
      - extracted
    * - Loop phase margin at the trim's end codes
      - codes -32 and +31, worst TM code
-     - 62.1
-     - 66.5
-     - 70.4
+     - 62.9
+     - 67.1
+     - 70.8
      - deg
      - extracted
    * - Temperature coefficient after the tester's trim
      - nominal devices, worst of starts -12, 0, +12 and both error patterns
      - 5.2
-     - 5.8
-     - 5.8
+     - 5.7
+     - 5.7
      - ppm/C
      - extracted
    * - Temperature coefficient after the tester's trim
      - tt, worst of 30 mismatch samples (row tc_trimmed_mismatch)
-     - 
-     - 9.3
-     - 
+     -
+     - 9.6
+     -
      - ppm/C
      - extracted
-   * - Trim step at 27 C
-     - ``make trim-taps``
-     - 0.916
+   * - Largest trim step at 27 C
+     - codes -32 to +31 (row trim_step)
      - 0.917
-     - 0.917
+     - 0.918
+     - 0.918
      - mV
      - extracted
-   * - Filter time constant at code 0
-     - ``make trim-taps``
-     - 0.96
-     - 1.36
-     - 1.69
+   * - Time constant of the output path
+     - worst of codes -32, 0 and +31 (row vref_tau)
+     - 1.03
+     - 1.44
+     - 1.79
      - us
      - extracted
    * - Tap and tree source resistance at code 0
@@ -218,27 +218,29 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
      - extracted
    * - Output noise, rms
      - 10 Hz to 100 kHz (``make noise``)
-     - 197
-     - 206
-     - 217
+     - 195
+     - 204
+     - 216
      - uV
      - extracted
    * - Rd0
      - from the output impedance at VREF
-     - 72.8
-     - 80.6
-     - 88.4
+     - 74.7
+     - 82.7
+     - 90.7
      - kohm
      - model
    * - C1 with the DAC load
      - from the output impedance at VREF
-     - 9.9
-     - 11.4
-     - 12.8
+     - 10.3
+     - 11.9
+     - 13.4
      - pF
      - model
 
 The temperature coefficient is taken at 1.8 V at every corner, as the specification asks. The start-up time after a 100 us ramp is 0 at every corner, because VREF settles before the supply does. The noise rows come from benches/noise.sp (``.noise`` at the VREF pin). The Rd0 and C1 rows are read by the model from the macro's output impedance, so they include the wiring and the DAC load. Before curvature correction (the same runs on the landing of version 1.1, step 1) the output noise from 0.1 to 10 Hz was 72.6 to 74.3 uV rms and the supply current 29.1 uA.
+
+Against the same runs on version 1.2, step 2, where only the core and the pair were drawn, the drawn blocks took PSRR at 1 kHz down by 0.6 to 1.1 dB, wake-up up by 0.6 to 0.7 us, start-up after a 1 us ramp from 2.6 to 4.7 us at tt, and the power-down current from 25.9 to 27.0 nA, and they raised the loop's phase margin by 0.4 to 0.7 degrees. VREF sigma over 30 samples reads 5.85 mV against 7.11 mV. These are other draws, because the drawn blocks split their devices into fingers and units with mismatch of their own, and a sigma from 30 samples spreads by about 13% either way.
 
 Curvature correction
 --------------------

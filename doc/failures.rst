@@ -156,7 +156,7 @@ Trim steps from nodesets at code 0
   The trim_steps bench first gave every point of its code sweep nodesets taken at code 0. At tt and ss each code then converged in a few Newton steps, but at ff the select lines and the tree nodes held at code 0 kept Newton from converging, and all 64 codes went through gmin stepping (185 s a run against 23 s). At reltol 1e-4 the Newton answers also sat up to 50 uV from the gmin-stepped ones on every code with bit 2 set, a twentieth of a step. The nodesets are now taken at codes -32, 0 and +31 and given only to the nodes that stay within 10 mV over them, and the deck runs at reltol 1e-6, as the trim bench does. No code goes through gmin stepping at any corner, and the steps agree with gmin-stepped runs to 0.05 uV.
 
 Model nodesets at the corner's own temperature
-  The model's curvature and macro decks first took their nodesets at the corner's own temperature. At ff (100 C) Newton did not reach the cold end of the sweep from them, and 184 of the curvature cell's 726 points still went through gmin stepping. Taken at 40 C, the middle of the range, the nodesets leave 0, 9 and 28 gmin-stepped points of 726 at ff, tt and ss, and the curvature deck's time fell from 47 to about 15 s a corner.
+  The model's curvature and macro decks first took their nodesets at the corner's own temperature. At ff (100 C) Newton did not reach the cold end of the sweep from them, and 184 of the curvature cell's 726 points still went through gmin stepping. Taken at 40 C, the middle of the range, the nodesets leave 0, 9 and 28 gmin-stepped points of 726 at ff, tt and ss, and the curvature deck's time fell from 47 to about 15 s a corner. The offset deck first had nodesets too, and model_agreement rose from 0.009 to 0.025 mV at tt, with errors that jumped from one temperature to the next at every corner. Its servo hands the solver's tolerance on VBG straight to VY, so at reltol 1e-6 the offset in place moved by up to 1.3 uV, and 18 times that at VREF. That deck is small and keeps gmin stepping, and the row reads 0.009, 0.011 and 0.007 mV again.
 
 VREF above its final value during a slow supply ramp
   During the 100 us supply ramp at ff, VREF rose to 1323 mV with the supply at 1.47 V and settled to 1232 mV by 1.6 V (90 mV, against 64 mV at tt and 33 mV at ss). A run of the startup deck with the inner nets saved shows the cause. While the supply is below about 1.31 V, VBG cannot reach its working value, the loop asks for more and the first stage pulls N1, the gate of the output device, down to about 0.3 V. VBG then follows the supply about 40 mV below it. Once VBG passes its working value, N1 must climb about 0.7 V to bring the output device back, and it does so only as fast as the first stage's small input error allows (VY sits 4 to 5 mV above VBE1, a few percent of the tail current). VBG keeps following the supply for the 8 us that this takes. The trim made it worse, because its seventh Rs unit puts VBG 29 mV higher, so the loop leaves saturation later in the ramp and with N1 further down. A diode-connected standard-threshold PMOS from VDD to N1, which limits how far N1 falls, cut the overshoot to 60 mV (1/1) and 55 mV (4/1) in scratch runs, and moved VREF at ff by -0.15 mV through its leakage at the working point. It was not adopted: it leaves most of the overshoot, the overshoot lies below the specified supply range and is gone by 1.6 V, and the clamp's leakage would be a new offset term at ff.

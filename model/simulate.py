@@ -358,7 +358,7 @@ def opamp_offset(setting, temperatures, vbe1, vbg, current):
             f"BTARGET target 0 V = {pwl_of_temperature(temperatures, vbg)}",
             *opamp_fixture("", pwl_of_temperature(temperatures, current)),
             *control(f"dc {SWEEP}", "wrdata offset.txt v(temperature) v(vy) v(vbe1) v(out)")]
-    (data,) = run_deck(setting, "offset", body, ["offset.txt"], levels=True, nodesets=True)
+    (data,) = run_deck(setting, "offset", body, ["offset.txt"], levels=True)
     found = np.round(column(data, "v(temperature)"), 6)
     if not np.array_equal(found, np.round(temperatures, 6)):
         raise ModelError("the offset run is not on the model's temperature points")

@@ -302,7 +302,7 @@ The model in model/ builds Vref(T) from the core's equations with the op-amp off
 - VREF = V(RTL) + f (VBG - V(RTL)), where f is the share of the string below the tap that the code selects
 - I3 = the curvature cell's output at VB, VE3 and the temperature
 
-Its inputs are simulated at the corner it runs at. The model reads each resistor string's own devices and sizes from the core's schematic and simulates one unit of each type against temperature. It simulates VBE of Q1's two units, the sixteen Q2 units and Q3 against current and temperature. It also simulates the op-amp with its bias in place, held by a servo at the core's operating point, so that the input difference it needs is its offset (systematic offset and finite gain together). Last, it simulates the curvature cell alone with VB swept and VE3 held at five levels, so that I3 carries the cell's own offset and mirror ratio. The spread comes from mismatch copies of each kind: 100 op-amps, 100 curvature cells, the three pnp groups and the resistor units of each type, each through the gain of the solved core. The noise comes from a ``.noise`` run of the macro at VBG, read by contributor, through the Rd0/C low-pass with Rd0's own thermal noise added.
+Its inputs are simulated at the corner it runs at. The model reads each resistor string's own devices and sizes from the core's netlist by topology alone, so that a renumbered extracted core reads as well as the schematic, and simulates one unit of each type against temperature. It simulates VBE of Q1's two units, the sixteen Q2 units and Q3 against current and temperature. It also simulates the op-amp with its bias in place, held by a servo at the core's operating point, so that the input difference it needs is its offset (systematic offset and finite gain together). Last, it simulates the curvature cell alone with VB swept and VE3 held at five levels, so that I3 carries the cell's own offset and mirror ratio. The spread comes from mismatch copies of each kind: 100 op-amps, 100 curvature cells, the three pnp groups and the resistor units of each type, each through the gain of the solved core. The noise comes from a ``.noise`` run of the macro at VBG, read by contributor, through the Rd0/C low-pass with Rd0's own thermal noise added.
 
 The model runs as the command bench ``model`` in signoff/bandgap.toml. It compares its Vref(T) at code 0 with the whole macro's on the same temperature points (-20 to 100 C in 5 C steps) and prints the worst difference for the model_agreement row. It also runs the tester's procedure on its own nominal die. Run with a mismatch seed, it reads that sample's own string resistances, tap shares, offset in place, I3 and pnp operating points from one run of the whole macro, never its VREF, and predicts the code that the trim bench will choose for the same seed.
 
@@ -322,32 +322,32 @@ The model runs as the command bench ``model`` in signoff/bandgap.toml. It compar
    * - Vref at 27 C
      - 1233.4
      - 1234.0
-     - 1232.8
+     - 1232.9
      - mV
    * - Temperature coefficient, box method
-     - 5.2
-     - 5.8
-     - 6.4
+     - 5.4
+     - 6.3
+     - 6.1
      - ppm/C
    * - Op-amp offset in place, 27 C
-     - -4.5
-     - -7.3
-     - -1.9
+     - -4.6
+     - -7.4
+     - -2.0
      - uV
    * - Op-amp offset sigma
-     - 0.41
-     - 0.43
-     - 0.38
+     - 0.40
+     - 0.42
+     - 0.37
      - mV
    * - I3, the curvature cell's current at 27 C
      - 6.78
-     - 6.06
-     - 7.83
+     - 6.05
+     - 7.82
      - uA
    * - I3 sigma
      - 54
-     - 54
-     - 56
+     - 53
+     - 55
      - nA
    * - Gain from the op-amp input to VBG
      - 18.18
@@ -360,9 +360,9 @@ The model runs as the command bench ``model`` in signoff/bandgap.toml. It compar
      - 18.16
      -
    * - Vref sigma at 27 C
-     - 7.71
-     - 8.12
-     - 7.30
+     - 7.53
+     - 7.95
+     - 7.11
      - mV
    * - Noise density at 1 kHz
      - 1362
@@ -375,9 +375,9 @@ The model runs as the command bench ``model`` in signoff/bandgap.toml. It compar
      - 82.8
      - uV rms
    * - Noise, 10 Hz to 100 kHz
-     - 200
-     - 190
-     - 214
+     - 198
+     - 188
+     - 212
      - uV rms
    * - Trim step at 27 C
      - 0.917
@@ -386,20 +386,20 @@ The model runs as the command bench ``model`` in signoff/bandgap.toml. It compar
      - mV
    * - Code chosen for the nominal die, start 0, pattern a
      - +1
-     - +1
+     - +2
      - -1
      -
 
-These figures come from the model bench in the same ``signoff run``, on the extracted core and pair. The model runs at each corner's own supply, so its Vref is not the 1.8 V figure of the tc bench at ss and ff. The model matches the transistors to about 10 uV because its equations are exact for this core and every input is a simulation of the same devices. Before the trim the gap was a few tenths of a microvolt. The tree's leakage into the tap, which the model leaves out, now sets most of it: the macro reads 1.4 uV below the model at -20 C and 9.1 uV below at 100 C at tt. The macro's own offset gain is 0.1% below the model's, because the op-amp's finite gain (about 82 dB) sits in the model's offset in place rather than in its gain.
+These figures come from the model bench of ``signoff run signoff/bandgap.toml`` on the same commit (``signoff sim signoff/bandgap.toml model --corner tt,ss,ff``), against the macro with its drawn blocks extracted, and its op-amp, bias and curvature runs simulate those blocks extracted too. The model runs at each corner's own supply, so its Vref is not the 1.8 V figure of the tc bench at ss and ff. The model matches the transistors to about 10 uV because its equations are exact for this core and every input is a simulation of the same devices. Before the trim the gap was a few tenths of a microvolt. The tree's leakage into the tap, which the model leaves out, now sets most of it: the macro reads 1.4 uV below the model at -20 C and 9.1 uV below at 100 C at tt. The macro's own offset gain is 0.1% below the model's, because the op-amp's finite gain (about 82 dB) sits in the model's offset in place rather than in its gain.
 
-The model's Vref sigma, 7.71 mV at tt, lies above the 7.03 mV of 200 transistor samples (``make spread``). Most of it is the op-amp's offset sigma times 18.2, and that sigma is itself an estimate from 100 copies, which spreads by about 7% either way. The model takes every resistor string as res_high_po. It stops with an error on a resistor type that the kit gives no mismatch term, because no cited matching figure is in the project, and no string of the core uses such a type.
+The model's Vref sigma, 7.53 mV at tt, lies above the 7.03 mV of 200 transistor samples of version 1.2 (``make spread`` on the extracted core and pair) and the 5.85 mV of the 30 samples of row vref_sigma. Most of it is the op-amp's offset sigma times 18.2, and that sigma is itself an estimate from 100 copies, which spreads by about 7% either way. The model takes every resistor string as res_high_po. It stops with an error on a resistor type that the kit gives no mismatch term, because no cited matching figure is in the project, and no string of the core uses such a type.
 
-``make model-typical`` runs the model alone at typical, on the kit's library and the schematics, with no signoff run around it (about 3.5 minutes). It fails when the model's Vref at 27 C leaves the nominal window of 1205 to 1265 mV. On a clean copy it gives 1233.37 mV. With the op-amp load fault planted it gives 1165.5 mV.
+``make model-typical`` runs the model's nominal die alone at typical, on the kit's library and the schematics, with no signoff run around it (about 50 s, without the spread and the noise). It fails when the model's Vref at 27 C leaves the nominal window of 1205 to 1265 mV. On a clean copy it gives 1233.41 mV. With the op-amp load fault planted it gives 1165.4 mV (faults check of ``signoff run signoff/bandgap.toml``).
 
 Spread
 ------
 
-``make spread`` runs the start-up bench at tt with 200 mismatch samples (extracted core and pair, outside CI). The histogram is in the figures below.
+``make spread`` runs the start-up bench at tt with 200 mismatch samples, outside CI. The figures below are from its run on version 1.2, step 2, on the extracted core and pair, and it was not run again on the drawn blocks, whose row vref_sigma reads 5.85 mV over its own 30 samples. The histogram is in the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -424,7 +424,7 @@ The specification allows 12 mV. Most of the spread is the op-amp's input offset 
 Temperature coefficient over mismatch
 --------------------------------------
 
-Mismatch tilts each part's TC as well as moving its VREF, and the trim below corrects that tilt. ``make trim-spread`` runs the trim bench at tt with 200 mismatch samples, on the extracted core and pair, outside CI. Its untrimmed sweep is the tc bench's, at code 0. The histogram is in the trim section's figure.
+Mismatch tilts each part's TC as well as moving its VREF, and the trim below corrects that tilt. ``make trim-spread`` runs the trim bench at tt with 200 mismatch samples, outside CI. The figures below are from its run on version 1.2, step 2, on the extracted core and pair, and it was not run again on the drawn blocks. Its untrimmed sweep is the tc bench's, at code 0. The histogram is in the trim section's figure.
 
 .. list-table::
    :header-rows: 1
@@ -656,17 +656,17 @@ code_errors counts the codes whose settled VREF lies more than half a step from 
      - 8 of 8
      - 8 of 8
    * - Settling to 0.1 step after a load edge
-     - 7.9 us
-     - 9.9 us
-     - 5.5 us
+     - 8.4 us
+     - 10.5 us
+     - 5.9 us
    * - SDO delay after the rising SCK edge
      - 1.07 ns
      - 2.05 ns
      - 0.78 ns
 
-The figures are from the trim_write bench of ``signoff run signoff/bandgap.toml``, extracted core and pair with the register's standard cells from the kit's SPICE.
+The figures are from the trim_write bench of ``signoff run signoff/bandgap.toml``, with the drawn blocks extracted and the register's standard cells from the kit's SPICE. Settling took 7.9, 9.9 and 5.5 us before the five blocks were drawn.
 
-With PD high at ff, 2.0 V, 100 C, the macro and the register together draw 54.0 nA, of which the register draws 28.1 nA and the macro 25.9 nA (``make trim-pd``, extracted core and pair, the register holding code 0 with the serial port idle). The register draws the same with PD low. The kit's standard-cell netlists give their transistors no junction areas, so the register's figure leaves out junction leakage.
+With PD high at ff, 2.0 V, 100 C, the macro and the register together draw 55.1 nA, of which the register draws 28.1 nA and the macro 27.0 nA (``make trim-pd``, drawn blocks extracted, the register holding code 0 with the serial port idle). The register draws the same with PD low. The kit's standard-cell netlists give their transistors no junction areas, so the register's figure leaves out junction leakage.
 
 Tester procedure
 ~~~~~~~~~~~~~~~~
@@ -716,23 +716,23 @@ The trim bench runs the procedure on the transistors. From each start code it ta
      - Trimmed, worst of starts and patterns
      - Codes chosen
    * - tt, nominal devices
-     - 5.3 ppm/C
-     - 5.8 ppm/C
+     - 5.5 ppm/C
+     - 5.7 ppm/C
      - 0 and +1
    * - ss, nominal devices, 1.8 V
-     - 6.2 ppm/C
-     - 5.2 ppm/C
-     - +1
+     - 6.3 ppm/C
+     - 5.7 ppm/C
+     - +1 and +2
    * - ff, nominal devices, 1.8 V
-     - 6.1 ppm/C
+     - 6.0 ppm/C
      - 5.2 ppm/C
      - -1
    * - tt, 30 mismatch samples (rows tc_trimmed_mismatch and tc_trimmed_stretch)
-     - 3.9 to 25.5 ppm/C
-     - 4.8 to 9.3 ppm/C
-     - -9 to +15 from start 0, -10 to +15 from every start
+     - 3.4 to 18.0 ppm/C
+     - 5.3 to 9.6 ppm/C
+     - -9 to +10 from every start
 
-The first four lines are ``signoff run signoff/bandgap.toml`` on the extracted core and pair. Over 200 mismatch samples at tt (``make trim-spread``, extracted core and pair) and the model's own 1000 draws (``make model-trim``, model):
+The first four lines are ``signoff run signoff/bandgap.toml`` with the drawn blocks extracted. The 30 samples are other draws than those of version 1.2 (3.9 to 25.5 ppm/C untrimmed, 4.8 to 9.3 trimmed), because the drawn blocks split their devices into fingers and units with mismatch of their own. The 200-sample runs below were not repeated on the drawn blocks. They are those of version 1.2, step 2, over 200 mismatch samples at tt (``make trim-spread``, extracted core and pair) and the model's own 1000 draws (``make model-trim``, model):
 
 .. list-table::
    :header-rows: 1
@@ -776,24 +776,24 @@ Two paths of the curvature step reach VREF. The RC strings load the op-amp's inp
      - ff
      - Unit
    * - PSRR at 1 kHz
-     - 74.2
-     - 69.6
-     - 74.0
+     - 73.1
+     - 68.9
+     - 73.4
      - dB
    * - PSRR, lowest from 10 Hz to 10 MHz
-     - 36.9
-     - 36.0
-     - 35.8
+     - 34.5
+     - 34.4
+     - 32.8
      - dB
    * - Frequency of the lowest PSRR
-     - 292
-     - 203
-     - 417
+     - 391
+     - 235
+     - 500
      - kHz
    * - Line regulation, 1.6 to 2.0 V at 27 C
-     - 0.153
-     - 0.155
-     - 0.165
+     - 0.154
+     - 0.156
+     - 0.164
      - mV/V
    * - Op-amp DC gain, in place
      - 82.5
@@ -805,19 +805,34 @@ Two paths of the curvature step reach VREF. The RC strings load the op-amp's inp
      - 61.0
      - 57.9
      - dB
+   * - Op-amp unity-gain frequency in the loop
+     - 8.8
+     - 8.3
+     - 9.3
+     - MHz
+   * - Op-amp unity-gain frequency alone, inputs driven as the core drives them (row opamp_ugf)
+     - 7.58
+     - 7.58
+     - 7.27
+     - MHz
+   * - Op-amp unity-gain frequency alone, differential drive
+     - 4.31
+     - 4.28
+     - 4.45
+     - MHz
 
-PSRR comes from the psrr bench and the op-amp gains from the loop bench of ``signoff run signoff/bandgap.toml``, and line regulation from ``make linereg``, all on the extracted core and pair. Line regulation is taken at 27 C with each corner's process and passives, as the VREF change from 1.6 to 2.0 V over 0.4 V, which is 124 to 134 ppm/V. The rejection is lowest near the loop crossover, where the loop gain has fallen and the Rd0/C1 filter has not yet cut, and it rises again above a few megahertz. Among the crossings of the specification's ranges, PSRR at 1 kHz is lowest at ff, 1.6 V, 100 C, on the schematic (doc/crossings.rst). There the stretch figure of 65 dB is missed, 60.9 dB. The curvature step took that crossing from 70.1 to 62.8 dB, about 4 dB of it through the Q3 current, and the trim's seventh Rs unit, which lifts VBG by 29 mV and takes that much VSD from the output device at 1.6 V, took it to 60.9 dB.
+PSRR comes from the psrr bench and the op-amp gains in place from the loop bench of ``signoff run signoff/bandgap.toml``, the op-amp alone from ``signoff run signoff/bandgap_opamp.toml`` (its opamp bench), and line regulation from ``make linereg``, all with the drawn blocks extracted. Line regulation is taken at 27 C with each corner's process and passives, as the VREF change from 1.6 to 2.0 V over 0.4 V, which is 124 to 133 ppm/V. The op-amp alone crosses unity near 7.5 MHz when its inputs move as the core moves them, with a common mode of -1.28 times their difference, but near 4.3 MHz when driven differentially alone: the mirror load's pole near 2 MHz passes only half of the differential current above it. The loop sees the first figure, and the loop bench's own reading of the op-amp in place (gain over the feedback factor) is 8.3 to 9.3 MHz. The rejection is lowest near the loop crossover, where the loop gain has fallen and the Rd0/C1 filter has not yet cut, and it rises again above a few megahertz. Among the crossings of the specification's ranges, PSRR at 1 kHz is lowest at ff, 1.6 V, 100 C (doc/crossings.rst, drawn blocks extracted). There the stretch figure of 65 dB is missed, 60.8 dB. The curvature step took that crossing from 70.1 to 62.8 dB, about 4 dB of it through the Q3 current, and the trim's seventh Rs unit, which lifts VBG by 29 mV and takes that much VSD from the output device at 1.6 V, took it to 60.9 dB.
 
-Before the trim (version 1.1, step 2) the figures were 75.2, 70.4 and 74.8 dB at 1 kHz, 34.8 to 36.2 dB at the worst frequency, and 0.146 to 0.155 mV/V of line regulation. Before the curvature step (version 1.1, step 1) they were 79.6, 75.6 and 79.1 dB at 1 kHz, 37.6 to 38.9 dB at the worst frequency, and 0.079 to 0.082 mV/V of line regulation. Before the cascodes (version 1) they were 56.7, 53.7 and 58.7 dB at 1 kHz, about 14 dB at the worst frequency, and 0.80 mV/V of line regulation at tt. Each set comes from the psrr and linereg benches of its own landing, extracted core and pair.
+Before the trim (version 1.1, step 2) the figures were 75.2, 70.4 and 74.8 dB at 1 kHz, 34.8 to 36.2 dB at the worst frequency, and 0.146 to 0.155 mV/V of line regulation. Before the curvature step (version 1.1, step 1) they were 79.6, 75.6 and 79.1 dB at 1 kHz, 37.6 to 38.9 dB at the worst frequency, and 0.079 to 0.082 mV/V of line regulation. Before the cascodes (version 1) they were 56.7, 53.7 and 58.7 dB at 1 kHz, about 14 dB at the worst frequency, and 0.80 mV/V of line regulation at tt. Each set comes from the psrr and linereg benches of its own landing, on the extracted core and pair. Before the five blocks were drawn (version 1.2, step 2) the figures were 74.2, 69.6 and 74.0 dB at 1 kHz and 35.8 to 36.9 dB at the worst frequency.
 
 Power-down and wake-up
 ----------------------
 
-With PD high the driver turns the beta multiplier off and grounds NBIAS, opens the start-up branch, cuts the op-amp's output stage from VDD and pulls its output to VSS, turns the curvature cell's current source off, and leaves ATEST floating. VBG falls to 0 and VREF follows through Rd0, the tree and the string within a few microseconds. The supply current is then 25.9 nA at the worst corner (ff, 2.0 V, 100 C). The trim's select buffers stay on the supply and keep their state in power-down, and they draw under 1 nA of it. The trim register beside the macro keeps its code through PD and draws another 28.1 nA there (trim register above).
+With PD high the driver turns the beta multiplier off and grounds NBIAS, opens the start-up branch, cuts the op-amp's output stage from VDD and pulls its output to VSS, turns the curvature cell's current source off, and leaves ATEST floating. VBG falls to 0 and VREF follows through Rd0, the tree and the string within a few microseconds. The supply current is then 27.0 nA at the worst corner (ff, 2.0 V, 100 C). The trim's select buffers stay on the supply and keep their state in power-down, and they draw under 1 nA of it. The trim register beside the macro keeps its code through PD and draws another 28.1 nA there (``make trim-pd``, trim register above).
 
-On PD release the bias restarts through its start-up branch, KICK is released once both the bias and VBG are up, the curvature cell follows node B, and VREF settles to 0.5% within 7.6 us at the slowest corner (ss), against 5.0 us before the trim, because the tap and the tree add to Rd0. The DAC can start a burst 10 us after PD falls.
+On PD release the bias restarts through its start-up branch, KICK is released once both the bias and VBG are up, the curvature cell follows node B, and VREF settles to 0.5% within 8.3 us at the slowest corner (ss), against 5.0 us before the trim, because the tap and the tree add to Rd0, and 7.6 us before the five blocks were drawn. The DAC can start a burst 10 us after PD falls.
 
-Below the operating supply range VREF is not specified. During a 100 us supply ramp it rises above its final value for a while, by up to 90 mV at ff with the supply near 1.46 V (64 mV at tt, 33 mV at ss), and settles before the supply reaches its final value (startup bench at ramp_us = 100 of ``signoff run signoff/bandgap.toml``, extracted core and pair). Before the trim the figure was 34 mV at ff, and the cause of the rise was not traced. No overshoot appears after a 1 us ramp.
+Below the operating supply range VREF is not specified. During a 100 us supply ramp it rises above its final value for a while, by up to 91 mV at ff with the supply near 1.47 V (64 mV at tt, 33 mV at ss), and settles before the supply reaches 1.6 V (startup bench at ramp_us = 100 of ``signoff run signoff/bandgap.toml``). While the supply is too low for VBG to reach its working value, the loop drives the output device's gate N1 down to about 0.3 V. Once the supply passes that level, N1 must climb about 0.7 V, as fast as the small input error lets the first stage pull it, and VBG follows the supply for those 8 us (doc/failures.rst). The trim's seventh Rs unit put VBG 29 mV higher and raised the figure from 34 mV at ff. No overshoot appears after a 1 us ramp.
 
 Test mode
 ---------
@@ -943,31 +958,31 @@ Every figure is generated by doc/make_figures.py (``make figures``) from the bui
 
 .. figure:: figures/vref_temperature.png
 
-   VREF against temperature at tt, ss and ff, each at its corner's own supply, with the model dashed. Model bench of ``signoff run signoff/bandgap.toml`` (build/signoff/bandgap/spec/model/CORNER/model_vref.txt), extracted core and pair, and model.
+   VREF against temperature at tt, ss and ff, each at its corner's own supply, with the model dashed. Model bench of ``signoff run signoff/bandgap.toml`` (build/signoff/bandgap/spec/model/CORNER/model_vref.txt), drawn blocks extracted, and model.
 
 .. figure:: figures/psrr.png
 
-   PSRR against frequency at the three corners. psrr bench of the same ``signoff run``, extracted core and pair.
+   PSRR against frequency at the three corners. psrr bench of the same ``signoff run``, drawn blocks extracted.
 
 .. figure:: figures/startup_wakeup.png
 
-   Start-up from a 1 us supply ramp (left) and wake-up from PD release (right) at tt. startup bench at ramp_us = 1 and wakeup bench of the same ``signoff run``, extracted core and pair.
+   Start-up from a 1 us supply ramp (left) and wake-up from PD release (right) at tt. startup bench at ramp_us = 1 and wakeup bench of the same ``signoff run``, drawn blocks extracted.
 
 .. figure:: figures/loop.png
 
-   Loop gain and phase at the worst case, ff with TM code 01 and trim code +31: 62.1 deg at 366 kHz. loop bench of the same ``signoff run``, extracted core and pair.
+   Loop gain and phase at the worst case, ff with TM code 01 and trim code +31: 62.9 deg at 350 kHz. loop bench of the same ``signoff run``, drawn blocks extracted.
 
 .. figure:: figures/vref_histogram.png
 
-   VREF at 27 C over 200 mismatch samples at tt (``make spread``, extracted core and pair) with the model's normal curve (mean and sigma from the model bench of the same ``signoff run``).
+   VREF at 27 C over 200 mismatch samples at tt (``make spread`` on version 1.2, step 2, extracted core and pair, not repeated on the drawn blocks) with the model's normal curve (mean and sigma from the model bench of the same ``signoff run``).
 
 .. figure:: figures/trim_histogram.png
 
-   Codes chosen by the tester's procedure (left) and box TC over -20 to 100 C at 1.8 V before and after the trim (right), over 200 mismatch samples at tt (``make trim-spread``, build/trim_spread/trim_spread.csv, extracted core and pair) and the model's own 1000 draws (``make model-trim``, build/model/trim/trim_samples.txt, model).
+   Codes chosen by the tester's procedure (left) and box TC over -20 to 100 C at 1.8 V before and after the trim (right), over 200 mismatch samples at tt on version 1.2, step 2, not repeated on the drawn blocks (``make trim-spread``, build/trim_spread/trim_spread.csv, extracted core and pair) and the model's own 1000 draws (``make model-trim``, build/model/trim/trim_samples.txt, model).
 
 .. figure:: figures/noise.png
 
-   Output noise density at VREF at tt from the noise bench (``make noise``, extracted core and pair), with the model's total and its pnp and op-amp parts (model bench of the same ``signoff run``).
+   Output noise density at VREF at tt from the noise bench (``make noise``, drawn blocks extracted), with the model's total and its pnp and op-amp parts (model bench of the same ``signoff run``).
 
 .. figure:: figures/layout_core.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and recomputed its budgets. The table keeps each fault they could show, what was done about it, and the run that now covers it. A second reading of the plan added the case after them, and a review of the layout step, with the working schematic in hand, added the seven after that. The review of version 1.1 and a reading of the landed design added the next four, and the four after them are findings 18 to 21 of the same review, which the curvature step answered. The next seven are findings 23 to 29 of the review of version 1.2, which the trim's first step answered and its second, the register, closed. The last two came while the register was built: the first from reading the plan's register against a frame cut short, the second from the planted shift-order fault, which read back clean.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and recomputed its budgets. The table keeps each fault they could show, what was done about it, and the run that now covers it. A second reading of the plan added the case after them, and a review of the layout step, with the working schematic in hand, added the seven after that. The review of version 1.1 and a reading of the landed design added the next four, and the four after them are findings 18 to 21 of the same review, which the curvature step answered. The next seven are findings 23 to 29 of the review of version 1.2, which the trim's first step answered and its second, the register, closed. The two after them came while the register was built: the first from reading the plan's register against a frame cut short, the second from the planted shift-order fault, which read back clean. The last seven are findings 30 to 36 of the review of version 1.3, which the drawing of the op-amp, bias, curvature cell, filter and PD driver answered, and their figures come from ``signoff run`` in a run of .ci/run on a clean clone of that commit.
 
 Unless a row says otherwise, the figures of the first eleven rows come from the schematic at typical (tt, 1.8 V, 27 C) in ``signoff run signoff/bandgap.toml`` on the first landing. The rows of the layout step quote the run on the commit that drew the core and the pair, in which every row of the macro simulates those two cells extracted. The design runs that no row judges are the make targets named in the table, which call ``signoff sim`` on one bench at one corner.
 
@@ -153,3 +153,31 @@ Unless a row says otherwise, the figures of the first eleven rows come from the 
      - serious
      - The tester's procedure checks VREF at the second insertion against the step expected after every write, and the datasheet says that read-back confirms the code held and VREF confirms the tap.
      - trim_logic compares TRIM itself after every edge: the planted fault trim_reg_shift_order gives 7070 mismatches. trim_write judges each code by its settled VREF, and the planted fault trim_select_swap, levels 2 and 3 of the tree swapped, gives 4 code errors at tt, ss and ff.
+   * - Finding 30: the loop bench read the output device by name (@m), and extraction renumbers devices, so the loop rows would have stopped once the op-amp was drawn.
+     - serious
+     - The gm2 ro2 print moved to the headroom bench, which runs on the schematic (``make headroom``, ``make crossings``), before the op-amp's layout key went in. No deck that CI runs reads a device by name.
+     - phase_margin and phase_margin_trim on the drawn op-amp: 63.6 and 62.9 degrees at worst, at ff (``signoff run signoff/bandgap.toml``). ``make headroom CORNER=ss``: gm2 ro2 46.1 dB.
+   * - Finding 31: the model's offset-gain run splices a source into a copy of the schematic body, which ngspice ignores once the netlist defines an extracted body.
+     - serious
+     - Not met in this step, because the body is not drawn yet and its schematic copy is still the one that runs. The offset deck's own renamed level is built with the drawn macro in step 2.
+     - model_agreement on the drawn blocks: 0.009, 0.011 and 0.007 mV, and the model's macro offset gain 18.16 against 18.18 from its equations (model bench of the same run). The top level stays on signoff/pending until it is drawn.
+   * - Finding 32: filter_tau judges Rd0 and C1 alone, and cannot see the tap and the tree, which carry part of the 2 us bound.
+     - serious
+     - A macro row vref_tau, the time constant of the whole output path from VREF's output impedance at codes -32, 0 and +31, from the trim_steps bench.
+     - vref_tau: 1.44, 1.79 and 1.03 us at tt, ss and ff. filter_tau on the drawn filter alone: 1.02, 1.25 and 0.82 us.
+   * - Finding 33: each drawn block adds a configuration, and the Makefile ran the configurations one after another.
+     - minor
+     - ``make signoff`` runs the drawn blocks' configurations beside the macro's at the lowest priority, and the noise bench beside the sign-off. The tree-swap fault moved to the seconds-long trim_steps bench, and the model and trim_steps benches take nodesets in place of gmin stepping.
+     - The README's CI note, with the times measured.
+   * - Finding 34: under a layout fault only nets labelled in the top cell can be probed, and four benches read inner nets of the body.
+     - minor
+     - For step 2, where the body is drawn. In this step the macro's benches probe inner nets of the schematic body, which is not drawn. Of the block benches only the curvature bench probes an inner net of its drawn cell (v(xdut.z)), and no fault is planted in that cell's layout.
+     - The core's layout fault (a Q2 unit on Q1's emitter) is caught by LVS of bandgap_core.
+   * - Finding 35: a tighter pair limit would revise a locked limit.
+     - minor
+     - The row stands as locked, and vref_sigma binds the spread.
+     - pair_offset_sigma: 0.19 mV against 0.98 mV. vref_sigma: 5.85 mV over 30 samples against 12 mV.
+   * - Finding 36: trim_step must judge steps down as well as up.
+     - minor
+     - The bench prints the largest absolute step, and a test of the measure feeds it a sweep whose largest step falls.
+     - trim_step: 0.918, 0.917 and 0.917 mV at 27 C. The planted tree swap raises it to 6.42 mV at every corner (faults check of the same run).

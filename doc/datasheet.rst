@@ -464,7 +464,7 @@ A string of 70 equal res_high_po units (1.41 x 3.8 um) lies across RT, the two R
 
 to the matching of the string's own units. The tap carries no DC current, because VREF's loads are capacitive, so the tree's resistance adds no error. Rs grew from six to seven units, so that the middle tap (code 0) sees six units below it, as the untrimmed design did, and keeps its null. The string is about twelve times RT and loads it to 0.92 of its value, which holds the step under 1 mV at 27 C. VBG sits 32 steps above the middle tap, and the op-amp's output device keeps 221 mV of VDS - VDSAT at ss with it (``make headroom CORNER=ss``, schematic), against 247 mV before the trim.
 
-The code is signed and sits on TRIM[5:0] as two's complement, so all pins low is the untrimmed macro. VREF at 27 C below is from ``make trim-taps`` at tt (extracted core and pair).
+The code is signed and sits on TRIM[5:0] as two's complement, so all pins low is the untrimmed macro. VREF at 27 C below is from ``make trim-taps`` at tt, with the drawn blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -476,35 +476,35 @@ The code is signed and sits on TRIM[5:0] as two's complement, so all pins low is
    * - -32
      - 100000
      - 6
-     - 1204.03 mV
+     - 1204.07 mV
    * - -31
      - 100001
      - 7
-     - 1204.95 mV
+     - 1204.99 mV
    * - -16
      - 110000
      - 22
-     - 1218.70 mV
+     - 1218.74 mV
    * - -1
      - 111111
      - 37
-     - 1232.45 mV
+     - 1232.49 mV
    * - 0
      - 000000
      - 38
-     - 1233.37 mV
+     - 1233.41 mV
    * - +1
      - 000001
      - 39
-     - 1234.28 mV
+     - 1234.32 mV
    * - +16
      - 010000
      - 54
-     - 1248.04 mV
+     - 1248.08 mV
    * - +31
      - 011111
      - 69
-     - 1261.79 mV
+     - 1261.83 mV
 
 ``make trim-taps`` runs every code at each corner's own temperature and supply, and the end codes and code 0 over temperature. The straightness is the largest distance of any code's VREF from the line through codes -32 and +31. The time constant is that of the filter seen from VREF, Rd0, the tree and the tap against C1 and the DAC load, from the corner of VREF's impedance.
 
@@ -520,19 +520,19 @@ The code is signed and sits on TRIM[5:0] as two's complement, so all pins low is
      - 0.917 mV
      - 57.8 mV
      - 1.5 uV
-     - 1.20, 1.36, 1.14 us
+     - 1.28, 1.44, 1.21 us
    * - ss
      - 0.916 mV
      - 51.2 mV at -20 C
      - 2.1 uV
-     - 1.50, 1.69, 1.42 us
+     - 1.59, 1.79, 1.51 us
    * - ff
      - 0.917 mV
      - 68.3 mV at 100 C
      - 5.7 uV
-     - 0.81, 0.96, 0.80 us
+     - 0.87, 1.03, 0.86 us
 
-The step is a ratio of like resistors times the branch current, so no corner moves it at 27 C, and it grows with temperature. The tap's own resistance is largest at the middle code, so the 2 us bound is tightest there, 1.69 us at ss. At the end codes the tap sits near VBG or near RTL, its own resistance falls to a few kohm, and C1 hangs on the feedback path through the tree and Rd0 alone, about 100 kohm together. Row phase_margin_trim judges codes -32 and +31 at every corner and TM code: the worst is 66.5, 70.4 and 62.1 degrees at tt, ss and ff (code +31), against 67.1, 70.9 and 62.9 at code 0 (``signoff run signoff/bandgap.toml``, extracted core and pair).
+The step is a ratio of like resistors times the branch current, so no corner moves it at 27 C, and it grows with temperature. The tap's own resistance is largest at the middle code, so the 2 us bound is tightest there, 1.79 us at ss (row vref_tau reads the same in every run). Before the five blocks were drawn it was 1.69 us: Rd0's five segments add their heads, and the drawn C1 its wiring. At the end codes the tap sits near VBG or near RTL, its own resistance falls to a few kohm, and C1 hangs on the feedback path through the tree and Rd0 alone, about 100 kohm together. Row phase_margin_trim judges codes -32 and +31 at every corner and TM code: the worst is 67.1, 70.8 and 62.9 degrees at tt, ss and ff (code +31), against 67.6, 71.3 and 63.6 at code 0 (``signoff run signoff/bandgap.toml``, drawn blocks extracted).
 
 Trim register
 ~~~~~~~~~~~~~

@@ -80,7 +80,7 @@ The core, the op-amp with its input pair, the bias, the curvature cell, the filt
 | worst setup slack of the routed register, slow and fast Liberty, 5% derate | at least 0 ns | 8.60 | | | routed netlist with parasitics |
 | worst hold slack of the routed register, slow and fast Liberty, 5% derate | at least 0 ns | 0.31 | | | routed netlist with parasitics |
 
-Every row is met, and `signoff run` ends SIGNOFF PASS on every configuration. The rows of the register that run once (the Icarus bench and the flow) are judged at tt alone, and the flow's own timing covers its slow and fast Liberty corners. trim_write runs the tester's frames through the routed register at every corner: codes -32, +31, 0, +25, -22 and -12, a frame cut to four bits that must leave -22 in force, and a read-back of each. Its step is 0.917, 0.813 and 1.084 mV at tt, ss and ff, at each corner's own temperature, and no code lies more than 0.006 step from its tap. The trim_steps bench sets every code in one DC sweep at 27 C for the step row, and reads the output path's time constant from VREF's output impedance at codes -32, 0 and +31. The register's pins, frames and timing are in the datasheet.
+Every row is met, and `signoff run` ends SIGNOFF PASS on every configuration. The rows of the register that run once (the Icarus bench and the flow) are judged at tt alone, and the flow's own timing covers its slow and fast Liberty corners. trim_write runs the tester's frames through the routed register at every corner: codes -32, +31, 0, +25, -22 and -12, a frame cut to four bits that must leave -22 in force, and a read-back of each. Its step is 0.917, 0.813 and 1.084 mV at tt, ss and ff, at each corner's own temperature, and no code lies more than 0.006 step from its tap. The trim_steps bench sets every code in one DC sweep at 27 C for the step row, and reads the output path's time constant from VREF's output impedance at codes -32, 0 and +31. With PD high at ff, 2.0 V, 100 C the register draws 28.1 nA beside the macro's 27.0 nA (`make trim-pd`). The register's pins, frames and timing are in the datasheet.
 
 The model row compares the Python model's Vref(T) with the whole macro's at each corner's own supply. The model builds Vref(T) from the core's equations, with the trim string's tap fraction, from simulated pnp, resistor, op-amp and curvature-cell data, and it also gives the spread, the output noise and each mismatch sample's trim code. It is described, with every figure of the macro, in the datasheet (doc/datasheet.rst).
 
@@ -146,7 +146,7 @@ The rows still open, with their reasons, are listed in signoff/pending and print
     make layout     # draws every drawn cell into build/gds, one script of layout/ a cell
     make test       # the layout, the register's flow, the tests, then signoff run on every configuration in signoff/ with the noise bench beside it
 
-CI runs `make sim` and then `make test` on a fresh clone. Every target that simulates the drawn cells draws the layout first, and every target that simulates the register runs `make flow`, which reruns the flow only when the RTL, the constraints or the flow's scripts have changed. `make headroom` runs on the schematic, because its bench reads devices by their schematic names.
+CI runs `make sim` and then `make test` on a fresh clone. Every target that simulates the drawn cells draws the layout first, and every target that simulates the register runs `make flow`, which reruns the flow only when the RTL, the constraints or the flow's scripts have changed. `make headroom` runs on the schematic, because its bench reads devices by their schematic names, and it prints the output stage's gm2 ro2 beside each device's VDS - VDSAT. No deck that a row runs reads a device by name, because extraction renumbers the devices of a drawn block.
 
     make model      # the model bench at tt, ss and ff, against the macro with its drawn blocks extracted
     make model-typical  # the model's nominal die alone at typical on the schematics; fails if Vref at 27 C leaves 1205 to 1265 mV

@@ -148,19 +148,6 @@ The rows still open, with their reasons, are listed in signoff/pending and print
 
 CI runs `make sim` and then `make test` on a fresh clone. Every target that simulates the drawn cells draws the layout first, and every target that simulates the register runs `make flow`, which reruns the flow only when the RTL, the constraints or the flow's scripts have changed. `make headroom` runs on the schematic, because its bench reads devices by their schematic names, and it prints the output stage's gm2 ro2 beside each device's VDS - VDSAT. No deck that a row runs reads a device by name, because extraction renumbers the devices of a drawn block.
 
-### CI time
-
-.ci/run took 14 min 33 s on 8 cores and 75 min of CPU time (73.0 user, 2.1 system) on a clean clone of the commit that drew the five blocks, with an empty HOME, against 29 min 47 s and 84 min on the landing before it. Nearly all of it is `signoff run signoff/bandgap.toml`:
-
-| part | wall | CPU | what takes it |
-|---|---|---|---|
-| spec check | 645 s | 65 min | the trim bench's 33 runs (28 min of CPU, 30 of them mismatch samples) and trim_write's three 216 us transients (14.5 min), which start only after every run of the rows before them, because signoff starts a check's runs in the order of the locked rows |
-| faults check | 142 s | about 6 min | the tree swap on trim_steps (three DC sweeps) and the load fault through `make model-typical` (twice 50 s) |
-| the drawn blocks' configurations, the noise bench | beside the above | about 4 min | run at the lowest priority, so they fill the cores that the macro leaves idle |
-| pip, `make flow`, `make sim`, pytest | about 1.5 min | about 2 min | |
-
-The aim of 70 min of CPU is missed by 5 min. A 2-core machine would take roughly the 75 min of CPU over two cores, under CI's 120 minutes.
-
     make model      # the model bench at tt, ss and ff, against the macro with its drawn blocks extracted
     make model-typical  # the model's nominal die alone at typical on the schematics; fails if Vref at 27 C leaves 1205 to 1265 mV
     make noise      # the output-noise bench at tt, ss and ff (CI runs it beside the sign-off)
@@ -178,6 +165,19 @@ The aim of 70 min of CPU is missed by 5 min. A 2-core machine would take roughly
     make figures    # the datasheet's plots in doc/figures, from the runs of make signoff, noise, spread, trim-spread and model-trim, make layout and make flow
 
 `make headroom`, `make opamp-ac`, `make mux-gate` and `make supply-open` run the design benches that no row judges, at `CORNER=tt` unless another is given. The loop bench takes the trim code as the parameter trim, so `make opamp-ac` also runs the trim's end codes.
+
+### CI time
+
+.ci/run took 14 min 33 s on 8 cores and 75 min of CPU time (73.0 user, 2.1 system) on a clean clone of the commit that drew the five blocks, with an empty HOME, against 29 min 47 s and 84 min on the landing before it. Nearly all of it is `signoff run signoff/bandgap.toml`:
+
+| part | wall | run time summed over its ngspice runs | what takes it |
+|---|---|---|---|
+| spec check | 645 s | 65 min | the trim bench's 33 runs (28 min, 30 of them mismatch samples) and trim_write's three 216 us transients (14.5 min), which start only after every run of the rows before them, because signoff starts a check's runs in the order of the locked rows |
+| faults check | 142 s | 9.5 min | each fault reruns its row at its corners one after another: the tree swap on trim_steps, the start-up fault on six start-up runs and three tc runs, and the load fault through `make model-typical` (twice about 50 s) |
+| the drawn blocks' configurations and the noise bench | beside the macro | a few minutes | run at the lowest priority, so they fill the cores that the macro leaves idle |
+| pip, `make flow`, `make sim`, pytest | about 1.5 min | | |
+
+The summed run times are wall times of runs that shared the cores, so they add up to more than the CPU time that `time` measured. The aim of 70 min of CPU is missed by 5 min. On a 2-core machine the same CPU time would need at least 38 min, inside CI's 120 minutes, but no 2-core run was made.
 
 ## Tools
 

@@ -9,6 +9,7 @@ XFILT TAP VREF VSS bandgap_filter
 XMUX TM1 TM0 EN VBE1 VR3 NBIAS ATEST VDD VSS bandgap_test_mux
 
 * WIRE LOADS
+* Each estimate sits on a net between blocks, so it stays until the top level is drawn.
 CWEN EN VSS 40f
 CWENB ENB VSS 40f
 CWNB NBIAS VSS 30f

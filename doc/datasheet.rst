@@ -937,7 +937,7 @@ Every drawn cell has its own klayout.db script in layout/, which places the kit'
      - 142 um2
      - the three inverters in a row, each NMOS under its PMOS, the last one three fingers
 
-A folded resistor keeps its value only if its segments are shortened for the heads that the fold adds: RZ and RB lose about one segment's length to them (doc/failures.rst). The extraction adds about 0.09 fF/um2 from C1's top plate to VSS over the MIM area, 445 fF on VREF in all, and scaled with the area in a variant of 25 um units. That looks like the metal-4 to metal-3 area capacitance counted beside the MIM device, where the top plate screens it. If so, the extracted figures overstate the filter's time constant by about 4% and Cc by about 4%, both on the safe side for their rows. It was not checked further. The placement of each matched group is checked by a test of its script, which must also catch a broken copy: the pair drawn AABB, the mirror load drawn AAAA BBBB, M5 moved off the centre of the M6 units, MP at the end of its row (P C C C C), and the core's Q3 off the centre, RC units paired or unmirrored and Rs units bunched.
+A folded resistor keeps its value only if its segments are shortened for the heads that the fold adds: RZ and RB lose about one segment's length to them (doc/failures.rst). The extraction adds about 0.09 fF/um2 from C1's top plate to VSS over the MIM area, 445 fF on VREF in all, and scaled with the area in a variant of 25 um units. That looks like the metal-4 to metal-3 area capacitance counted beside the MIM device, where the top plate screens it. If so, the extracted figures overstate C1 and Cc by about 4% each, which errs on the safe side for filter_tau, vref_tau and opamp_ugf and slightly on the optimistic side for the phase margin. It was not checked further. The placement of each matched group is checked by a test of its script, which must also catch a broken copy: the pair drawn AABB, the mirror load drawn AAAA BBBB, M5 moved off the centre of the M6 units, MP at the end of its row (P C C C C), and the core's Q3 off the centre, RC units paired or unmirrored and Rs units bunched.
 
 .. figure:: figures/layout_blocks.png
 

@@ -88,7 +88,7 @@ The trim takes VREF from one of 64 taps across RT, 0.917 mV apart at 27 C at eve
 
 Against version 1.2, step 2 (the same rows on the extracted core and pair, with the other blocks as schematic):
 
-- The extracted blocks add capacitance to the loop and the op-amp. The worst phase margin moved from 67.1, 70.9 and 62.9 degrees to 67.6, 71.3 and 63.6, and at the end trim codes from 66.5, 70.4 and 62.1 to 67.1, 70.8 and 62.9.
+- With the blocks extracted the worst phase margin rose from 67.1, 70.9 and 62.9 degrees to 67.6, 71.3 and 63.6, and at the end trim codes from 66.5, 70.4 and 62.1 to 67.1, 70.8 and 62.9.
 - PSRR at 1 kHz fell from 74.2, 69.6 and 74.0 dB to 73.1, 68.9 and 73.4 dB, and wake-up rose from 5.6, 7.6 and 3.0 us to 6.2, 8.3 and 3.6 us. Rd0 is now five segments, whose heads add about 2% to it, and the drawn C1 carries its own wiring, so the output path's time constant at ss is 1.79 us against 1.69 us (`make trim-taps` before).
 - Start-up after a 1 us ramp takes 4.7, 7.1 and 4.4 us against 2.6, 7.5 and 3.8 us. TC reads 5.5, 6.3 and 6.0 ppm/C against 5.3, 6.2 and 6.1.
 - VREF sigma over the 30 samples reads 5.85 mV against 7.11 mV. The drawn blocks are split into fingers and units, each with its own mismatch draw, so these 30 samples are other dies than before, and a sigma from 30 samples spreads by about 13% either way. The model's own figure is 7.53 mV at tt.

@@ -205,6 +205,21 @@ def phase_margin(frequency, gain):
     return 180 + np.degrees(phase[i] + share * (phase[i + 1] - phase[i])), crossover
 
 
+def gain_margin(frequency, gain):
+    """(gain margin in dB, frequency in Hz) where the phase margin first falls through zero, or None when it never
+    does within the sweep."""
+    phase = np.unwrap(np.angle(gain))
+    phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    margin = np.pi + phase
+    falls = np.nonzero((margin[:-1] > 0) & (margin[1:] <= 0))[0]
+    if not len(falls):
+        return None
+    i = falls[0]
+    share = margin[i] / (margin[i] - margin[i + 1])
+    level = 20 * np.log10(np.abs(gain[i:i + 2]))
+    return -(level[0] + share * (level[1] - level[0])), 10 ** (np.log10(frequency[i]) + share * np.log10(frequency[i + 1] / frequency[i]))
+
+
 def band_power(frequency, power, low, high):
     """The integral of a power density (V^2/Hz) from low to high, taken as a power law between points, so that
     the density runs straight between them in log-log."""
@@ -375,6 +390,21 @@ def loop(folder):
     unity = first_fall(frequency, np.abs(opamp))[2]
     return {"pm_deg": margin, "crossover_khz": crossover / 1e3, "opamp_ugf_mhz": unity / 1e6,
             "opamp_a0_db": 20 * math.log10(abs(opamp[0])), "a1_db": 20 * math.log10(abs(first_stage[0]))}
+
+
+def curvature_loop(folder, probe):
+    """Phase margin, crossover and gain margin of the curvature cell's own loop, from Tian's probe at its unit gates."""
+    operating_vref(folder, "curvature_loop_op.txt")
+    voltage_run, current_run = read_table(folder / "curvature_loop_v.txt"), read_table(folder / "curvature_loop_i.txt")
+    frequency = column(voltage_run, "frequency").real
+    gain = tian_loop_gain(*((column(run, probe[0]), column(run, probe[1])) for run in (voltage_run, current_run)))
+    margin, crossover = phase_margin(frequency, gain)
+    figures = {"pm_deg": margin, "crossover_mhz": crossover / 1e6, "dc_gain_db": 20 * math.log10(abs(gain[0]))}
+    # A loop whose phase never reaches -180 degrees within the sweep has no gain margin to print.
+    found = gain_margin(frequency, gain)
+    if found:
+        figures["gain_margin_db"] = found[0]
+    return figures
 
 
 # Codes of the trim, and the insertion temperatures whose chord the tester's procedure compares.

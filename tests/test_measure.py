@@ -129,6 +129,20 @@ def test_phase_margin_of_a_two_pole_loop():
     assert margin == pytest.approx(exact, abs=0.2)
 
 
+def test_gain_margin_of_three_equal_poles():
+    # With three poles at p the phase reaches -180 degrees at sqrt(3) p, where |T| = A / 8.
+    frequency = np.logspace(0, 9, 901)
+    s = 2j * np.pi * frequency / (2 * np.pi * 1e5)
+    margin, where = measure.gain_margin(frequency, 4 / (1 + s) ** 3)
+    assert margin == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert where == pytest.approx(math.sqrt(3) * 1e5, rel=0.01)
+
+
+def test_a_two_pole_loop_has_no_gain_margin():
+    frequency = np.logspace(0, 9, 901)
+    assert measure.gain_margin(frequency, two_pole_loop(frequency, 1000, 100, 1e6)) is None
+
+
 def test_a_positive_loop_is_refused():
     frequency = np.logspace(0, 9, 901)
     with pytest.raises(measure.NotWorking, match="positive"):

@@ -1,7 +1,7 @@
 import sys
 
-from primitives import (STRIP, contacts, label, li_met1, merge, mos_row, mos_width, rect, resistor,
-                        resistor_implants, tap, via1_pad, via2_pad, write_gds)
+from primitives import (STRIP, contacts, label, li_met1, merge, mim_cap, mos_row, mos_width, rect, resistor,
+                        resistor_implants, tap, via1_pad, via2_pad, via3_pad, write_gds)
 
 # PLACEMENT
 # Four device rows, from the top: the mirror, the cascodes, the amplifier's load with the cascode bias, and the
@@ -51,8 +51,11 @@ BUSES = {
 # it reaches RZ with nothing beyond.
 COLUMNS = ["MCD", "MPD", "GO", "KG", "DA", "Z"]
 
-# RZ: equal segments in series from Z at the top of the first, with a dummy at each end of the row.
+# One resistor row, left to right: a dummy, RL's segments from its ZLAG end, RZ's segments from Z, and a dummy.
+# RZ runs from Z at the top of its first segment, and RL from the same head leftwards, so that it ends at the
+# bottom, next to CL.
 RZ_SEGMENTS = 16
+RL_SEGMENTS = 5
 
 # GEOMETRY (um)
 UNIT_GAP = 0.6                  # between islands of one row
@@ -73,6 +76,10 @@ RZ_SLOT = 2.0
 RZ_HEAD_Y = RZ_L / 2 + 1.0      # centre of a head's contacts, from the segment centre
 RZ_GAP = 3.0                    # from the Z column to the first dummy
 RZ_RAIL_GAP = 3.0               # from the rail to the bottom heads' contacts
+CL_SIDE = 47.0
+CL_X0 = -1.0                    # from the first slot to the bottom plate, 1.7 clear of Z's met3 column for capm.2b_a
+CL_Y0 = 5.6                     # bottom plate, 1.4 above ZLAG's met3 pad for capm.2b_a
+CL_TONGUE = 6.0                 # width of the bottom plate's met3 down to the rail at the right end
 
 
 def island_units(row, letters, units, strips):
@@ -138,21 +145,26 @@ def column_positions(rows):
     return {net: right + COLUMN_START + index * COLUMN_PITCH for index, net in enumerate(COLUMNS)}
 
 
-def rz_placement(rows):
-    """RZ's segments left to right, in series order between the two dummies, with their centres in um."""
+def resistor_placement(rows):
+    """The resistor row's units left to right, with their centres in um."""
     x0 = column_positions(rows)["Z"] + RZ_GAP
     y = TAP_W + RZ_RAIL_GAP + RZ_HEAD_Y
-    units = []
-    for index in range(RZ_SEGMENTS + 2):
-        dummy = index in (0, RZ_SEGMENTS + 1)
-        name = f"XRDUM{1 if index == 0 else 2}" if dummy else f"XRZ{index:02d}"
-        units.append({"device": name, "dummy": dummy, "x": x0 + index * RZ_SLOT, "y": y})
-    return units
+    names = (["XRDUM1"] + [f"XRL{index}" for index in range(RL_SEGMENTS, 0, -1)]
+             + [f"XRZ{index:02d}" for index in range(1, RZ_SEGMENTS + 1)] + ["XRDUM2"])
+    return [{"device": name, "dummy": name.startswith("XRDUM"), "x": x0 + index * RZ_SLOT, "y": y}
+            for index, name in enumerate(names)]
+
+
+def cl_placement(rows):
+    """CL's top plate as x0, y0, x1, y1 over the lower part of the resistor row."""
+    x0 = resistor_placement(rows)[0]["x"] + CL_X0 + 0.14
+    y0 = CL_Y0 + 0.14
+    return (x0, y0, x0 + CL_SIDE, y0 + CL_SIDE)
 
 
 def curvature_placement():
-    """Every gate with its device name, its letter in the mirror and cascode rows, its row and centre in um, and
-    RZ's segments."""
+    """Every gate with its device name, its letter in the mirror and cascode rows, its row and centre in um, the
+    resistor row and CL."""
     rows = curvature_rows()
     gates = []
     for name, row in rows.items():
@@ -163,7 +175,7 @@ def curvature_placement():
                               "dummy": device.startswith("XMD"), "x": x + island["l"] / 2,
                               "y": row["y"] + island["w"] / 2})
                 x += island["l"] + STRIP
-    return {"gates": gates, "rz": rz_placement(rows)}
+    return {"gates": gates, "resistors": resistor_placement(rows), "cl": {"device": "XCL", "plate": cl_placement(rows)}}
 
 
 # DRAWING
@@ -185,12 +197,20 @@ def well_tap(cell, layer, x0, x1, y0, y1, metal_x1):
     li_met1(cell, layer, (x0, y0, metal_x1, y1))
 
 
+def series_hops(cell, layer, xs, y, side):
+    """met1 hops between the heads of a series chain of units centred at xs, first at the given end (+1 top)."""
+    half = RZ_W / 2 - 0.05
+    for index, (first, second) in enumerate(zip(xs, xs[1:])):
+        head_y = y + side * (-1) ** index * RZ_HEAD_Y
+        rect(cell, layer["met1"], min(first, second) - half, head_y - 0.5, max(first, second) + half, head_y + 0.5)
+
+
 def draw(layout, layer):
     top = layout.create_cell("bandgap_curvature")
     rows = curvature_rows()
     right = max(row_width(row["islands"]) for row in rows.values())
     column_x = column_positions(rows)
-    segments = rz_placement(rows)
+    segments = resistor_placement(rows)
     reach = {}                  # (band, net, strip side) -> x of every via on the bus
     spine_x = sum(SPINE_X) / 2
 
@@ -277,19 +297,17 @@ def draw(layout, layer):
     rect(top, layer["met2"], 0.0, bottom, 3.0, bus_top)
     label(top, layer["met2_label"], "ENB", 1.5, (bottom + bus_top) / 2)
 
-    # RZ
-    # The chain ends at the top of the last segment, which hops to the right dummy. Each dummy's heads join a
-    # met1 strap on its outer side that runs down to the rail.
+    # RZ AND RL
+    # RZ ends at the top of its last segment, which hops to the right dummy. Each dummy's heads join a met1 strap on
+    # its outer side that runs down to the rail.
     rz_y = segments[0]["y"]
     for x in rz_slots:
         resistor(top, layer, x, rz_y, RZ_W, RZ_L)
     resistor_implants(top, layer, rz_slots[0], rz_slots[-1], rz_y, RZ_W, RZ_L)
     half = RZ_W / 2 - 0.05
-    for index in range(RZ_SEGMENTS):
-        first, second = rz_slots[index + 1], rz_slots[index + 2]
-        side = -1 if index % 2 == 0 else +1
-        y = rz_y + side * RZ_HEAD_Y
-        rect(top, layer["met1"], first - half, y - 0.5, second + half, y + 0.5)
+    rz_first = RL_SEGMENTS + 1
+    series_hops(top, layer, rz_slots[rz_first:], rz_y, -1)
+    series_hops(top, layer, rz_slots[rz_first:0:-1], rz_y, +1)
     for x, outward in ((rz_slots[0], -1), (rz_slots[-1], +1)):
         strap_x = x + outward * 1.0
         rect(top, layer["met1"], strap_x - 0.3, TAP_W - 0.1, strap_x + 0.3, rz_y + RZ_HEAD_Y + 0.5)
@@ -297,14 +315,29 @@ def draw(layout, layer):
             y = rz_y + side * RZ_HEAD_Y
             rect(top, layer["met1"], min(x, strap_x) - half, y - 0.5, max(x, strap_x) + half, y + 0.5)
 
-    # Z climbs its column to the top of the first segment.
-    z_x, z_y = rz_slots[1], rz_y + RZ_HEAD_Y
+    # Z climbs its column to the top of RZ's first segment.
+    z_x, z_y = rz_slots[rz_first], rz_y + RZ_HEAD_Y
     via1_pad(top, layer, z_x, z_y, half, 0.8)
     via2_pad(top, layer, column_x["Z"], z_y)
     rect(top, layer["met2"], column_x["Z"], z_y - 0.4, z_x + half, z_y + 0.4)
     spans["Z"].append(z_y)
     for net, ys in spans.items():
         rect(top, layer["met3"], column_x[net] - 0.3, min(ys) - 0.4, column_x[net] + 0.3, max(ys) + 0.4)
+
+    # CL
+    # The bottom plate is on VSS and reaches the rail through a met3 tongue at the right end. ZLAG, at the bottom of
+    # RL's last segment, climbs to met4 below the plate and joins the top plate.
+    plate = mim_cap(top, layer, *cl_placement(rows)[:2], CL_SIDE, CL_SIDE)
+    tongue_x1 = plate["bottom"][2]
+    rect(top, layer["met3"], tongue_x1 - CL_TONGUE, 0.0, tongue_x1, plate["bottom"][1] + 1.0)
+    for x in (tongue_x1 - CL_TONGUE + 1.0, tongue_x1 - 1.0):
+        via1_pad(top, layer, x, TAP_W / 2, 0.4, 0.25)
+        via2_pad(top, layer, x, TAP_W / 2)
+    lag_x, lag_y = rz_slots[1], rz_y - RZ_HEAD_Y
+    via1_pad(top, layer, lag_x, lag_y, half, 0.8)
+    via2_pad(top, layer, lag_x, lag_y)
+    via3_pad(top, layer, lag_x, lag_y)
+    rect(top, layer["met4"], lag_x - 0.4, lag_y - 0.4, lag_x + 0.4, plate["top"][1] + 1.0)
 
     merge(top, layer)
     return top

@@ -1,7 +1,7 @@
 import sys
 
-from primitives import (contacts, label, merge, mim_cap, rect, resistor, resistor_implants, tap, via1_pad,
-                        via2_pad, write_gds)
+from primitives import (label, merge, mim_cap, rect, resistor, resistor_implants, tap, via1_pad, via2_pad,
+                        via3_pad, write_gds)
 
 # PLACEMENT
 # Rd0 runs from TAP at the bottom of its first segment up and down the row to VREF at the top of its last, which
@@ -46,14 +46,6 @@ def filter_placement():
 # DRAWING
 def head(segment, end):
     return segment["x"], segment["y"] + (HEAD_Y if end == "top" else -HEAD_Y)
-
-
-def via3_pad(cell, layer, x, y):
-    """met3 to met4 on one cut."""
-    box = (x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-    contacts(cell, layer["via3"], box, 0.2, 0.2, 0.2, 0.2)
-    rect(cell, layer["met3"], *box)
-    rect(cell, layer["met4"], *box)
 
 
 def draw(layout, layer):

@@ -115,6 +115,14 @@ def via2_pad(cell, layer, x, y):
     rect(cell, layer["met3"], *box)
 
 
+def via3_pad(cell, layer, x, y):
+    """met3 to met4 on one cut."""
+    box = (x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    contacts(cell, layer["via3"], box, 0.2, 0.2, 0.2, 0.2)
+    rect(cell, layer["met3"], *box)
+    rect(cell, layer["met4"], *box)
+
+
 def li_met1(cell, layer, box):
     """li1 and met1 over one box, joined by as many mcons as fit."""
     rect(cell, layer["li1"], *box)

@@ -7,7 +7,7 @@ TOLERANCE_UM = 1e-6
 
 PLACEMENT = load_script("bandgap_curvature").curvature_placement()
 GATES = PLACEMENT["gates"]
-RZ = PLACEMENT["rz"]
+RESISTORS = PLACEMENT["resistors"]
 
 
 def row(gates, name):
@@ -73,24 +73,29 @@ def test_pairs_sit_side_by_side(first, second):
     assert abs(positions.index(first) - positions.index(second)) == 1
 
 
-# RZ
+# RESISTOR ROW
 
-def test_rz_segments_are_equal_and_evenly_spaced():
-    steps = {round(second["x"] - first["x"], 6) for first, second in zip(RZ, RZ[1:])}
+def test_resistor_units_are_evenly_spaced_in_one_row():
+    steps = {round(second["x"] - first["x"], 6) for first, second in zip(RESISTORS, RESISTORS[1:])}
     assert len(steps) == 1
-    assert len({unit["y"] for unit in RZ}) == 1
+    assert len({unit["y"] for unit in RESISTORS}) == 1
 
 
-def test_rz_has_a_dummy_at_each_end():
-    assert RZ[0]["dummy"] and RZ[-1]["dummy"]
-    assert not any(unit["dummy"] for unit in RZ[1:-1])
+def test_resistor_row_has_a_dummy_at_each_end():
+    assert RESISTORS[0]["dummy"] and RESISTORS[-1]["dummy"]
+    assert not any(unit["dummy"] for unit in RESISTORS[1:-1])
+
+
+def test_rl_joins_rz_at_z_and_rz_runs_in_order():
+    names = [unit["device"] for unit in RESISTORS[1:-1]]
+    assert names == [f"XRL{index}" for index in range(5, 0, -1)] + [f"XRZ{index:02d}" for index in range(1, 17)]
 
 
 # SCHEMATIC
 
 def test_schematic_names_every_drawn_device():
     names = [line.split()[0] for line in SCHEMATIC.read_text().splitlines() if line.startswith("X")]
-    assert sorted(names) == sorted(unit["device"] for unit in GATES + RZ)
+    assert sorted(names) == sorted([unit["device"] for unit in GATES + RESISTORS] + [PLACEMENT["cl"]["device"]])
 
 
 # DELIBERATE BUG

@@ -92,7 +92,8 @@ trim-pd: layout flow
 	signoff sim $(CONFIG) trim_pd --corner ff --samples 0 --out build/trim_pd
 
 # CORNER CROSSINGS, OUTSIDE CI
-# Every bench runs even when one before it fails, so that each crossing gets its figures.
+# Every bench runs even when one before it fails, so that each crossing gets its figures. The curvature cell's loop
+# also runs at ss, 2.0 V, -20 C, where its margin is least.
 CROSSINGS := crossings/bandgap_crossings.toml
 CROSSING_CORNERS := ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high
 
@@ -102,6 +103,7 @@ crossings: layout
 		bench=$${run%% *}; \
 		signoff sim $(CROSSINGS) $$run --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings/$$bench || status=1; \
 	done; \
+	signoff sim $(CROSSINGS) curvature_loop --corner $(CROSSING_CORNERS),ss_cold_high --samples 0 -j 2 --out build/crossings/curvature_loop || status=1; \
 	for cell in core pair opamp bias curvature filter pd_driver; do \
 		signoff sim crossings/bandgap_$${cell}_crossings.toml $$cell --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/crossings/$$cell || status=1; \
 	done; exit $$status

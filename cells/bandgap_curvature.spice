@@ -42,14 +42,15 @@ XRDUM1 VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=79
 XRDUM2 VSS VSS VSS sky130_fd_pr__res_high_po w=0.69 l=79
 
 * LAG
-* RL and CL from Z to VSS: above the zero near 190 kHz Z sees RZ || RL, a fifth of RZ, so the loop crosses near
-* 1 MHz, well below the pole of RZ with the M1 gate. No DC current flows in RL, so the ratio and TC are untouched.
+* RL and CL from Z to VB: above the zero near 190 kHz Z sees RZ || RL, a quarter of RZ, so the loop crosses near
+* 1 MHz, below the pole that RZ makes with the M1 gate. CL returns to VB, which Z follows, so it holds no charge at
+* wake-up and passes no current when VB moves. No DC current flows in RL, so I3 and its ratio are untouched.
 XRL1 Z    zl1  VSS sky130_fd_pr__res_high_po w=0.69 l=79 $ five RZ units, so RZ/RL holds at every corner
 XRL2 zl1  zl2  VSS sky130_fd_pr__res_high_po w=0.69 l=79
 XRL3 zl2  zl3  VSS sky130_fd_pr__res_high_po w=0.69 l=79
 XRL4 zl3  zl4  VSS sky130_fd_pr__res_high_po w=0.69 l=79
 XRL5 zl4  ZLAG VSS sky130_fd_pr__res_high_po w=0.69 l=79
-XCL ZLAG VSS sky130_fd_pr__cap_mim_m3_1 w=47 l=47 $ 4.4 pF: the zero a fifth of the crossover, for 57 deg at ff
+XCL ZLAG VB sky130_fd_pr__cap_mim_m3_1 w=47 l=47 $ 4.4 pF: the zero a sixth of the crossover
 
 * CASCODES
 * Wide-swing bias: KG sits one threshold and two overdrives below VDD, so MP keeps about its overdrive of VSD at

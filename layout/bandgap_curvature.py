@@ -52,8 +52,8 @@ BUSES = {
 COLUMNS = ["MCD", "MPD", "GO", "KG", "DA", "Z"]
 
 # One resistor row, left to right: a dummy, RL's segments from its ZLAG end, RZ's segments from Z, and a dummy.
-# RZ runs from Z at the top of its first segment, and RL from the same head leftwards, so that it ends at the
-# bottom, next to CL.
+# RZ runs from Z at the top of its first segment, and RL from the same head leftwards, so that ZLAG ends at the
+# bottom. CL stands right of the row, clear of RZ.
 RZ_SEGMENTS = 16
 RL_SEGMENTS = 5
 
@@ -77,9 +77,9 @@ RZ_HEAD_Y = RZ_L / 2 + 1.0      # centre of a head's contacts, from the segment 
 RZ_GAP = 3.0                    # from the Z column to the first dummy
 RZ_RAIL_GAP = 3.0               # from the rail to the bottom heads' contacts
 CL_SIDE = 47.0
-CL_X0 = -1.0                    # from the first slot to the bottom plate, 1.7 clear of Z's met3 column for capm.2b_a
-CL_Y0 = 5.6                     # bottom plate, 1.4 above ZLAG's met3 pad for capm.2b_a
-CL_TONGUE = 6.0                 # width of the bottom plate's met3 down to the rail at the right end
+CL_GAP = 4.0                    # from the right dummy to the bottom plate, with ZLAG's stack 1.6 clear of it for capm.2b_a
+ZLAG_STACK = 2.0                # from the right dummy to ZLAG's via stack
+CL_OVER_VB = 1.0                # from VB's bus to the bottom plate, so that VB's via2 keeps clear of capm (capm.8)
 
 
 def island_units(row, letters, units, strips):
@@ -156,9 +156,9 @@ def resistor_placement(rows):
 
 
 def cl_placement(rows):
-    """CL's top plate as x0, y0, x1, y1 over the lower part of the resistor row."""
-    x0 = resistor_placement(rows)[0]["x"] + CL_X0 + 0.14
-    y0 = CL_Y0 + 0.14
+    """CL's top plate as x0, y0, x1, y1 right of the resistor row, just above VB's bus."""
+    x0 = resistor_placement(rows)[-1]["x"] + CL_GAP + 0.14
+    y0 = bus_box(rows["pair"], "pair", "VB", False)[1] + CL_OVER_VB + 0.14
     return (x0, y0, x0 + CL_SIDE, y0 + CL_SIDE)
 
 
@@ -263,7 +263,7 @@ def draw(layout, layer):
     # SUBSTRATE RAIL
     # A ptap rail under the pair row and RZ is the cell's only substrate contact and its VSS port.
     rz_slots = [segment["x"] for segment in segments]
-    rail = (SPINE_X[0], 0.0, rz_slots[-1] + 2.0, TAP_W)
+    rail = (SPINE_X[0], 0.0, cl_placement(rows)[2] + 0.14, TAP_W)
     tap(top, layer, rail, "ptap")
     label(top, layer["met1_label"], "VSS", spine_x, TAP_W / 2)
 
@@ -279,6 +279,14 @@ def draw(layout, layer):
             bottom, bus_top = bus_box(rows[band], band, net, strip_side)
             contacts(top, layer["via"], (SPINE_X[0], bottom, SPINE_X[1], bus_top), 0.15, 0.17, 0.1, 0.175)
             reach[band, net, strip_side].append(SPINE_X[0] + 0.3)
+
+    # VB's bus runs on under the columns and the resistor row, and climbs to CL's bottom plate below its edge.
+    plate_box = cl_placement(rows)
+    vb_via_x = plate_box[0] + 0.86
+    vb_y = sum(bus_box(rows["pair"], "pair", "VB", False)) / 2
+    via2_pad(top, layer, vb_via_x, vb_y)
+    rect(top, layer["met3"], vb_via_x - 0.4, vb_y, vb_via_x + 0.4, plate_box[1])
+    reach[("pair", "VB", False)].append(vb_via_x)
 
     # BUSES AND COLUMNS
     spans = {}
@@ -325,19 +333,16 @@ def draw(layout, layer):
         rect(top, layer["met3"], column_x[net] - 0.3, min(ys) - 0.4, column_x[net] + 0.3, max(ys) + 0.4)
 
     # CL
-    # The bottom plate is on VSS and reaches the rail through a met3 tongue at the right end. ZLAG, at the bottom of
-    # RL's last segment, climbs to met4 below the plate and joins the top plate.
-    plate = mim_cap(top, layer, *cl_placement(rows)[:2], CL_SIDE, CL_SIDE)
-    tongue_x1 = plate["bottom"][2]
-    rect(top, layer["met3"], tongue_x1 - CL_TONGUE, 0.0, tongue_x1, plate["bottom"][1] + 1.0)
-    for x in (tongue_x1 - CL_TONGUE + 1.0, tongue_x1 - 1.0):
-        via1_pad(top, layer, x, TAP_W / 2, 0.4, 0.25)
-        via2_pad(top, layer, x, TAP_W / 2)
+    # ZLAG, at the bottom of RL's last segment, runs on met2 under the row to a stack beside the plate and joins
+    # the top plate on met4. The bottom plate is VB's.
+    plate = mim_cap(top, layer, *plate_box[:2], CL_SIDE, CL_SIDE)
     lag_x, lag_y = rz_slots[1], rz_y - RZ_HEAD_Y
+    stack_x = rz_slots[-1] + ZLAG_STACK
     via1_pad(top, layer, lag_x, lag_y, half, 0.8)
-    via2_pad(top, layer, lag_x, lag_y)
-    via3_pad(top, layer, lag_x, lag_y)
-    rect(top, layer["met4"], lag_x - 0.4, lag_y - 0.4, lag_x + 0.4, plate["top"][1] + 1.0)
+    rect(top, layer["met2"], lag_x, lag_y - 0.25, stack_x, lag_y + 0.25)
+    via2_pad(top, layer, stack_x, lag_y)
+    via3_pad(top, layer, stack_x, lag_y)
+    rect(top, layer["met4"], stack_x - 0.4, lag_y - 0.4, plate["top"][0] + 1.0, lag_y + 0.4)
 
     merge(top, layer)
     return top

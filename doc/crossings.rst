@@ -41,6 +41,12 @@ Corners
      - 100
      - high
      - Fast transistors against high passives, at the leakage end. High resistors lower the bias currents beside the largest leakage.
+   * - ss_cold_high
+     - ss
+     - 2.0
+     - -20
+     - high
+     - Slow and cold at high supply, run by the curvature cell's loop bench alone, where its margin is least.
 
 Benches
 -------
@@ -72,6 +78,9 @@ Benches
    * - trim string, tree and the tester's procedure
      - trim
      - 1.8 V, readings at 27 and 90 C from codes -12, 0 and +12, trimmed sweep from -20 to 100 C
+   * - curvature cell's own loop
+     - curvature_loop
+     - TM code 00, code 0, at ss_cold_high too
    * - core alone
      - core
      - VBG driven, the code-0 tap at the null of VY and VBE1 from -20 to 100 C
@@ -97,14 +106,14 @@ Benches
      - headroom
      - on the schematic, for gm2 ro2, because it reads the output device by name
 
-The psrr bench is run beside the loop bench because supply rejection depends on the output stage's headroom, which the crossings squeeze most. Each line of ``make crossings`` is ``signoff sim crossings/bandgap_crossings.toml BENCH --corner ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high --samples 0``, with ``--at ramp_us=1`` for startup, ``--at tm=0`` for loop and ``--schematic`` for headroom. The lines of the drawn blocks use their own configurations in the same way.
+The psrr bench is run beside the loop bench because supply rejection depends on the output stage's headroom, which the crossings squeeze most. Each line of ``make crossings`` is ``signoff sim crossings/bandgap_crossings.toml BENCH --corner ss_cold_low,ff_hot_low,ss_passives_low,ff_passives_high --samples 0``, with ``--at ramp_us=1`` for startup, ``--at tm=0`` for loop and ``--schematic`` for headroom, and ss_cold_high added for curvature_loop. The lines of the drawn blocks use their own configurations in the same way.
 
 Because ``--corner`` takes the place of each row's own corners, ``signoff sim`` also prints vref_typical and tc_typical_stretch at these corners. Both rows are set at tt alone and are not judged here.
 
 Results
 -------
 
-Every figure below was printed by ``make crossings`` on the commit that drew the op-amp, bias, curvature cell, filter and PD driver (version 1.3, step 1), with those blocks, the core and the pair extracted and the trim cell and test mux as schematic. Figures in parentheses belong to rows that the specification sets at other conditions (supply current at tt, power-down current at ff, 2.0 V, 100 C) and are given for comparison only.
+Every figure below was printed by ``make crossings`` on the commit that compensated the curvature cell's own loop (version 1.3, step 1), with the op-amp, bias, curvature cell, filter, PD driver, core and pair extracted and the trim cell and test mux as schematic. Figures in parentheses belong to rows that the specification sets at other conditions (supply current at tt, power-down current at ff, 2.0 V, 100 C) and are given for comparison only.
 
 .. list-table::
    :header-rows: 1
@@ -124,24 +133,31 @@ Every figure below was printed by ``make crossings`` on the commit that drew the
 
    * - startup, 1 us ramp (us)
      - at most 50
-     - 7.13
-     - 4.54
-     - 6.23
-     - 8.09
+     - 5.08
+     - 2.79
+     - 5.81
+     - 8.41
 
    * - phase_margin, code 00 (deg)
      - at least 45
-     - 71.3
-     - 65.3
-     - 66.8
-     - 68.6
+     - 70.7
+     - 63.9
+     - 65.9
+     - 67.5
 
    * - phase_margin_trim, code 00, trim -32 and +31 (deg)
      - at least 45
-     - 70.9
-     - 64.7
-     - 66.3
-     - 68.0
+     - 70.3
+     - 63.2
+     - 65.4
+     - 66.9
+
+   * - curvature_phase_margin, code 00 (deg)
+     - at least 45
+     - 60.2
+     - 60.5
+     - 60.5
+     - 62.3
 
    * - psrr at 1 kHz (dB)
      - at least 50 (stretch 65)
@@ -166,10 +182,10 @@ Every figure below was printed by ``make crossings`` on the commit that drew the
 
    * - wakeup (us)
      - at most 20
-     - 8.28
-     - 5.61
-     - 3.26
-     - 7.76
+     - 9.17
+     - 5.07
+     - 5.19
+     - 8.12
 
    * - atest_error (mV)
      - at most 1
@@ -187,8 +203,8 @@ Every figure below was printed by ``make crossings`` on the commit that drew the
 
    * - powerdown_current (nA)
      - at most 1000
-     - (3.16)
-     - (26.47)
+     - (3.17)
+     - (26.48)
      - (2.98)
      - 27.1
 
@@ -245,7 +261,7 @@ The pair bench carries no mismatch at the crossings, so it prints a zero offset 
 
 No block stopped working and no binding row was missed at any crossing, so nothing was mended and no crossing case needs a row of its own. The trim bench chose codes 2, -1, 1 and 0 at the four crossings from start 0, and trimmed TC stays within 5.2 to 6.3 ppm/C. The PSRR stretch row is missed at ff_hot_low, 60.8 dB against 65, as on the schematic before the blocks were drawn (60.9 dB).
 
-Against the schematic run of version 1.2, the drawn blocks moved every row by little. The op-amp's own unity-gain frequency has the least margin at ff_hot_low, 6.88 MHz against 6.5, where the output device has the least VSD. The supply current at ff_hot_low, 50.0 uA, sits at the 50 uA that the specification sets at tt alone (31.4 to 43.4 uA elsewhere), and it was 49.9 uA before the blocks were drawn. The lowest PSRR at 1 kHz is at ff_hot_low, as before: the trim's seventh Rs unit puts the output device 29 mV higher, and its gm2 ro2 at 1.6 V there is 34.0 dB (headroom bench on the schematic). The phase margin is lowest at ff_hot_low too, 64.7 degrees at trim code +31.
+Against the same crossings before the lag at Z of the curvature cell, start-up after a 1 us ramp moved by -2.1 to +0.3 us, wake-up by -0.5 to +1.9 us and the phase margin by -0.6 to -1.4 degrees, and the other rows by little. The op-amp's own unity-gain frequency has the least margin at ff_hot_low, 6.88 MHz against 6.5, where the output device has the least VSD. The supply current at ff_hot_low, 50.0 uA, sits at the 50 uA that the specification sets at tt alone (31.4 to 43.4 uA elsewhere), and it was 49.9 uA before the blocks were drawn. The lowest PSRR at 1 kHz is at ff_hot_low, as before: the trim's seventh Rs unit puts the output device 29 mV higher, and its gm2 ro2 at 1.6 V there is 34.0 dB (headroom bench on the schematic). The phase margin is lowest at ff_hot_low too, 63.2 degrees at trim code +31. The curvature cell's own loop keeps 59.8 to 62.3 degrees at every crossing, least at ss_cold_high (59.8 degrees), and 57.2 to 62.0 degrees over 60 mismatch samples there.
 
 The design figures that the psrr, loop, testmode and headroom benches print beside their rows, at trim code 0:
 
@@ -260,26 +276,26 @@ The design figures that the psrr, loop, testmode and headroom benches print besi
    * - lowest PSRR, 10 Hz to 10 MHz (dB)
      - 34.4
      - 28.9
-     - 31.9
+     - 31.8
      - 35.5
 
    * - frequency of the lowest PSRR (kHz)
-     - 235
-     - 340
-     - 473
-     - 293
+     - 240
+     - 357
+     - 487
+     - 302
 
    * - loop crossover (kHz)
-     - 242
-     - 328
-     - 383
-     - 226
+     - 243
+     - 331
+     - 386
+     - 228
 
    * - op-amp unity-gain frequency in the loop (MHz)
      - 8.3
      - 8.7
      - 10.6
-     - 7.3
+     - 7.2
 
    * - op-amp DC gain (dB)
      - 82.2
@@ -301,9 +317,9 @@ The design figures that the psrr, loop, testmode and headroom benches print besi
 
    * - lowest VBG on entering code 01 from ATEST at 0 V (mV)
      - 1121.8
-     - 1188.9
-     - 1112.0
-     - 1192.8
+     - 1188.5
+     - 1111.9
+     - 1192.7
 
    * - VBG back within 0.1% after that step (us)
      - 40.4

@@ -43,7 +43,7 @@ Pins
 Electrical characteristics
 --------------------------
 
-The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, high resistors and MIM) and ff (2.0 V, 100 C, low resistors and MIM). Min and max are taken over the three corners and typical is tt. The load is the 2 pF DAC capacitor on VREF, and ATEST sees the tester's 10 pF and 1 Gohm. Unless the table says otherwise, the figures come from ``signoff run signoff/bandgap.toml`` and ``make noise`` in a run of .ci/run on a clean clone of the commit that drew the op-amp, bias, curvature cell, filter and PD driver (version 1.3, step 1), with every untrimmed figure at code 0. "Extracted" means that the core, the op-amp with its input pair, the bias, the curvature cell, the filter and the PD driver ran as their extracted layouts (capacitance only), and the trim cell, the test mux and the wiring between blocks as schematic. Line regulation comes from ``make linereg`` on the same commit.
+The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, high resistors and MIM) and ff (2.0 V, 100 C, low resistors and MIM). Min and max are taken over the three corners and typical is tt. The load is the 2 pF DAC capacitor on VREF, and ATEST sees the tester's 10 pF and 1 Gohm. Unless the table says otherwise, the figures come from ``signoff run signoff/bandgap.toml`` and ``make noise`` on the commit that compensated the curvature cell's own loop (version 1.3, step 1), with every untrimmed figure at code 0. "Extracted" means that the core, the op-amp with its input pair, the bias, the curvature cell, the filter and the PD driver ran as their extracted layouts (capacitance only), and the trim cell, the test mux and the wiring between blocks as schematic. Line regulation comes from ``make linereg`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
    * - VREF sigma, mismatch
      - tt, 27 C, 30 samples (row vref_sigma)
      -
-     - 5.85
+     - 5.87
      -
      - mV
      - extracted
@@ -92,7 +92,7 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
      - extracted
    * - PSRR, lowest from 10 Hz to 10 MHz
      - every corner, near the loop crossover
-     - 32.8
+     - 32.7
      - 34.5
      - 34.5
      - dB
@@ -106,16 +106,16 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
      - extracted
    * - Start-up time to 0.5% of the settled VREF
      - 1 us supply ramp
-     - 4.4
-     - 4.7
-     - 7.1
+     - 4.8
+     - 5.9
+     - 5.9
      - us
      - extracted
    * - Wake-up time to 0.5% of the settled VREF
      - from PD release
-     - 3.6
-     - 6.2
-     - 8.3
+     - 4.3
+     - 6.9
+     - 9.2
      - us
      - extracted
    * - Supply current
@@ -148,24 +148,38 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
      - extracted
    * - Loop phase margin
      - worst TM code
-     - 63.6
-     - 67.6
-     - 71.3
+     - 62.1
+     - 66.7
+     - 70.7
      - deg
      - extracted
    * - Loop crossover
      - TM code 00
-     - 242
-     - 294
-     - 350
+     - 243
+     - 296
+     - 353
      - kHz
      - extracted
    * - Loop phase margin at the trim's end codes
      - codes -32 and +31, worst TM code
-     - 62.9
-     - 67.1
-     - 70.8
+     - 61.3
+     - 66.1
+     - 70.2
      - deg
+     - extracted
+   * - Curvature loop phase margin
+     - the cell's own loop, TM code 00, code 0 (row curvature_phase_margin)
+     - 60.2
+     - 61.3
+     - 61.3
+     - deg
+     - extracted
+   * - Curvature loop crossover
+     - TM code 00, code 0
+     - 0.99
+     - 1.15
+     - 1.33
+     - MHz
      - extracted
    * - Temperature coefficient after the tester's trim
      - nominal devices, worst of starts -12, 0, +12 and both error patterns
@@ -177,7 +191,7 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
    * - Temperature coefficient after the tester's trim
      - tt, worst of 30 mismatch samples (row tc_trimmed_mismatch)
      -
-     - 9.6
+     - 9.7
      -
      - ppm/C
      - extracted
@@ -220,7 +234,7 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
      - 10 Hz to 100 kHz (``make noise``)
      - 195
      - 204
-     - 216
+     - 215
      - uV
      - extracted
    * - Rd0
@@ -240,7 +254,7 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
 
 The temperature coefficient is taken at 1.8 V at every corner, as the specification asks. The start-up time after a 100 us ramp is 0 at every corner, because VREF settles before the supply does. The noise rows come from benches/noise.sp (``.noise`` at the VREF pin). The Rd0 and C1 rows are read by the model from the macro's output impedance, so they include the wiring and the DAC load. Before curvature correction (the same runs on the landing of version 1.1, step 1) the output noise from 0.1 to 10 Hz was 72.6 to 74.3 uV rms and the supply current 29.1 uA.
 
-Against the same runs on version 1.2, step 2, where only the core and the pair were drawn, the drawn blocks took PSRR at 1 kHz down by 0.6 to 1.1 dB, wake-up up by 0.6 to 0.7 us, start-up after a 1 us ramp from 2.6 to 4.7 us at tt, and the power-down current from 25.9 to 27.0 nA, and they raised the loop's phase margin by 0.4 to 0.7 degrees. VREF sigma over 30 samples reads 5.85 mV against 7.11 mV. These are other draws, because the drawn blocks split their devices into fingers and units with mismatch of their own, and a sigma from 30 samples spreads by about 13% either way.
+Against the same runs before the curvature cell's loop was compensated (version 1.3, step 1, with that loop at 7.8, 5.3 and 11.5 degrees), the lag at Z took wake-up from 6.2, 8.3 and 3.6 us to 6.9, 9.2 and 4.3 us, start-up after a 1 us ramp from 4.7, 7.1 and 4.4 us to 5.9, 5.1 and 4.8 us, and the op-amp loop's worst phase margin from 67.6, 71.3 and 63.6 to 66.7, 70.7 and 62.1 degrees. VREF, TC, PSRR at 1 kHz and the currents read as before. VREF sigma over 30 samples reads 5.87 mV against 5.85 mV, because the new devices change the order of the mismatch draws, and a sigma from 30 samples spreads by about 13% either way.
 
 Curvature correction
 --------------------
@@ -288,6 +302,44 @@ VBE of the kit's pnp bows concave by about 2.3 mV from -20 to 100 C when its cur
      - model
 
 The macro figures come from ``signoff run signoff/bandgap.toml`` at trim code 0 and the core's from ``signoff run signoff/bandgap_core.toml``, whose bench feeds Q3 from a plain source of four times VB over a kit resistor of RZ's size and judges the code-0 tap through a stand-in for the trim string. The figures before the curvature step come from the tc bench of the landing of version 1.1, step 1. At the four crossings of the specification's ranges TC lies between 5.2 and 6.2 ppm/C (doc/crossings.rst). RZ is a single res_high_po resistor at w = 0.69 um in the curvature cell, so RZ against R3 is the one ratio of unlike widths. In scratch runs of the tc bench on the schematic, RZ 2.3% longer or shorter raised TC at tt from 5.2 to 6.9 and 7.1 ppm/C. Such a tilt is what the trim takes out.
+
+The cell's amplifier holds Z at VB through MP and MKP, so that MP carries VB/RZ and the four MC units carry four times as much into Q3. The five 16/8 gates on GO set the dominant pole of that loop, and RZ, about 600 kohm, makes a second pole near 1.3 MHz with the M1 gate. RL (five units of RZ's size, 189 kohm) and CL (4.4 pF of MIM) in series from Z to VB form a lag: above its zero near 190 kHz Z sees RZ || RL, so the loop gain falls by 4.2 and the loop crosses near 1 MHz. CL returns to VB, which Z follows, so it draws no current when VB moves and holds no charge at wake-up. No DC current flows in RL, and I3 is unchanged. The curvature_loop bench breaks the loop at the gates of MP and the MC units inside the macro, with the filter, the DAC load and the ATEST load in place, and takes the loop gain with Tian's probe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Unit
+     - Source
+   * - Phase margin (row curvature_phase_margin)
+     - 61.3
+     - 60.2
+     - 60.7
+     - deg
+     - extracted
+   * - Crossover
+     - 1.15
+     - 1.33
+     - 0.99
+     - MHz
+     - extracted
+   * - Gain margin
+     - 17.9
+     - 17.4
+     - 18.4
+     - dB
+     - extracted
+   * - Loop gain at 100 Hz
+     - 65.1
+     - 65.9
+     - 61.4
+     - dB
+     - extracted
+
+At the crossings of the specification's ranges the margin lies between 59.8 and 62.3 degrees (doc/crossings.rst), and over 60 mismatch samples at ss, 2.0 V, -20 C, where it is least, between 57.2 and 62.0 degrees (``signoff sim crossings/bandgap_crossings.toml curvature_loop --corner ss_cold_high --samples 60``).
 
 Model
 -----
@@ -345,9 +397,9 @@ The model runs as the command bench ``model`` in signoff/bandgap.toml. It compar
      - 7.82
      - uA
    * - I3 sigma
-     - 54
-     - 53
-     - 55
+     - 44
+     - 43
+     - 45
      - nA
    * - Gain from the op-amp input to VBG
      - 18.18
@@ -360,9 +412,9 @@ The model runs as the command bench ``model`` in signoff/bandgap.toml. It compar
      - 18.16
      -
    * - Vref sigma at 27 C
-     - 7.53
-     - 7.95
-     - 7.11
+     - 7.52
+     - 7.94
+     - 7.10
      - mV
    * - Noise density at 1 kHz
      - 1362
@@ -392,14 +444,14 @@ The model runs as the command bench ``model`` in signoff/bandgap.toml. It compar
 
 These figures come from the model bench of ``signoff run signoff/bandgap.toml`` on the same commit (``signoff sim signoff/bandgap.toml model --corner tt,ss,ff``), against the macro with its drawn blocks extracted, and its op-amp, bias and curvature runs simulate those blocks extracted too. The model runs at each corner's own supply, so its Vref is not the 1.8 V figure of the tc bench at ss and ff. The model matches the transistors to about 10 uV because its equations are exact for this core and every input is a simulation of the same devices. Before the trim the gap was a few tenths of a microvolt. The tree's leakage into the tap, which the model leaves out, now sets most of it: the macro reads 1.4 uV below the model at -20 C and 9.1 uV below at 100 C at tt. The macro's own offset gain is 0.1% below the model's, because the op-amp's finite gain (about 82 dB) sits in the model's offset in place rather than in its gain.
 
-The model's Vref sigma, 7.53 mV at tt, lies above the 7.03 mV of 200 transistor samples of version 1.2 (``make spread`` on the extracted core and pair) and the 5.85 mV of the 30 samples of row vref_sigma. Most of it is the op-amp's offset sigma times 18.2, and that sigma is itself an estimate from 100 copies, which spreads by about 7% either way. The model takes every resistor string as res_high_po. It stops with an error on a resistor type that the kit gives no mismatch term, because no cited matching figure is in the project, and no string of the core uses such a type.
+The model's Vref sigma, 7.52 mV at tt, lies above the 7.03 mV of 200 transistor samples of version 1.2 (``make spread`` on the extracted core and pair) and the 5.87 mV of the 30 samples of row vref_sigma. Most of it is the op-amp's offset sigma times 18.2, and that sigma is itself an estimate from 100 copies, which spreads by about 7% either way. I3 sigma is such an estimate too. It read 54, 53 and 55 nA before the lag at Z, which carries no DC current, and the cell's new devices and new extraction change the order of the mismatch draws, so these are other samples. The model takes every resistor string as res_high_po. It stops with an error on a resistor type that the kit gives no mismatch term, because no cited matching figure is in the project, and no string of the core uses such a type.
 
-``make model-typical`` runs the model's nominal die alone at typical, on the kit's library and the schematics, with no signoff run around it (about 50 s, without the spread and the noise). It fails when the model's Vref at 27 C leaves the nominal window of 1205 to 1265 mV. On a clean copy it gives 1233.41 mV. With the op-amp load fault planted it gives 1165.4 mV (faults check of ``signoff run signoff/bandgap.toml``).
+``make model-typical`` runs the model's nominal die alone at typical, on the kit's library and the schematics, with no signoff run around it (about 50 s, without the spread and the noise). It fails when the model's Vref at 27 C leaves the nominal window of 1205 to 1265 mV. On a clean copy it gives 1233.41 mV. With the op-amp load fault planted it gives 1165.5 mV (faults check of ``signoff run signoff/bandgap.toml``).
 
 Spread
 ------
 
-``make spread`` runs the start-up bench at tt with 200 mismatch samples, outside CI. The figures below are from its run on version 1.2, step 2, on the extracted core and pair, and it was not run again on the drawn blocks, whose row vref_sigma reads 5.85 mV over its own 30 samples. The histogram is in the figures below.
+``make spread`` runs the start-up bench at tt with 200 mismatch samples, outside CI. The figures below are from its run on version 1.2, step 2, on the extracted core and pair, and it was not run again on the drawn blocks, whose row vref_sigma reads 5.87 mV over its own 30 samples. The histogram is in the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -532,7 +584,7 @@ The code is signed and sits on TRIM[5:0] as two's complement, so all pins low is
      - 5.7 uV
      - 0.87, 1.03, 0.86 us
 
-The step is a ratio of like resistors times the branch current, so no corner moves it at 27 C, and it grows with temperature. The tap's own resistance is largest at the middle code, so the 2 us bound is tightest there, 1.79 us at ss (row vref_tau reads the same in every run). Before the five blocks were drawn it was 1.69 us: Rd0's five segments add their heads, and the drawn C1 its wiring. At the end codes the tap sits near VBG or near RTL, its own resistance falls to a few kohm, and C1 hangs on the feedback path through the tree and Rd0 alone, about 100 kohm together. Row phase_margin_trim judges codes -32 and +31 at every corner and TM code: the worst is 67.1, 70.8 and 62.9 degrees at tt, ss and ff (code +31), against 67.6, 71.3 and 63.6 at code 0 (``signoff run signoff/bandgap.toml``, drawn blocks extracted).
+The step is a ratio of like resistors times the branch current, so no corner moves it at 27 C, and it grows with temperature. The tap's own resistance is largest at the middle code, so the 2 us bound is tightest there, 1.79 us at ss (row vref_tau reads the same in every run). Before the five blocks were drawn it was 1.69 us: Rd0's five segments add their heads, and the drawn C1 its wiring. At the end codes the tap sits near VBG or near RTL, its own resistance falls to a few kohm, and C1 hangs on the feedback path through the tree and Rd0 alone, about 100 kohm together. Row phase_margin_trim judges codes -32 and +31 at every corner and TM code: the worst is 66.1, 70.2 and 61.3 degrees at tt, ss and ff (code +31), against 66.7, 70.7 and 62.1 at code 0 (``signoff run signoff/bandgap.toml``, drawn blocks extracted).
 
 Trim register
 ~~~~~~~~~~~~~
@@ -783,12 +835,12 @@ Two paths of the curvature step reach VREF. The RC strings load the op-amp's inp
    * - PSRR, lowest from 10 Hz to 10 MHz
      - 34.5
      - 34.4
-     - 32.8
+     - 32.7
      - dB
    * - Frequency of the lowest PSRR
-     - 391
-     - 235
-     - 500
+     - 401
+     - 240
+     - 508
      - kHz
    * - Line regulation, 1.6 to 2.0 V at 27 C
      - 0.154
@@ -830,7 +882,7 @@ Power-down and wake-up
 
 With PD high the driver turns the beta multiplier off and grounds NBIAS, opens the start-up branch, cuts the op-amp's output stage from VDD and pulls its output to VSS, turns the curvature cell's current source off, and leaves ATEST floating. VBG falls to 0 and VREF follows through Rd0, the tree and the string within a few microseconds. The supply current is then 27.0 nA at the worst corner (ff, 2.0 V, 100 C). The trim's select buffers stay on the supply and keep their state in power-down, and they draw under 1 nA of it. The trim register beside the macro keeps its code through PD and draws another 28.1 nA there (``make trim-pd``, trim register above).
 
-On PD release the bias restarts through its start-up branch, KICK is released once both the bias and VBG are up, the curvature cell follows node B, and VREF settles to 0.5% within 8.3 us at the slowest corner (ss), against 5.0 us before the trim, because the tap and the tree add to Rd0, and 7.6 us before the five blocks were drawn. The DAC can start a burst 10 us after PD falls.
+On PD release the bias restarts through its start-up branch, KICK is released once both the bias and VBG are up, the curvature cell follows node B, and VREF settles to 0.5% within 9.2 us at the slowest corner (ss), against 5.0 us before the trim, because the tap and the tree add to Rd0, 7.6 us before the five blocks were drawn, and 8.3 us before the curvature cell's loop was compensated. The DAC can start a burst 10 us after PD falls.
 
 Below the operating supply range VREF is not specified. During a 100 us supply ramp it rises above its final value for a while, by up to 91 mV at ff with the supply near 1.47 V (64 mV at tt, 33 mV at ss), and settles before the supply reaches 1.6 V (startup bench at ramp_us = 100 of ``signoff run signoff/bandgap.toml``). While the supply is too low for VBG to reach its working value, the loop drives the output device's gate N1 down to about 0.3 V. Once the supply passes that level, N1 must climb about 0.7 V, as fast as the small input error lets the first stage pull it, and VBG follows the supply for those 8 us (doc/failures.rst). The trim's seventh Rs unit put VBG 29 mV higher and raised the figure from 34 mV at ff. No overshoot appears after a 1 us ramp.
 
@@ -925,9 +977,9 @@ Every drawn cell has its own klayout.db script in layout/, which places the kit'
      - 3077 um2
      - M5 at the centre of a 5 x 5 array with the eight M6 units round it and a ring of sixteen dummies; M7, M8 and M9 side by side; RB as five 19.1 um segments with a dummy at each end
    * - bandgap_curvature
-     - 122.0 x 86.2 um
-     - 10519 um2
-     - the mirror row D C C P C C D and the cascode row D K K P K K D above it, with MP and MKP on one vertical line; M1 and M2 side by side on a shared tail strip; RZ as sixteen 79 um segments with a dummy at each end
+     - 181.3 x 86.2 um
+     - 15629 um2
+     - the mirror row D C C P C C D and the cascode row D K K P K K D above it, with MP and MKP on one vertical line; M1 and M2 side by side on a shared tail strip; one resistor row of 79 um segments, RL's five and RZ's sixteen, with a dummy at each end; CL as one 47 um MIM square beside the row, its bottom plate on VB
    * - bandgap_filter
      - 87.3 x 72.3 um
      - 6308 um2
@@ -970,7 +1022,7 @@ Every figure is generated by doc/make_figures.py (``make figures``) from the bui
 
 .. figure:: figures/loop.png
 
-   Loop gain and phase at the worst case, ff with TM code 01 and trim code +31: 62.9 deg at 350 kHz. loop bench of the same ``signoff run``, drawn blocks extracted.
+   Loop gain and phase at the worst case, ff with TM code 01 and trim code +31: 61.3 deg at 354 kHz. loop bench of the same ``signoff run``, drawn blocks extracted.
 
 .. figure:: figures/vref_histogram.png
 

@@ -160,3 +160,15 @@ Model nodesets at the corner's own temperature
 
 VREF above its final value during a slow supply ramp
   During the 100 us supply ramp at ff, VREF rose to 1323 mV with the supply at 1.47 V and settled to 1232 mV by 1.6 V (90 mV, against 64 mV at tt and 33 mV at ss). A run of the startup deck with the inner nets saved shows the cause. While the supply is below about 1.31 V, VBG cannot reach its working value, the loop asks for more and the first stage pulls N1, the gate of the output device, down to about 0.3 V. VBG then follows the supply about 40 mV below it. Once VBG passes its working value, N1 must climb about 0.7 V to bring the output device back, and it does so only as fast as the first stage's small input error allows (VY sits 4 to 5 mV above VBE1, a few percent of the tail current). VBG keeps following the supply for the 8 us that this takes. The trim made it worse, because its seventh Rs unit puts VBG 29 mV higher, so the loop leaves saturation later in the ramp and with N1 further down. A diode-connected standard-threshold PMOS from VDD to N1, which limits how far N1 falls, cut the overshoot to 60 mV (1/1) and 55 mV (4/1) in scratch runs, and moved VREF at ff by -0.15 mV through its leakage at the working point. It was not adopted: it leaves most of the overshoot, the overshoot lies below the specified supply range and is gone by 1.6 V, and the clamp's leakage would be a new offset term at ff.
+
+Stability of the curvature cell's own loop
+------------------------------------------
+
+The curvature cell's amplifier holds Z at VB through MP and MKP, and that loop was never broken by a bench, because the loop bench breaks only the op-amp's loop and the curvature bench is a DC ratio.
+
+Curvature loop with 5 to 12 degrees of margin
+  Nothing compensated the loop. The five 16/8 gates on GO set its dominant pole near 3 kHz, and with 65 dB of loop gain it crossed near 2.9 MHz, above the pole that RZ (about 600 kohm) makes at Z with the M1 gate and its own capacitance, near 1.3 MHz. The curvature_loop bench, which breaks the loop at the unit gates inside the macro, read 7.8, 5.3 and 11.5 degrees at tt, ss and ff with the drawn blocks extracted. After a 50 mV supply step with a 10 ns edge, Z rang near 2.9 MHz with 15 extremes at tt and 21 at ss above 5% of the largest (scratch transients of the same macro).
+
+  - An ideal 10 pF from GO to VDD gave 52.5, 48.6 and 57.0 degrees (scratch runs of the bench), but at wake-up the pair's tail current, 1 uA at tt and 0.75 uA at ss, must slew GO through it, and wake-up at ss rose from 8.0 to 17.0 us (wakeup bench on the schematic). With a pair in weak inversion the slew time grows as the crossover falls, so a capacitor on GO cannot reach a safe margin inside the wake-up budget.
+  - A lag at Z, RL (five RZ units, 189 kohm) and CL (a 47 um MIM square, 4.4 pF) to VSS, divides the loop gain above its zero near 190 kHz by 1 + RZ/RL = 4.2 and lifts the pole at Z by as much. It read 60.6, 60.4 and 57.6 degrees, but CL's current passes through MP and, four times over, through MC into VE3. CL had to charge at every wake-up and start-up, and I3 answered a move of VB four times harder above the zero. Wake-up rose from 6.2, 8.3 and 3.6 us to 7.7, 9.9 and 5.3 us, start-up after a 1 us ramp at tt from 4.7 to 7.0 us, and the op-amp loop's worst margin fell from 63.6 to 60.4 degrees (``signoff run signoff/bandgap.toml``).
+  - CL now returns to VB in place of VSS. Z follows VB, so CL holds no charge at wake-up and passes no current when VB moves, and the loop keeps its margin. It reads 61.3, 60.2 and 60.7 degrees, crossing at 1.15, 1.33 and 0.99 MHz with 17 to 18 dB of gain margin, 57.2 to 62.0 degrees over 60 mismatch samples at ss, 2.0 V, -20 C, and after the same supply step Z moves by at most 0.12 mV once the first 100 ns are past. CL stands beside the resistor row, so that its plates lie over no part of RZ.

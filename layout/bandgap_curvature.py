@@ -261,7 +261,7 @@ def draw(layout, layer):
     rect(top, layer["nwell"], SPINE_X[0] - 0.5, well_y0, right + 0.5, top_tap_y0 + TAP_W + 0.5)
 
     # SUBSTRATE RAIL
-    # A ptap rail under the pair row and RZ is the cell's only substrate contact and its VSS port.
+    # A ptap rail under the pair row, the resistor row and CL is the cell's only substrate contact and its VSS port.
     rz_slots = [segment["x"] for segment in segments]
     rail = (SPINE_X[0], 0.0, cl_placement(rows)[2] + 0.14, TAP_W)
     tap(top, layer, rail, "ptap")

@@ -91,6 +91,11 @@ def test_rl_joins_rz_at_z_and_rz_runs_in_order():
     assert names == [f"XRL{index}" for index in range(5, 0, -1)] + [f"XRZ{index:02d}" for index in range(1, 17)]
 
 
+def test_cl_stands_clear_of_the_resistor_row():
+    plate_x0 = PLACEMENT["cl"]["plate"][0]
+    assert plate_x0 > max(unit["x"] for unit in RESISTORS) + 1.0
+
+
 # SCHEMATIC
 
 def test_schematic_names_every_drawn_device():

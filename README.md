@@ -48,29 +48,30 @@ The trim register's own pins:
 
 ## Results
 
-The core, the op-amp with its input pair, the bias, the curvature cell, the filter and the PD driver are drawn, one script of layout/ a cell. Every row of the macro simulates their extracted netlists (capacitance only), with the trim cell, the test multiplexer and the wiring between blocks as schematic. signoff's own table calls such a result "on the schematic", because some blocks in the deck have no layout yet. The figures below come from `signoff run signoff/bandgap.toml` in a run of .ci/run on a clean clone of the commit that drew the five blocks (version 1.3, step 1), and the last column names the blocks that ran extracted. Every untrimmed row runs at code 0. The start-up time is the worse of the two ramps. After a 100 us ramp VREF is settled before the supply is, and that case is printed as 0. The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, high resistors and MIM) and ff (2.0 V, 100 C, low resistors and MIM).
+The core, the op-amp with its input pair, the bias, the curvature cell, the filter and the PD driver are drawn, one script of layout/ a cell. Every row of the macro simulates their extracted netlists (capacitance only), with the trim cell, the test multiplexer and the wiring between blocks as schematic. signoff's own table calls such a result "on the schematic", because some blocks in the deck have no layout yet. The figures below come from `signoff run signoff/bandgap.toml` on the commit that compensated the curvature cell's own loop (version 1.3, step 1), and the last column names the blocks that ran extracted. Every untrimmed row runs at code 0. The start-up time is the worse of the two ramps. After a 100 us ramp VREF is settled before the supply is, and that case is printed as 0. The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, high resistors and MIM) and ff (2.0 V, 100 C, low resistors and MIM).
 
 | row | limit | tt | ss | ff | extracted blocks |
 |---|---|---|---|---|---|
 | VREF after a supply ramp, tt | 1205 to 1265 mV | 1233.4 | | | core, op-amp, bias, curvature, filter, PD driver |
 | VREF after a supply ramp, every corner | 1185 to 1285 mV | 1233.4 | 1233.4 | 1232.3 | core, op-amp, bias, curvature, filter, PD driver |
-| start-up time, ramps of 1 and 100 us | at most 50 us | 4.7 | 7.1 | 4.4 | core, op-amp, bias, curvature, filter, PD driver |
+| start-up time, ramps of 1 and 100 us | at most 50 us | 5.9 | 5.1 | 4.8 | core, op-amp, bias, curvature, filter, PD driver |
 | TC, box method, 1.8 V, untrimmed | at most 40 ppm/C | 5.5 | 6.3 | 6.0 | core, op-amp, bias, curvature, filter, PD driver |
 | TC at tt (stretch) | at most 15 ppm/C | 5.5 | | | core, op-amp, bias, curvature, filter, PD driver |
-| VREF sigma, 30 mismatch samples, 27 C | at most 12 mV | 5.85 | | | core, op-amp, bias, curvature, filter, PD driver |
+| VREF sigma, 30 mismatch samples, 27 C | at most 12 mV | 5.87 | | | core, op-amp, bias, curvature, filter, PD driver |
 | PSRR at 1 kHz | at least 50 dB | 73.1 | 68.9 | 73.4 | core, op-amp, bias, curvature, filter, PD driver |
 | PSRR at 1 kHz (stretch) | at least 65 dB | 73.1 | 68.9 | 73.4 | core, op-amp, bias, curvature, filter, PD driver |
-| wake-up from PD release to 0.5% | at most 20 us | 6.2 | 8.3 | 3.6 | core, op-amp, bias, curvature, filter, PD driver |
+| wake-up from PD release to 0.5% | at most 20 us | 6.9 | 9.2 | 4.3 | core, op-amp, bias, curvature, filter, PD driver |
 | supply current, 1.8 V, 27 C | at most 50 uA | 39.0 | | | core, op-amp, bias, curvature, filter, PD driver |
 | power-down current, 2.0 V, 100 C | at most 1000 nA | | | 27.0 | core, op-amp, bias, curvature, filter, PD driver |
 | ATEST error, codes 01, 10, 11 | at most 1 mV | 0.57 | 0.71 | 0.44 | core, op-amp, bias, curvature, filter, PD driver |
 | VREF shift for any TM code | at most 0.5 mV | 0.074 | 0.095 | 0.052 | core, op-amp, bias, curvature, filter, PD driver |
-| loop phase margin, worst TM code | at least 45 deg | 67.6 | 71.3 | 63.6 | core, op-amp, bias, curvature, filter, PD driver |
+| loop phase margin, worst TM code | at least 45 deg | 66.7 | 70.7 | 62.1 | core, op-amp, bias, curvature, filter, PD driver |
+| curvature cell's own loop, phase margin, TM 00, code 0 | at least 45 deg | 61.3 | 60.2 | 60.7 | core, op-amp, bias, curvature, filter, PD driver |
 | model against transistors, worst over -20 to 100 C | at most 2 mV | 0.009 | 0.011 | 0.007 | model against the macro with the same blocks |
 | TC after the tester's trim, nominal devices, worst of starts -12, 0, +12 | at most 20 ppm/C | 5.7 | 5.7 | 5.2 | core, op-amp, bias, curvature, filter, PD driver |
-| TC after the tester's trim, each of 30 mismatch samples | at most 20 ppm/C | 9.6 | | | core, op-amp, bias, curvature, filter, PD driver |
-| TC after the tester's trim, each of 30 samples (stretch) | at most 10 ppm/C | 9.6 | | | core, op-amp, bias, curvature, filter, PD driver |
-| loop phase margin at trim codes -32 and +31, worst TM code | at least 45 deg | 67.1 | 70.8 | 62.9 | core, op-amp, bias, curvature, filter, PD driver |
+| TC after the tester's trim, each of 30 mismatch samples | at most 20 ppm/C | 9.7 | | | core, op-amp, bias, curvature, filter, PD driver |
+| TC after the tester's trim, each of 30 samples (stretch) | at most 10 ppm/C | 9.7 | | | core, op-amp, bias, curvature, filter, PD driver |
+| loop phase margin at trim codes -32 and +31, worst TM code | at least 45 deg | 66.1 | 70.2 | 61.3 | core, op-amp, bias, curvature, filter, PD driver |
 | codes written through the register off their tap by more than half a step, or read back wrong | 0 codes | 0 | 0 | 0 | core, op-amp, bias, curvature, filter, PD driver; register as the kit's standard cells |
 | largest VREF step between adjacent trim codes, 27 C | at most 1 mV | 0.918 | 0.917 | 0.917 | core, op-amp, bias, curvature, filter, PD driver |
 | time constant of VREF's output path, worst of codes -32, 0, +31 | at most 2 us | 1.44 | 1.79 | 1.03 | core, op-amp, bias, curvature, filter, PD driver |
@@ -86,17 +87,15 @@ The model row compares the Python model's Vref(T) with the whole macro's at each
 
 The trim takes VREF from one of 64 taps across RT, 0.917 mV apart at 27 C at every corner, and one step moves the slope by 2.27 uV/C. The 200-sample runs of the trim (`make trim-spread`, `make model-trim`, `make model-trim-spread`) and of the spread (`make spread`, `make tc-spread`) were not run again on the drawn blocks. Their figures in the datasheet are those of version 1.2 on the extracted core and pair, and the datasheet says so beside each.
 
-Against version 1.2, step 2 (the same rows on the extracted core and pair, with the other blocks as schematic):
+The curvature cell's own loop has a row of the project's own (curvature_phase_margin, at least 45 degrees, in signoff/bandgap.toml), because the specification asks that each feedback amplifier's stability be shown. Its bench breaks the loop at the gates of MP and the four MC units inside the macro, with the filter, the DAC load and the ATEST load in place. RL and CL, a lag at Z, compensate it. Against the same rows before the lag (version 1.3, step 1, when that loop had 7.8, 5.3 and 11.5 degrees):
 
-- With the blocks extracted the worst phase margin rose from 67.1, 70.9 and 62.9 degrees to 67.6, 71.3 and 63.6, and at the end trim codes from 66.5, 70.4 and 62.1 to 67.1, 70.8 and 62.9.
-- PSRR at 1 kHz fell from 74.2, 69.6 and 74.0 dB to 73.1, 68.9 and 73.4 dB, and wake-up rose from 5.6, 7.6 and 3.0 us to 6.2, 8.3 and 3.6 us. Rd0 is now five segments, whose heads add about 2% to it, and the drawn C1 carries its own wiring, so the output path's time constant at ss is 1.79 us against 1.69 us (`make trim-taps` before).
-- Start-up after a 1 us ramp takes 4.7, 7.1 and 4.4 us against 2.6, 7.5 and 3.8 us. TC reads 5.5, 6.3 and 6.0 ppm/C against 5.3, 6.2 and 6.1.
-- VREF sigma over the 30 samples reads 5.85 mV against 7.11 mV. The drawn blocks are split into fingers and units, each with its own mismatch draw, so these 30 samples are other dies than before, and a sigma from 30 samples spreads by about 13% either way. The model's own figure is 7.53 mV at tt.
-- Power-down current at ff is 27.0 nA against 25.9 nA, and the supply current at tt is 39.0 uA as before.
+- Wake-up takes 6.9, 9.2 and 4.3 us against 6.2, 8.3 and 3.6 us, and start-up after a 1 us ramp 5.9, 5.1 and 4.8 us against 4.7, 7.1 and 4.4 us.
+- The op-amp loop's worst phase margin reads 66.7, 70.7 and 62.1 degrees against 67.6, 71.3 and 63.6, and at the end trim codes 66.1, 70.2 and 61.3 against 67.1, 70.8 and 62.9.
+- VREF, TC, PSRR at 1 kHz, the supply and power-down currents, the test-mode rows and the trim rows read as before to the digits shown. VREF sigma over the 30 samples reads 5.87 mV against 5.85 mV, and the trimmed TC of the worst sample 9.7 against 9.6 ppm/C, because the new devices change the order of the mismatch draws. The model's own VREF sigma is 7.52 mV at tt.
 
 The failures met on the way are in doc/failures.rst.
 
-The psrr bench also prints the lowest rejection between 10 Hz and 10 MHz, 34.5, 34.4 and 32.8 dB at tt, ss and ff near the loop's crossover (391, 235 and 500 kHz). `make linereg` sweeps the supply from 1.6 to 2.0 V at 27 C and prints the line regulation at each corner's process and passives (datasheet).
+The psrr bench also prints the lowest rejection between 10 Hz and 10 MHz, 34.5, 34.4 and 32.7 dB at tt, ss and ff near the loop's crossover (401, 240 and 508 kHz). `make linereg` sweeps the supply from 1.6 to 2.0 V at 27 C and prints the line regulation at each corner's process and passives (datasheet).
 
 ### Drawn cells
 
@@ -108,7 +107,7 @@ Each drawn cell has its own configuration, which adds DRC, LVS and extraction to
 | bandgap_pair | pair_offset_sigma, 30 mismatch samples | at most 0.98 mV | 0.19 | | | 3200 um2 | 167 fF |
 | bandgap_opamp | opamp_ugf, open loop, inputs driven as the core drives them | at least 6.5 MHz | 7.58 | 7.58 | 7.27 | 18717 um2 | 1036 fF |
 | bandgap_bias | bias_current, NBIAS branch after a 1 us supply ramp | at least 1.2 uA | 2.03 | 1.54 | 2.86 | 3077 um2 | 141 fF |
-| bandgap_curvature | curvature_ratio, I3 against four times the RZ current, -20 to 100 C | at most 2% | 0.028 | 0.031 | 0.029 | 10519 um2 | 654 fF |
+| bandgap_curvature | curvature_ratio, I3 against four times the RZ current, -20 to 100 C | at most 2% | 0.028 | 0.031 | 0.029 | 15629 um2 | 910 fF |
 | bandgap_filter | filter_tau, step at TAP into VREF with 2 pF | at most 2 us | 1.02 | 1.25 | 0.82 | 6308 um2 | 451 fF |
 | bandgap_pd_driver | pd_driver_leak, worse of PD high and low | at most 20 nA | 0.012 | 0.009 | 0.074 | 142 um2 | 18 fF |
 
@@ -116,7 +115,7 @@ Every figure is from the extracted layout. The core bench feeds the emitter of Q
 
 ### Corner crossings
 
-`make crossings` runs the shortest bench of each block, the trim bench and each drawn block's own bench among them, once at the crossings of the specification's ranges (slow and cold; fast and hot at 1.6 V; slow transistors against low passives; fast transistors against high passives), with the drawn blocks extracted and outside CI. No block stopped working and no binding row was missed there, and the trim bench trimmed every crossing to 5.2 to 6.3 ppm/C. The PSRR stretch row is missed at ff, 1.6 V, 100 C, at 60.8 dB (60.9 dB on the schematic of version 1.2), and the op-amp's own unity-gain frequency has its least margin there, 6.88 MHz against 6.5. The table and the worst cases are in doc/crossings.rst.
+`make crossings` runs the shortest bench of each block, the trim bench and each drawn block's own bench among them, once at the crossings of the specification's ranges (slow and cold; fast and hot at 1.6 V; slow transistors against low passives; fast transistors against high passives), with the drawn blocks extracted and outside CI. No block stopped working and no binding row was missed there, and the trim bench trimmed every crossing to 5.2 to 6.3 ppm/C. The PSRR stretch row is missed at ff, 1.6 V, 100 C, at 60.8 dB (60.9 dB on the schematic of version 1.2), and the op-amp's own unity-gain frequency has its least margin there, 6.88 MHz against 6.5. The curvature cell's own loop keeps 59.8 to 62.3 degrees at the crossings and at ss, 2.0 V, -20 C, where `make crossings` also runs it. The table and the worst cases are in doc/crossings.rst.
 
 ### Planted faults
 
@@ -129,7 +128,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each is
 | the same start-up fault over temperature (14 of the 25 points sit far above the working window at tt) | bandgap | tc |
 | the same start-up fault on the bias cell alone (NBIAS carries no current: 4.6 pA at ss) | bandgap_bias | bias_current |
 | decoder select lines of codes 01 and 10 swapped (ATEST off by 47 to 68 mV) | bandgap | atest_error |
-| the same op-amp load fault, run through the model alone at typical on the schematics (its Vref at 27 C falls to 1165.4 mV) | bandgap | `make model-typical` |
+| the same op-amp load fault, run through the model alone at typical on the schematics (its Vref at 27 C falls to 1165.5 mV) | bandgap | `make model-typical` |
 | a Q2 unit of the pnp array wired to the Q1 emitter, in the layout script | bandgap_core | lvs |
 | tree select lines of levels 2 and 3 swapped in the trim cell (codes whose bits 2 and 3 differ land four taps off, so the largest step between adjacent codes is 6.42 mV at 27 C) | bandgap | trim_step |
 | the register shifting its code in the wrong order (every code but the eight palindromes lands bit-reversed on TRIM; 7070 mismatches) | bandgap | trim_logic_failures |
@@ -168,7 +167,7 @@ CI runs `make sim` and then `make test` on a fresh clone. Every target that simu
 
 ### CI time
 
-.ci/run took 14 min 33 s on 8 cores and 75 min of CPU time (73.0 user, 2.1 system) on a clean clone of the commit that drew the five blocks, with an empty HOME, against 29 min 47 s and 84 min on the landing before it. A second run on a clean clone of the same design, with only documents and one comment changed, took 16 min 15 s and 80 min, because trim_write's transients took 370 s each in place of 290 s, so the 15-minute aim is not assured and signoff/pending says so. Nearly all of the time is `signoff run signoff/bandgap.toml`, here in the first run:
+.ci/run took 14 min 33 s on 8 cores and 75 min of CPU time (73.0 user, 2.1 system) on a clean clone of the commit that drew the five blocks, with an empty HOME, against 29 min 47 s and 84 min on the landing before it. A second run on a clean clone of the same design, with only documents and one comment changed, took 16 min 15 s and 80 min, because trim_write's transients took 370 s each in place of 290 s, so the 15-minute aim is not assured and signoff/pending says so. The curvature cell's loop bench, added since, runs once a corner in about 10 s. Nearly all of the time is `signoff run signoff/bandgap.toml`, here in the first run:
 
 | part | wall | run time summed over its ngspice runs | what takes it |
 |---|---|---|---|

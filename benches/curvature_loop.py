@@ -55,23 +55,5 @@ def curvature_loop(setting):
     return measure.curvature_loop(setting.folder, probe)
 
 
-def main():
-    try:
-        setting = simulate.signoff_setting()
-        figures = curvature_loop(setting)
-    except KeyError as name:
-        print(f"curvature_loop: {name} is not set, so this is not a signoff run", file=sys.stderr)
-        return 2
-    except measure.NotWorking as reason:
-        print(f"curvature_loop: no figure: {reason}")
-        return 0
-    except (ModelError, measure.BenchError) as reason:
-        print(f"curvature_loop: cannot measure: {reason}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(simulate.command_bench("curvature_loop", curvature_loop))

@@ -72,23 +72,5 @@ def trim_steps(setting):
     return measure.trim_steps(setting.folder)
 
 
-def main():
-    try:
-        setting = simulate.signoff_setting()
-        figures = trim_steps(setting)
-    except KeyError as name:
-        print(f"trim_steps: {name} is not set, so this is not a signoff run", file=sys.stderr)
-        return 2
-    except measure.NotWorking as reason:
-        print(f"trim_steps: no figure: {reason}")
-        return 0
-    except (ModelError, measure.BenchError) as reason:
-        print(f"trim_steps: cannot measure: {reason}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(simulate.command_bench("trim_steps", trim_steps))

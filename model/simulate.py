@@ -170,6 +170,24 @@ def signoff_setting():
                    float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_CORNER"])
 
 
+def command_bench(name, bench):
+    """The exit code of a command bench that measures bench(setting) in a signoff run and prints its figures."""
+    try:
+        figures = bench(signoff_setting())
+    except KeyError as missing:
+        print(f"{name}: {missing} is not set, so this is not a signoff run", file=sys.stderr)
+        return 2
+    except measure.NotWorking as reason:
+        print(f"{name}: no figure: {reason}")
+        return 0
+    except (ModelError, measure.BenchError) as reason:
+        print(f"{name}: cannot measure: {reason}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
 def run_deck(setting, name, body, outputs, header=None, levels=False, nodesets=False):
     """Write NAME.sp, run ngspice on it, and return the tables it wrote. Any error line fails the run.
 

@@ -47,3 +47,9 @@ def test_a_cell_with_a_unit_missing_is_refused(tmp_path):
 def test_a_netlist_without_the_cell_is_refused(tmp_path):
     with pytest.raises(ModelError, match="no subcircuit"):
         curvature_loop.open_cell(setting_on(tmp_path, ROOT / "cells/bandgap_filter.spice"))
+
+
+def test_the_bench_outside_a_signoff_run_exits_2(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert simulate.command_bench("curvature_loop", curvature_loop.curvature_loop) == 2
+    assert "SIGNOFF_DIR" in capsys.readouterr().err

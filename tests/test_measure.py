@@ -603,3 +603,11 @@ def test_trim_steps_refuses_a_missing_time_constant(tmp_path):
     write_trim_steps(tmp_path, 1.2334 + 0.917e-3 * np.arange(-32, 32), taus=(1.2e-6, 1.36e-6))
     with pytest.raises(measure.BenchError):
         measure.trim_steps(tmp_path)
+
+
+def test_curvature_loop_without_its_current_run_fails(tmp_path):
+    frequency = np.logspace(2, 9, 141)
+    write_table(tmp_path / "curvature_loop_op.txt", {"v(vref)": np.array([1.2334])})
+    write_table(tmp_path / "curvature_loop_v.txt", {"frequency": frequency, "v(gates)": np.ones(141), "i(probe)": np.ones(141)})
+    with pytest.raises(measure.BenchError, match="curvature_loop_i.txt"):
+        measure.curvature_loop(tmp_path, ["v(gates)", "i(probe)"])

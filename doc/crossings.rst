@@ -261,7 +261,7 @@ The pair bench carries no mismatch at the crossings, so it prints a zero offset 
 
 No block stopped working and no binding row was missed at any crossing, so nothing was mended and no crossing case needs a row of its own. The trim bench chose codes 2, -1, 1 and 0 at the four crossings from start 0, and trimmed TC stays within 5.2 to 6.3 ppm/C. The PSRR stretch row is missed at ff_hot_low, 60.8 dB against 65, as on the schematic before the blocks were drawn (60.9 dB).
 
-Against the same crossings before the lag at Z of the curvature cell, start-up after a 1 us ramp moved by -2.1 to +0.3 us, wake-up by -0.5 to +1.9 us and the phase margin by -0.6 to -1.4 degrees, and the other rows by little. The op-amp's own unity-gain frequency has the least margin at ff_hot_low, 6.88 MHz against 6.5, where the output device has the least VSD. The supply current at ff_hot_low, 50.0 uA, sits at the 50 uA that the specification sets at tt alone (31.4 to 43.4 uA elsewhere), and it was 49.9 uA before the blocks were drawn. The lowest PSRR at 1 kHz is at ff_hot_low, as before: the trim's seventh Rs unit puts the output device 29 mV higher, and its gm2 ro2 at 1.6 V there is 34.0 dB (headroom bench on the schematic). The phase margin is lowest at ff_hot_low too, 63.2 degrees at trim code +31. The curvature cell's own loop keeps 59.8 to 62.3 degrees at every crossing, least at ss_cold_high (59.8 degrees), and 57.2 to 62.0 degrees over 60 mismatch samples there.
+The op-amp's own unity-gain frequency has the least margin at ff_hot_low, 6.88 MHz against 6.5, where the output device has the least VSD. The supply current at ff_hot_low, 50.0 uA, sits at the 50 uA that the specification sets at tt alone (31.4 to 43.4 uA elsewhere), and it was 49.9 uA before the blocks were drawn. The lowest PSRR at 1 kHz is at ff_hot_low, as before: the trim's seventh Rs unit puts the output device 29 mV higher, and its gm2 ro2 at 1.6 V there is 34.0 dB (headroom bench on the schematic). The phase margin is lowest at ff_hot_low too, 63.2 degrees at trim code +31. The curvature cell's own loop keeps 59.8 to 62.3 degrees at every crossing, least at ss_cold_high (59.8 degrees), and 57.2 to 62.0 degrees over 60 mismatch samples there.
 
 The design figures that the psrr, loop, testmode and headroom benches print beside their rows, at trim code 0:
 

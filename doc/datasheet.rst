@@ -254,8 +254,6 @@ The corners are those of the specification: tt (1.8 V, 27 C), ss (1.6 V, -20 C, 
 
 The temperature coefficient is taken at 1.8 V at every corner, as the specification asks. The start-up time after a 100 us ramp is 0 at every corner, because VREF settles before the supply does. The noise rows come from benches/noise.sp (``.noise`` at the VREF pin). The Rd0 and C1 rows are read by the model from the macro's output impedance, so they include the wiring and the DAC load. Before curvature correction (the same runs on the landing of version 1.1, step 1) the output noise from 0.1 to 10 Hz was 72.6 to 74.3 uV rms and the supply current 29.1 uA.
 
-Against the same runs before the curvature cell's loop was compensated (version 1.3, step 1, with that loop at 7.8, 5.3 and 11.5 degrees), the lag at Z took wake-up from 6.2, 8.3 and 3.6 us to 6.9, 9.2 and 4.3 us, start-up after a 1 us ramp from 4.7, 7.1 and 4.4 us to 5.9, 5.1 and 4.8 us, and the op-amp loop's worst phase margin from 67.6, 71.3 and 63.6 to 66.7, 70.7 and 62.1 degrees. VREF, TC, PSRR at 1 kHz and the currents read as before. VREF sigma over 30 samples reads 5.87 mV against 5.85 mV, because the new devices change the order of the mismatch draws, and a sigma from 30 samples spreads by about 13% either way.
-
 Curvature correction
 --------------------
 
@@ -444,7 +442,7 @@ The model runs as the command bench ``model`` in signoff/bandgap.toml. It compar
 
 These figures come from the model bench of ``signoff run signoff/bandgap.toml`` on the same commit (``signoff sim signoff/bandgap.toml model --corner tt,ss,ff``), against the macro with its drawn blocks extracted, and its op-amp, bias and curvature runs simulate those blocks extracted too. The model runs at each corner's own supply, so its Vref is not the 1.8 V figure of the tc bench at ss and ff. The model matches the transistors to about 10 uV because its equations are exact for this core and every input is a simulation of the same devices. Before the trim the gap was a few tenths of a microvolt. The tree's leakage into the tap, which the model leaves out, now sets most of it: the macro reads 1.4 uV below the model at -20 C and 9.1 uV below at 100 C at tt. The macro's own offset gain is 0.1% below the model's, because the op-amp's finite gain (about 82 dB) sits in the model's offset in place rather than in its gain.
 
-The model's Vref sigma, 7.52 mV at tt, lies above the 7.03 mV of 200 transistor samples of version 1.2 (``make spread`` on the extracted core and pair) and the 5.87 mV of the 30 samples of row vref_sigma. Most of it is the op-amp's offset sigma times 18.2, and that sigma is itself an estimate from 100 copies, which spreads by about 7% either way. I3 sigma is such an estimate too. It read 54, 53 and 55 nA before the lag at Z, which carries no DC current, and the cell's new devices and new extraction change the order of the mismatch draws, so these are other samples. The model takes every resistor string as res_high_po. It stops with an error on a resistor type that the kit gives no mismatch term, because no cited matching figure is in the project, and no string of the core uses such a type.
+The model's Vref sigma, 7.52 mV at tt, lies above the 7.03 mV of 200 transistor samples of version 1.2 (``make spread`` on the extracted core and pair) and the 5.87 mV of the 30 samples of row vref_sigma. Most of it is the op-amp's offset sigma times 18.2, and that sigma is itself an estimate from 100 copies, which spreads by about 7% either way. I3 sigma is such an estimate from 100 copies too. The model takes every resistor string as res_high_po. It stops with an error on a resistor type that the kit gives no mismatch term, because no cited matching figure is in the project, and no string of the core uses such a type.
 
 ``make model-typical`` runs the model's nominal die alone at typical, on the kit's library and the schematics, with no signoff run around it (about 50 s, without the spread and the noise). It fails when the model's Vref at 27 C leaves the nominal window of 1205 to 1265 mV. On a clean copy it gives 1233.41 mV. With the op-amp load fault planted it gives 1165.5 mV (faults check of ``signoff run signoff/bandgap.toml``).
 
@@ -882,7 +880,7 @@ Power-down and wake-up
 
 With PD high the driver turns the beta multiplier off and grounds NBIAS, opens the start-up branch, cuts the op-amp's output stage from VDD and pulls its output to VSS, turns the curvature cell's current source off, and leaves ATEST floating. VBG falls to 0 and VREF follows through Rd0, the tree and the string within a few microseconds. The supply current is then 27.0 nA at the worst corner (ff, 2.0 V, 100 C). The trim's select buffers stay on the supply and keep their state in power-down, and they draw under 1 nA of it. The trim register beside the macro keeps its code through PD and draws another 28.1 nA there (``make trim-pd``, trim register above).
 
-On PD release the bias restarts through its start-up branch, KICK is released once both the bias and VBG are up, the curvature cell follows node B, and VREF settles to 0.5% within 9.2 us at the slowest corner (ss), against 5.0 us before the trim, because the tap and the tree add to Rd0, 7.6 us before the five blocks were drawn, and 8.3 us before the curvature cell's loop was compensated. The DAC can start a burst 10 us after PD falls.
+On PD release the bias restarts through its start-up branch, KICK is released once both the bias and VBG are up, the curvature cell follows node B, and VREF settles to 0.5% within 9.2 us at the slowest corner (ss), against 5.0 us before the trim, because the tap and the tree add to Rd0, and 7.6 us before the five blocks were drawn. The DAC can start a burst 10 us after PD falls.
 
 Below the operating supply range VREF is not specified. During a 100 us supply ramp it rises above its final value for a while, by up to 91 mV at ff with the supply near 1.47 V (64 mV at tt, 33 mV at ss), and settles before the supply reaches 1.6 V (startup bench at ramp_us = 100 of ``signoff run signoff/bandgap.toml``). While the supply is too low for VBG to reach its working value, the loop drives the output device's gate N1 down to about 0.3 V. Once the supply passes that level, N1 must climb about 0.7 V, as fast as the small input error lets the first stage pull it, and VBG follows the supply for those 8 us (doc/failures.rst). The trim's seventh Rs unit put VBG 29 mV higher and raised the figure from 34 mV at ff. No overshoot appears after a 1 us ramp.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and recomputed its budgets. The table keeps each fault they could show, what was done about it, and the run that now covers it. A second reading of the plan added the case after them, and a review of the layout step, with the working schematic in hand, added the seven after that. The review of version 1.1 and a reading of the landed design added the next four, and the four after them are findings 18 to 21 of the same review, which the curvature step answered. The next seven are findings 23 to 29 of the review of version 1.2, which the trim's first step answered and its second, the register, closed. The two after them came while the register was built: the first from reading the plan's register against a frame cut short, the second from the planted shift-order fault, which read back clean. The seven after them are findings 30 to 36 of the review of version 1.3, which the drawing of the op-amp, bias, curvature cell, filter and PD driver answered, and their figures come from ``signoff run`` in a run of .ci/run on a clean clone of that commit. The last row came from a bench that breaks the curvature cell's own loop.
+The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and recomputed its budgets. The table keeps each fault they could show, what was done about it, and the run that now covers it. A second reading of the plan added the case after them, and a review of the layout step, with the working schematic in hand, added the seven after that. The review of version 1.1 and a reading of the landed design added the next four, and the four after them are findings 18 to 21 of the same review, which the curvature step answered. The next seven are findings 23 to 29 of the review of version 1.2, which the trim's first step answered and its second, the register, closed. The two after them came while the register was built: the first from reading the plan's register against a frame cut short, the second from the planted shift-order fault, which read back clean. The seven after them are findings 30 to 36 of the review of version 1.3, which the drawing of the op-amp, bias, curvature cell, filter and PD driver answered, and their figures come from ``signoff run`` in a run of .ci/run on a clean clone of that commit.
 
 Unless a row says otherwise, the figures of the first eleven rows come from the schematic at typical (tt, 1.8 V, 27 C) in ``signoff run signoff/bandgap.toml`` on the first landing. The rows of the layout step quote the run on the commit that drew the core and the pair, in which every row of the macro simulates those two cells extracted. The design runs that no row judges are the make targets named in the table, which call ``signoff sim`` on one bench at one corner.
 

@@ -87,11 +87,7 @@ The model row compares the Python model's Vref(T) with the whole macro's at each
 
 The trim takes VREF from one of 64 taps across RT, 0.917 mV apart at 27 C at every corner, and one step moves the slope by 2.27 uV/C. The 200-sample runs of the trim (`make trim-spread`, `make model-trim`, `make model-trim-spread`) and of the spread (`make spread`, `make tc-spread`) were not run again on the drawn blocks. Their figures in the datasheet are those of version 1.2 on the extracted core and pair, and the datasheet says so beside each.
 
-The curvature cell's own loop has a row of the project's own (curvature_phase_margin, at least 45 degrees, in signoff/bandgap.toml), because the specification asks that each feedback amplifier's stability be shown. Its bench breaks the loop at the gates of MP and the four MC units inside the macro, with the filter, the DAC load and the ATEST load in place. RL and CL, a lag at Z, compensate it. Against the same rows before the lag (version 1.3, step 1, when that loop had 7.8, 5.3 and 11.5 degrees):
-
-- Wake-up takes 6.9, 9.2 and 4.3 us against 6.2, 8.3 and 3.6 us, and start-up after a 1 us ramp 5.9, 5.1 and 4.8 us against 4.7, 7.1 and 4.4 us.
-- The op-amp loop's worst phase margin reads 66.7, 70.7 and 62.1 degrees against 67.6, 71.3 and 63.6, and at the end trim codes 66.1, 70.2 and 61.3 against 67.1, 70.8 and 62.9.
-- VREF, TC, PSRR at 1 kHz, the supply and power-down currents, the test-mode rows and the trim rows read as before to the digits shown. VREF sigma over the 30 samples reads 5.87 mV against 5.85 mV, and the trimmed TC of the worst sample 9.7 against 9.6 ppm/C, because the new devices change the order of the mismatch draws. The model's own VREF sigma is 7.52 mV at tt.
+The curvature cell's own loop has a row of the project's own (curvature_phase_margin, at least 45 degrees, in signoff/bandgap.toml), because the specification asks that each feedback amplifier's stability be shown. Its bench breaks the loop at the gates of MP and the four MC units inside the macro, with the filter, the DAC load and the ATEST load in place, and RL and CL, a lag at Z, compensate it (datasheet, curvature correction).
 
 The failures met on the way are in doc/failures.rst.
 

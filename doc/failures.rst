@@ -171,4 +171,4 @@ Curvature loop with 5 to 12 degrees of margin
 
   - An ideal 10 pF from GO to VDD gave 52.5, 48.6 and 57.0 degrees (scratch runs of the bench with the capacitor added to the extracted cell), but at wake-up the pair's tail current, 1 uA at tt and 0.75 uA at ss, must slew GO through it, and wake-up at ss rose from 8.0 to 17.0 us (wakeup bench on the schematic). With a pair in weak inversion the slew time grows as the crossover falls, so a capacitor on GO cannot reach a safe margin inside the wake-up budget.
   - A lag at Z, RL (five RZ units, 189 kohm) and CL (a 47 um MIM square, 4.4 pF) to VSS, divides the loop gain above its zero near 190 kHz by 1 + RZ/RL = 4.2 and lifts the pole at Z by as much. It read 60.6, 60.4 and 57.6 degrees, but CL's current passes through MP and, four times over, through MC into VE3. CL had to charge at every wake-up and start-up, and I3 answered a move of VB four times harder above the zero. Wake-up rose from 6.2, 8.3 and 3.6 us to 7.7, 9.9 and 5.3 us, start-up after a 1 us ramp at tt from 4.7 to 7.0 us, and the op-amp loop's worst margin fell from 63.6 to 60.4 degrees (``signoff run signoff/bandgap.toml`` on that version).
-  - CL now returns to VB in place of VSS. Z follows VB, so CL holds no charge at wake-up and passes no current when VB moves, and the loop keeps its margin. It reads 61.3, 60.2 and 60.7 degrees, crossing at 1.15, 1.33 and 0.99 MHz with 17 to 18 dB of gain margin, 57.2 to 62.0 degrees over 60 mismatch samples at ss, 2.0 V, -20 C, and after the same supply step Z moves by at most 0.12 mV once the first 100 ns are past. CL stands beside the resistor row, so that its plates lie over no part of RZ. Against the drawing without the lag, wake-up takes 6.9, 9.2 and 4.3 us against 6.2, 8.3 and 3.6 us, start-up after a 1 us ramp 5.9, 5.1 and 4.8 us against 4.7, 7.1 and 4.4 us, and the op-amp loop's worst margin is 66.7, 70.7 and 62.1 degrees against 67.6, 71.3 and 63.6 (``signoff run signoff/bandgap.toml``). The other macro rows read as before to the digits shown, except the mismatch rows, whose samples the new devices redraw.
+  - CL now returns to VB in place of VSS. Z follows VB, so CL holds no charge at wake-up and passes no current when VB moves, and the loop keeps its margin. It reads 61.3, 60.2 and 60.7 degrees, crossing at 1.15, 1.33 and 0.99 MHz with 17 to 18 dB of gain margin, 57.2 to 62.0 degrees over 60 mismatch samples at ss, 2.0 V, -20 C, and after the same supply step Z moves by at most 0.12 mV once the first 100 ns are past. CL stands beside the resistor row, so that its plates lie over no part of RZ. Against the drawing without the lag, wake-up takes 6.9, 9.2 and 4.3 us against 6.2, 8.3 and 3.6 us, start-up after a 1 us ramp 5.9, 5.1 and 4.8 us against 4.7, 7.1 and 4.4 us, and the op-amp loop's worst margin is 66.7, 70.7 and 62.1 degrees against 67.6, 71.3 and 63.6, and 66.1, 70.2 and 61.3 against 67.1, 70.8 and 62.9 at the trim's end codes (``signoff run signoff/bandgap.toml``). The other macro rows read as before to the digits shown, except the mismatch rows, whose samples the new devices redraw.

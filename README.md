@@ -163,7 +163,7 @@ CI runs `make sim` and then `make test` on a fresh clone. Every target that simu
 
 ### CI time
 
-.ci/run took 14 min 33 s on 8 cores and 75 min of CPU time (73.0 user, 2.1 system) on a clean clone of the commit that drew the five blocks, with an empty HOME, against 29 min 47 s and 84 min on the landing before it. A second run on a clean clone of the same design, with only documents and one comment changed, took 16 min 15 s and 80 min, because trim_write's transients took 370 s each in place of 290 s, so the 15-minute aim is not assured and signoff/pending says so. The curvature cell's loop bench, added since, runs once a corner in about 10 s. Nearly all of the time is `signoff run signoff/bandgap.toml`, here in the first run:
+.ci/run took 14 min 33 s on 8 cores and 75 min of CPU time (73.0 user, 2.1 system) on a clean clone of the commit that drew the five blocks, with an empty HOME, against 29 min 47 s and 84 min on the landing before it. A second run on a clean clone of the same design, with only documents and one comment changed, took 16 min 15 s and 80 min, because trim_write's transients took 370 s each in place of 290 s, so the 15-minute aim is not assured and signoff/pending says so. The curvature cell's loop bench, added since, runs once a corner in about 10 s. A run on a clean clone of the commit that added the curvature cell's lag took 25 min 32 s and 122 min of CPU (119.5 user, 2.9 system). On that machine one trim_write transient at tt took 518 s alone, with the curvature cell as drawn before the lag or after it (15,943 and 15,822 accepted time points), against 290 to 370 s in the runs above, so the machine and not the lag slowed that bench. The other benches were not timed on both designs. Nearly all of the time is `signoff run signoff/bandgap.toml`, here in the first run:
 
 | part | wall | run time summed over its ngspice runs | what takes it |
 |---|---|---|---|

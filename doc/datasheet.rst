@@ -722,7 +722,7 @@ Tester procedure
 ~~~~~~~~~~~~~~~~
 
 1. Power up with RSTN low, release it once VDD has settled, with SCK low, so that the trim register holds code 0.
-2. At the first insertion, near 27 C, read VREF with TM = 00, then ATEST with TM = 01 (VBE1) and TM = 10 (VBE2), waiting 50 us after each TM change.
+2. At the first insertion, near 27 C, read VREF with TM = 00, then ATEST with TM = 01 (VBE1) and TM = 10 (VBE2), waiting 100 us after each TM change.
 3. At the second insertion, near 90 C, take the same three readings.
 4. Run the procedure (``trim_code`` in tester/procedure.py) on the six readings and the code in force. It takes each die temperature from VBE1 - VBE2 through the thermometer line below, so the chuck's own error drops out, and the slope (VREF2 - VREF1)/(T2 - T1). The new code is the code in force plus the number of steps between that slope and the nominal design's chord between the same two temperatures at its best box TC, rounded, and clamped to -32 to +31. It says when it clamped, and it refuses a missing reading, a reading that is not a number, and insertions less than 20 C apart.
 5. Write the code in one frame, then send it again and check that SDO reads it back during the second frame. Wait 20 us, then check VREF at the second insertion against the step expected, which also confirms the tap.
@@ -882,7 +882,7 @@ With PD high the driver turns the beta multiplier off and grounds NBIAS, opens t
 
 On PD release the bias restarts through its start-up branch, KICK is released once both the bias and VBG are up, the curvature cell follows node B, and VREF settles to 0.5% within 9.2 us at the slowest corner (ss), against 5.0 us before the trim, because the tap and the tree add to Rd0, and 7.6 us before the five blocks were drawn. The DAC can start a burst 10 us after PD falls.
 
-Below the operating supply range VREF is not specified. During a 100 us supply ramp it rises above its final value for a while, by up to 91 mV at ff with the supply near 1.47 V (64 mV at tt, 33 mV at ss), and settles before the supply reaches 1.6 V (startup bench at ramp_us = 100 of ``signoff run signoff/bandgap.toml``). While the supply is too low for VBG to reach its working value, the loop drives the output device's gate N1 down to about 0.3 V. Once the supply passes that level, N1 must climb about 0.7 V, as fast as the small input error lets the first stage pull it, and VBG follows the supply for those 8 us (doc/failures.rst). The trim's seventh Rs unit put VBG 29 mV higher and raised the figure from 34 mV at ff. No overshoot appears after a 1 us ramp.
+Below the operating supply range VREF is not specified. During a 100 us supply ramp it rises above its final value for a while, by up to 91 mV at ff with the supply near 1.47 V (64 mV at tt, 33 mV at ss), and settles before the supply reaches 1.6 V (startup bench at ramp_us = 100 of ``signoff run signoff/bandgap.toml``). While the supply is too low for VBG to reach its working value, the loop drives the output device's gate N1 down to about 0.3 V. Once the supply passes that level, N1 must climb about 0.7 V, as fast as the small input error lets the first stage pull it, and VBG follows the supply for those 8 us (doc/failures.rst). The trim's seventh Rs unit put VBG 29 mV higher and raised the figure from 34 mV at ff. VREF can also overshoot after a 1 us ramp before it settles, most at the trim's end codes.
 
 Test mode
 ---------
@@ -937,7 +937,7 @@ A code change disturbs VBG while ATEST's 10 pF charges through the mux. The test
      - 0
      - us
 
-The tester must wait at least 50 us after each code change before it reads ATEST or relies on VREF. ATEST then lies within 0.71 mV of the selected node, and VREF has moved by less than 0.1 mV.
+The tester must wait at least 100 us after each code change before it reads ATEST or relies on VREF. ATEST then lies within 0.71 mV of the selected node, and VREF has moved by less than 0.1 mV.
 
 Noise
 -----

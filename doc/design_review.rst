@@ -185,3 +185,7 @@ Unless a row says otherwise, the figures of the first eleven rows come from the 
      - serious
      - RL and CL lag Z, with CL returned to VB.
      - curvature_phase_margin: 61.3, 60.2 and 60.7 degrees (``signoff run signoff/bandgap.toml``).
+   * - The datasheet set a 50 us wait after a test-mode change and denied overshoot after a 1 us ramp.
+     - minor
+     - A 100 us wait; the overshoot is stated.
+     - The testmode bench reads each code after a 100 us dwell.
